@@ -1,0 +1,1 @@
+"""Gomsa: sizing, netlists and layout of pipelined-ADC stage blocks."""

@@ -1,0 +1,1 @@
+"""Cell parameters shared by the netlist and layout generators."""
