@@ -4,22 +4,29 @@ BIN := $(VENV)/bin
 SIZES := specs/placeholders.toml
 CELLS := pair caparray
 
-.PHONY: all check test signoff clean
+# an empty HOME must do
+export PIP_CACHE_DIR := $(CURDIR)/build/cache/pip
+export MPLCONFIGDIR := $(CURDIR)/build/cache/matplotlib
+
+.PHONY: all check test signoff png review2 clean
 
 all: $(VENV)/.installed build/netlist build/gds
 
+GOMSA := $(BIN)/python -m gomsa
+
+# The package runs from the checkout, so only its dependencies are installed.
+# An editable install would need setuptools and wheel from the registry.
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(BIN)/pip install --quiet --upgrade pip
-	$(BIN)/pip install --quiet -e '.[test]'
+	$(BIN)/pip install --quiet $$($(PYTHON) scripts/requirements.py pyproject.toml)
 	touch $@
 
 build/netlist: $(VENV)/.installed $(SIZES) $(wildcard gomsa/*.py gomsa/*/*.py gomsa/netlist/templates/*)
-	$(BIN)/gomsa netlist --sizes $(SIZES) --out $@ $(CELLS)
+	$(GOMSA) netlist --sizes $(SIZES) --out $@ $(CELLS)
 	touch $@
 
 build/gds: $(VENV)/.installed $(SIZES) $(wildcard gomsa/*.py gomsa/*/*.py)
-	$(BIN)/gomsa layout --sizes $(SIZES) --out $@ $(CELLS)
+	$(GOMSA) layout --sizes $(SIZES) --out $@ $(CELLS)
 	touch $@
 
 test: all
@@ -28,7 +35,16 @@ test: all
 signoff: all
 	signoff run signoff/mdac.toml
 
-check: test signoff
+check: all
+	$(BIN)/pytest -q
+	signoff run signoff/mdac.toml
+
+png: build/gds
+	for cell in $(CELLS); do klayout -zz -r scripts/layout_png.py -rd gds=build/gds/$$cell.gds -rd png=doc/$$cell.png; done
+
+# outside CI: the two cases of the second review of the plan
+review2:
+	python3 studies/review2/run.py
 
 clean:
 	rm -rf build

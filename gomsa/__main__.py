@@ -1,0 +1,5 @@
+import sys
+
+from gomsa.cli import main
+
+sys.exit(main())

@@ -1,0 +1,6 @@
+kit = "nokit"
+
+[pair]
+w = 5.0
+l = 1.0
+fingers = 2
