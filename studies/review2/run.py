@@ -12,7 +12,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 STUDY = ROOT / "studies" / "review2"
 BUILD = ROOT / "build" / "studies" / "review2"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+if "PDK_ROOT" not in os.environ:
+    sys.exit("run.py: PDK_ROOT is not set")
+PDK_ROOT = Path(os.environ["PDK_ROOT"])
 LIBRARY = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 
 PAIRS = 200

@@ -9,6 +9,16 @@ Two cells are drawn so far, both from placeholder sizes in `specs/placeholders.t
 | `pair` | OTA input pair, two `nfet_g5v0d10v5` in common centroid (ABBA over two rows, cross-coupled), end dummies on every row, closed substrate guard ring | `D1 D2 INP INN TAIL VSS` |
 | `caparray` | `Cs` and `Cf` of both sides, four MIM capacitors of equal units in common centroid with a full ring of dummy units | `SUMP SUMN BSP BFP BSN BFN VSS` |
 
+| parameter | cell | meaning | rule |
+|---|---|---|---|
+| `w` | `pair` | finger width (µm) | at least 0.42 µm |
+| `l` | `pair` | gate length (µm) | at least 0.5 µm, the thick-oxide minimum |
+| `fingers` | `pair` | fingers per segment, four segments a device | even, so that every segment starts and ends on the shared source |
+| `unit_w`, `unit_l` | `caparray` | MIM unit sides (µm) | within the kit's 2 µm to 30 µm |
+| `units` | `caparray` | units per capacitor | even and at least 2, so that every capacitor has point-symmetric pairs about the array centre |
+
+In `caparray` the top plate (`capm`) of each capacitor faces the summing node (`SUMP`, `SUMN`) and the bottom plate (met3) the driven side.
+
 ![pair](doc/pair.png)
 
 ![caparray](doc/caparray.png)
@@ -17,10 +27,12 @@ The PNGs are written by `make png` (`scripts/layout_png.py` in `klayout -zz`) fr
 
 ## Commands
 
-    make          # creates .venv, installs gomsa, writes netlists and layouts
+    make          # creates .venv with the dependencies, writes netlists and layouts
     make check    # unit tests, then signoff run signoff/mdac.toml
 
-`.ci/run` runs both on a clean clone and prints `signoff/pending` at the end.
+`.ci/run` runs both on a clean clone and prints `signoff/pending` at the end. The package runs from the checkout as `.venv/bin/python -m gomsa`, for example `.venv/bin/python -m gomsa layout --sizes specs/placeholders.toml pair`, which writes `build/gds/pair.gds`. `gomsa netlist` writes the matching subcircuit to `build/netlist/`. Both read the same sizes file, so the LVS schematic and the layout never come from different numbers.
+
+`make review2` runs the two behavioural and Monte Carlo studies of `doc/studies/review2.md` outside CI.
 
 ## Sign-off
 
