@@ -1,4 +1,5 @@
 from collections import Counter
+import math
 from pathlib import Path
 
 import klayout.db as kdb
@@ -219,3 +220,14 @@ def test_placement_map_agrees_with_the_gds(built):
     params, units = built
     places, _rows, _columns = _places(units)
     assert generator.placement(params) == places
+
+
+@pytest.mark.parametrize("unit_w, unit_l", [(6.0, 30.0), (30.0, 6.0)])
+def test_floorplan_takes_the_shape_nearest_square(unit_w, unit_l):
+    params = Params.from_table({"unit_w": unit_w, "unit_l": unit_l, "units": 8})
+    chosen = generator.Floorplan.of(params)
+    candidates = [generator.Floorplan(chosen.w, chosen.l, rows, 32 // rows) for rows in (2, 4, 8, 16)]
+    score = {(plan.rows, plan.columns): abs(math.log(plan.extent[0] / plan.extent[1])) for plan in candidates}
+    assert score[(chosen.rows, chosen.columns)] == min(score.values())
+    # tall units go into more columns than rows, wide units the other way
+    assert (chosen.columns > chosen.rows) == (unit_l > unit_w)

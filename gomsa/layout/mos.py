@@ -4,7 +4,7 @@ import laygo2.object as lo
 import numpy as np
 
 from gomsa.layout.layers import GRID_NM
-from gomsa.layout.vias import CUT_RULES, cut_array, via_template
+from gomsa.layout.vias import CUT_RULES, cut_array, snap_up, via_template
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
@@ -36,10 +36,10 @@ NPC_DIFF_CONTACT_SPACE = 90  # licon.4
 LI_WIDTH = 170  # li.1
 LI_SPACE = 170  # li.3
 LI_LICON_ENCLOSURE = 80  # li.5
-MCON = 170  # ct.1
-MCON_SPACE = 190  # ct.2
+MCON = CUT_RULES["mcon"].size  # ct.1
+MCON_SPACE = CUT_RULES["mcon"].space  # ct.2
 M1_MCON_ENCLOSURE = 30  # m1.4
-M1_MCON_ENCLOSURE_END = 60  # m1.5
+M1_MCON_ENCLOSURE_END = CUT_RULES["mcon"].top_enclosure  # m1.5
 M1_SPACE = 140  # m1.2
 M2_SPACE = 140  # m2.2
 IMPLANT_ENCLOSURE = 125  # nsd.5a, psd.5a
@@ -67,10 +67,6 @@ assert TAP_WIDTH >= TAP_WIDTH_MIN
 
 def _snap_down(value):
     return int(math.floor(value / GRID_NM) * GRID_NM)
-
-
-def _snap_up(value):
-    return int(math.ceil(value / GRID_NM) * GRID_NM)
 
 
 def nm(value_um):
@@ -288,7 +284,7 @@ def tap_shapes(kind, length):
     if kind not in ("p", "n"):
         raise ValueError(f"tap kind must be p or n, not {kind!r}")
     s = Shapes()
-    x0, x1 = -_snap_up(length / 2), _snap_up(length / 2)
+    x0, x1 = -snap_up(length / 2), snap_up(length / 2)
     y0, y1 = -(TAP_WIDTH // 2), TAP_WIDTH - TAP_WIDTH // 2
     y = (y0 + y1) // 2 - LICON // 2
     s.add("tap", x0, y0, x1, y1)

@@ -44,7 +44,7 @@ MIN_AREA_NM2 = {
 MIN_WIDTH_NM = {"li1": 170, "met1": 140, "met2": 140, "met3": 300, "met4": 300}
 
 
-def _snap_up(value):
+def snap_up(value):
     return int(math.ceil(value / GRID_NM) * GRID_NM)
 
 
@@ -53,10 +53,10 @@ def _pad(width, height, metal):
     width = max(width, MIN_WIDTH_NM[metal])
     height = max(height, MIN_WIDTH_NM[metal])
     if width * height < MIN_AREA_NM2[metal]:
-        side = _snap_up(math.sqrt(MIN_AREA_NM2[metal]))
+        side = snap_up(math.sqrt(MIN_AREA_NM2[metal]))
         width, height = max(width, side), max(height, side)
         if width * height < MIN_AREA_NM2[metal]:
-            height = _snap_up(MIN_AREA_NM2[metal] / width)
+            height = snap_up(MIN_AREA_NM2[metal] / width)
     # even multiples of the grid keep a centred pad on the grid
     step = 2 * GRID_NM
     return int(math.ceil(width / step) * step), int(math.ceil(height / step) * step)
