@@ -8,9 +8,9 @@ CELLS := pair caparray
 export PIP_CACHE_DIR := $(CURDIR)/build/cache/pip
 export MPLCONFIGDIR := $(CURDIR)/build/cache/matplotlib
 
-.PHONY: all check test signoff png review2 clean
+.PHONY: all check test signoff png review2 table-study clean
 
-all: $(VENV)/.installed build/netlist build/gds
+all: $(VENV)/.installed build/tables/.built build/netlist build/gds
 
 GOMSA := $(BIN)/python -m gomsa
 
@@ -19,6 +19,11 @@ GOMSA := $(BIN)/python -m gomsa
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(BIN)/pip install --quiet $$($(PYTHON) scripts/requirements.py pyproject.toml)
+	touch $@
+
+# one ngspice run a device and process, as many at once as there are cores
+build/tables/.built: $(VENV)/.installed signoff/mdac.limits.toml gomsa/corners.py $(wildcard gomsa/tables/*.py gomsa/tables/templates/*)
+	$(GOMSA) tables
 	touch $@
 
 build/netlist: $(VENV)/.installed $(SIZES) $(wildcard gomsa/*.py gomsa/*/*.py gomsa/netlist/templates/*)
@@ -30,21 +35,26 @@ build/gds: $(VENV)/.installed $(SIZES) $(wildcard gomsa/*.py gomsa/*/*.py)
 	touch $@
 
 test: all
-	$(BIN)/pytest -q
+	$(BIN)/pytest -q -rxX
 
 signoff: all
 	signoff run signoff/mdac.toml
 
 check: all
-	$(BIN)/pytest -q
+	$(BIN)/pytest -q -rxX
 	signoff run signoff/mdac.toml
 
-png: build/gds
+png: build/gds build/tables/.built
 	for cell in $(CELLS); do klayout -zz -r scripts/layout_png.py -rd gds=build/gds/$$cell.gds -rd png=doc/$$cell.png; done
+	$(GOMSA) tables-plot --out doc
 
 # outside CI: the two cases of the second review of the plan
 review2:
 	python3 studies/review2/run.py
+
+# outside CI: length interpolation, design lookups and the corner ratio of the tables
+table-study: build/tables/.built
+	$(BIN)/python studies/tables/run.py
 
 clean:
 	rm -rf build

@@ -2,9 +2,10 @@
 
 import argparse
 import importlib
+import os
 import sys
 
-from gomsa import netlist, sizes
+from gomsa import corners, netlist, sizes
 
 CELLS = ("pair", "caparray")
 
@@ -35,6 +36,24 @@ def cmd_layout(args):
         print(f"layout {name}: {path}")
 
 
+def cmd_tables(args):
+    from gomsa.tables import sweep
+
+    processes = corners.processes(corners.load(args.limits))
+    sweep.build(processes, out=args.out, runs=args.runs, jobs=args.jobs,
+                report=lambda line: print(line, flush=True))
+
+
+def cmd_tables_plot(args):
+    from gomsa import tables
+    from gomsa.tables import plot
+
+    for name in tables.DEVICES:
+        table = tables.load(name, args.process, args.tables)
+        path = plot.chart(table, os.path.join(args.out, f"gmid_{name}.png"))
+        print(f"chart {name}: {path}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gomsa")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -44,8 +63,22 @@ def main(argv=None):
         sub.add_argument("--out", default=out)
         sub.add_argument("cells", nargs="*", default=list(CELLS), metavar="CELL")
         sub.set_defaults(function=function)
+
+    sub = commands.add_parser("tables", help="gm/ID tables of both thick-oxide devices")
+    sub.add_argument("--limits", default=str(corners.LIMITS))
+    sub.add_argument("--out", default="build/tables")
+    sub.add_argument("--runs", default="build/runs/tables")
+    sub.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs, the core count by default")
+    sub.set_defaults(function=cmd_tables)
+
+    sub = commands.add_parser("tables-plot", help="gm/ID charts of the tables")
+    sub.add_argument("--tables", default="build/tables")
+    sub.add_argument("--process", default="tt")
+    sub.add_argument("--out", default="doc")
+    sub.set_defaults(function=cmd_tables_plot)
+
     args = parser.parse_args(argv)
-    unknown = [name for name in args.cells if name not in CELLS]
+    unknown = [name for name in getattr(args, "cells", []) if name not in CELLS]
     if unknown:
         parser.error(f"unknown cell {', '.join(unknown)}; cells are {', '.join(CELLS)}")
     try:

@@ -2,15 +2,9 @@
 
 from pathlib import Path
 
-import jinja2
+from gomsa.templates import environment
 
-_ENV = jinja2.Environment(
-    loader=jinja2.PackageLoader("gomsa.netlist", "templates"),
-    undefined=jinja2.StrictUndefined,
-    keep_trailing_newline=True,
-    trim_blocks=True,
-    lstrip_blocks=True,
-)
+_ENV = environment("gomsa.netlist")
 
 
 def render(cell, context):

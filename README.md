@@ -2,7 +2,7 @@
 
 Gomsa takes the specification of a pipelined-ADC stage and returns device sizes, SPICE netlists, xschem schematics and a layout for SKY130. Its first block is the residue amplifier (MDAC) of a 1.5-bit stage of a 10-bit converter at 10 MS/s, built from `sky130_fd_pr__nfet_g5v0d10v5`, `sky130_fd_pr__pfet_g5v0d10v5` and `sky130_fd_pr__cap_mim_m3_1` at 3.3 V. The specification is the locked `signoff/mdac.limits.toml`.
 
-Two cells are drawn so far, both from placeholder sizes in `specs/placeholders.toml` until the planner and the sizer exist:
+The first step of the tool is in place: gm/ID tables of both thick-oxide devices at the three process corners of the specification, which the sizer will read. Two cells are drawn so far, both from placeholder sizes in `specs/placeholders.toml` until the planner and the sizer exist:
 
 | cell | contents | ports |
 |---|---|---|
@@ -25,14 +25,48 @@ In `caparray` the top plate (`capm`) of each capacitor faces the summing node (`
 
 The PNGs are written by `make png` (`scripts/layout_png.py` in `klayout -zz`) from the GDS that `make` builds.
 
+## gm/ID tables
+
+`gomsa tables` sweeps `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5` from the kit's `libs.tech/combined/sky130.lib.spice` at each process of the locked limits file and its temperature (tt at 27 °C, ss at 85 °C, ff at -40 °C). Each device and process is one ngspice run with all lengths as separate instances, in its own folder under `build/runs/tables/` with one thread, and as many runs go at once as there are cores. The deck is the Jinja2 template `gomsa/tables/templates/sweep.spice.j2`.
+
+| axis | values |
+|---|---|
+| L | 0.5, 0.6, 0.8, 1, 1.5, 2, 3, 4 µm, at W = 10 µm |
+| VGS | 0 V to 3.6 V in 50 mV steps |
+| VDS | 0.05 V to 0.3 V in 50 mV steps, then to 3.6 V in 100 mV steps |
+| VSB | 0 V to 2.5 V in 0.25 V steps |
+
+Each table is `build/tables/DEVICE_PROCESS.csv`, for example `build/tables/nfet_g5v0d10v5_ss.csv`. A few comment lines give the device, process, temperature and width, and the header names each column with its unit. The PMOS tables hold magnitudes, so their VGS, VDS and VSB mean VSG, VSD and VBS and every current and voltage figure is positive.
+
+| column | meaning |
+|---|---|
+| `id_a` | drain current |
+| `gm_s`, `gds_s`, `gmb_s` | transconductance, output conductance, body transconductance (the model's small-signal values) |
+| `cgg_f` | gate capacitance with both overlaps |
+| `cgs_f`, `cgd_f` | gate to source and gate to drain, each with its overlap |
+| `cdb_f` | drain to bulk with the drain junction of a single-finger device (0.29 µm drain diffusion) |
+| `vth_v`, `vdsat_v` | threshold and saturation voltage |
+
+`gomsa.tables.load(device, process)` reads a table and checks it against the grid. A lookup outside the grid raises an error that names the axis and the value. It is never clamped. Direct lookups (`lookup`, `value`) interpolate linearly over log(L), VSB, VDS and VGS, in log(ID), in gm/ID, gds/ID and gmb/ID, and in the logarithm of each capacitance. The design lookups `at_gm_id` and `at_current_density` find VGS on each neighbouring grid slice and interpolate the figures at that gm/ID or current density. They return the current density, gm/gds, fT and capacitances per µm of width, and they never use gate voltages that carry less than 0.1 nA/µm.
+
+![gm/ID charts of the NMOS at tt](doc/gmid_nfet_g5v0d10v5.png)
+
+The charts of both devices are written by `make png` (`gomsa tables-plot`). Three limits of the tables came out of the tests (`doc/design_review.rst`, table findings):
+
+- Between grid lengths below 1 µm, the kit's length bins make interpolation coarse. The sizer takes its lengths from the grid.
+- Fingers narrower than about 5 µm are not described by the width-scaled 10 µm table. At 0.8 µm, gm is up to 11 % below it.
+- At ff and -40 °C the NMOS has a gm/ID plateau near 22 S/A below threshold with a small hump, so a target gm/ID there can have more than one gate voltage. The design lookups take the highest.
+
 ## Commands
 
-    make          # creates .venv with the dependencies, writes netlists and layouts
+    make          # creates .venv with the dependencies, builds the gm/ID tables, writes netlists and layouts
     make check    # unit tests, then signoff run signoff/mdac.toml
 
 `.ci/run` runs both on a clean clone and prints `signoff/pending` at the end. The package runs from the checkout as `.venv/bin/python -m gomsa`, for example `.venv/bin/python -m gomsa layout --sizes specs/placeholders.toml pair`, which writes `build/gds/pair.gds`. `gomsa netlist` writes the matching subcircuit to `build/netlist/`. Both read the same sizes file, so the LVS schematic and the layout never come from different numbers.
 
-`make review2` runs the two behavioural and Monte Carlo studies of `doc/studies/review2.md` outside CI.
+`make review2` runs the two behavioural and Monte Carlo studies of `doc/studies/review2.md` outside CI, and `make table-study` runs the study of the tables in `doc/studies/tables.md`.
+
+The unit tests compare the tables with fresh ngspice runs. A test case that fails stays in, listed with its figure and reason in `tests/misses.toml`. pytest marks it as an expected failure and prints the list, and it fails CI once it passes, so that its entry is removed.
 
 ## Sign-off
 
@@ -44,9 +78,11 @@ The project's sign-off is the machine's `signoff` command, run on `signoff/mdac.
 |---|---|
 | `signoff` | sign-off: KLayout and Magic DRC, Magic and netgen LVS, extraction, benches |
 | Python 3.11 | the `gomsa` package, in `.venv` |
+| NumPy, SciPy | table interpolation (`scipy.interpolate.RegularGridInterpolator`) |
 | laygo2 | placement and routing grids, templates and placement of the layout generators |
 | klayout (Python module and program) | GDS writing, layout read-back in tests, PNG views |
-| Magic, netgen, ngspice | run by `signoff` |
+| ngspice | the gm/ID sweeps of `gomsa tables`, and the benches run by `signoff` |
+| Magic, netgen | run by `signoff` |
 | SKY130 (`$PDK_ROOT/sky130A`) | device models, DRC decks, technology files |
 
 laygo2 is used for the technology (grids, templates, vias) and for placing and routing the cells. Its own GDS writer needs gdspy and drops the pins of nested templates, so the finished laygo2 design is flattened and written with `klayout.db` instead (`gomsa/layout/export.py`).
