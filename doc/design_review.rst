@@ -21,7 +21,7 @@ Review of the plan
      - blocker
      - The booster input pairs sit at 1.2 V to 1.9 V of source-to-bulk voltage. A gm/ID grid that stops at 1.0 V raises on every booster query, so the sizer cannot evaluate either booster.
      - VSB from 0 to 2.5 V in 0.25 V steps, VDS every 50 mV below 0.3 V. The sizer exits non-zero and names the rows it misses when no trial is feasible.
-     - Not covered yet (``gomsa:tables``, ``gomsa:sizing``). Planned: lookups at VSB 1.9 V and 2.6 V, every sized device inside the grid at every corner, an impossible current limit that makes ``gomsa size`` fail.
+     - Partly covered. The tables span VSB from 0 V to 2.5 V in 0.25 V steps and VDS every 50 mV below 0.3 V. A lookup at VSB 1.9 V succeeds and one at 2.6 V raises, naming the axis (``tests/test_tables_check.py``). Still open (``gomsa:sizing``): every sized device inside the grid at every corner, and an impossible current limit that makes ``gomsa size`` fail.
    * - 2
      - blocker
      - The phase-margin row names ``mdac``, but a bench that joins ``ota`` and ``mdac_sc`` itself does not hold that cell and lacks the joining wires.
@@ -31,7 +31,7 @@ Review of the plan
      - blocker
      - About 200 ngspice runs in a whole sign-off run. Library loading, DRC, LVS and extraction with 20 s to 30 s transients put CI on 2 cores at 67 to 78 minutes against 60.
      - CI is budgeted as run count times measured run time, 100 core-minutes at most. The residue transient runs 8 periods at most, Monte Carlo benches use the cheapest method, and the tables are one ngspice run per device and corner.
-     - Partly covered. ``doc/ci_budget.md`` holds the CI steps of the first ``.ci/run``. No bench exists yet, so no bench is timed (``gomsa:ci_budget``).
+     - Partly covered. ``doc/ci_budget.md`` holds the CI steps of ``.ci/run``, now with the tables: one ngspice run a device and process, six in all. No bench exists yet, so no bench is timed (``gomsa:ci_budget``).
    * - 4
      - major
      - The sampled noise is ``2kT(Cs+Cf+Cp)/(Cs+Cf)^2``, which gives 178 µV at ss and 85 °C and 189 µV at the low MIM corner. A short transient with unseeded noise would read above 200 µV in a quarter of runs.
@@ -51,7 +51,7 @@ Review of the plan
      - major
      - Reading the ss table at ff moves gm at fixed current density by only 1.30x to 1.50x, so a tolerance set to catch a factor of 2 misses the fault.
      - ``gomsa predict`` tolerances of ±20 % on gm and GBW and ±3 dB on gain.
-     - Not covered yet (``gomsa:predict``, ``gomsa:faults:ss_read_as_ff``). Planned: the patched lookup moves every predicted gm at ff_3v0 by at least 1.3x.
+     - Partly covered. The tables give gm at ff over gm at ss, at the same ID/W and L, of 1.37 to 1.51 for the NMOS over all eight lengths, gm/ID from 3 S/A to 15 S/A and 1 nA/µm to 10 nA/µm, against a test bar of 1.3 (``tests/test_tables_check.py``). The PMOS falls to 1.27 (``doc/studies/tables.md``). Still open (``gomsa:predict``, ``gomsa:faults:ss_read_as_ff``): the patched lookup moving every predicted gm at ff_3v0 by at least 1.3x.
    * - 8
      - major
      - ``ota`` has ports ``PHI1B`` and ``PHI2B`` but ``mdac_sc`` had none, so the PMOS halves of the CMFB switches floated in ``mdac``. LVS cannot see a gate that floats in the schematic too.
@@ -95,3 +95,41 @@ Second review of the plan
      - A device simulated with instance ``m`` shares one mismatch draw among its copies, because ``m`` does not reach the model's ``mult``. Its σ then reads √m too high: 1.657 mV against 1.171 mV for the same 100 µm² as m = 2 (``make review2``). The netlists write each finger group with ``m``.
      - The offset and gain-error benches must give each device its true area in the mismatch term, by separate instances or by ``mult``, and the choice is checked against one sample of the extracted netlist.
      - Not built yet (``mdac:spec:offset``).
+
+gm/ID tables
+------------
+
+The tables of ``gomsa tables`` were checked against fresh ngspice runs by the unit tests (``tests/test_tables_check.py``) and by ``make table-study`` (``doc/studies/tables.md``, commit e806fb7). Each row is a finding of those runs and what we did about it. Misses stay in ``tests/misses.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 34 28
+
+   * - #
+     - finding
+     - what we did
+     - cover
+   * - T1
+     - Deep in cut-off at ff and -40 °C the model returns gm = 0 and a slightly negative gmb at 1e-20 A, so gm cannot be interpolated in its logarithm.
+     - Interpolation runs in log(ID) and in the ratios gm/ID, gds/ID and gmb/ID. The tables must hold ID, gds, the capacitances, vth and vdsat above zero and gm at zero or above.
+     - Garbled-input tests on the CSV reader and on the simulator output (``tests/test_tables_csv.py``, ``tests/test_tables_build.py``).
+   * - T2
+     - Interpolating at fixed VGS between two VSB levels averages gm/ID curves that the body effect shifts, which put ID/W 10.8 % off at gm/ID = 14 S/A (NMOS, ss, 4 µm).
+     - Design lookups solve for VGS on each neighbouring grid slice and interpolate the figures at the target gm/ID or current density. The worst ID/W error fell to 3.0 %.
+     - ``test_design_lookups_match_a_fine_sweep`` at 0.5 µm, 1 µm and 4 µm: ID/W, fT and gm/gds within 5 %, VGS within 5 mV, all six device and process pairs.
+   * - T3
+     - The kit's length bins bend log(ID) against L. Between grid lengths below 1 µm no interpolation along L holds 3 % in weak inversion (up to 26 % in ID and 38 % in gds). At the unit tests' point (0.7 µm) the PMOS at ff reads ID 8.2 % and gm 4.1 % high, and design lookups at 0.7 µm miss gm/gds by up to 9 % or VGS by up to 6.2 mV.
+     - Linear interpolation in log L is kept, since splines, 1/L and 1/L² axes and alignment by overdrive did no better. The sizer takes its lengths from the grid.
+     - Listed misses in ``tests/misses.toml``: the two point rows of the PMOS at ff and the 0.7 µm design lookups at all six pairs.
+   * - T4
+     - A 0.8 µm wide device gives less gm at the same current density than the width-scaled 10 µm table: 9.1 % and 11.0 % for the NMOS and 8.2 % and 11.3 % for the PMOS at tt and ss (``make check`` at e806fb7). 5 µm devices pass the 7 % test at every corner, and the 10 µm control passes 3 %. The plan's 3 % to 7 % holds only for wide fingers.
+     - The sizer keeps fingers at 5 µm or wider, or a narrow-device table is added.
+     - ``test_width_scaled_table_gives_gm_at_fixed_current_density``. The four misses at 0.8 µm are listed.
+   * - T5
+     - At ff and -40 °C the NMOS has a gm/ID plateau near 22 S/A below threshold with a small hump, so one gm/ID can have more than one VGS. Below 0.1 nA/µm gm/ID climbs on the cut-off flank above q/kT.
+     - Design lookups take the highest VGS that meets the target and ignore gate voltages below 0.1 nA/µm.
+     - Made-up curves with two humps in both orders, and the floor just above and below (``tests/test_tables_csv.py``).
+   * - T6
+     - The corner temperature comes with the process, so a table at the wrong temperature or width would give wrong figures without any error.
+     - Each table carries its device, process, temperature and width. ``tables.for_corner`` checks the temperature of the limits file, and ``tables.load`` the width and the grid.
+     - ``test_table_at_another_temperature_fails``, ``test_table_of_another_width_fails``.

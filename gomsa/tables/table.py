@@ -206,7 +206,9 @@ class Table:
     neighbouring grid slice of L, VSB and VDS and interpolate the figures at
     that fixed gm/ID or current density. Interpolating across VSB at fixed VGS
     instead averages curves shifted by the body effect, which put ID/W 11 %
-    off at gm/ID = 14 S/A between two VSB levels.
+    off at gm/ID = 14 S/A between two VSB levels. Off the grid, a direct
+    lookup at the VGS that a design lookup returns can therefore differ from
+    it by a few percent in ID. The design lookup is the closer of the two.
     """
 
     def __init__(self, metadata, axes, values, source=None):

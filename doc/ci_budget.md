@@ -4,21 +4,27 @@ CI must end within 60 minutes on 2 cores, and the whole of it is budgeted at 100
 
 ## CI steps
 
-Both runs are `.ci/run` on a clean clone of commit 6ab5d93 with an empty `HOME`, on 2026-12-20. The first had all 8 cores of the machine, and the second was pinned to two with `taskset -c 0,1`. Times are the step lines that `.ci/run` prints, and the signoff lines are the per-check times that `signoff run` prints.
+Both runs are `.ci/run` on a clean clone of commit e806fb7 with an empty `HOME`, on 2026-12-20. The first had all 8 cores of the machine, and the second was pinned to two with `taskset -c 0,1`. Times are the step lines that `.ci/run` prints, the pytest summary line and the per-check times that `signoff run` prints.
 
 | step | 8 cores (s) | 2 cores (s) |
 |---|---|---|
-| set-up: venv and pip install | 22 | 23 |
-| build: netlists and layouts of `pair` and `caparray` | 8 | 8 |
-| check: unit tests (pytest) | 8.6 | 11.1 |
-| check: signoff drc | 6 | 7 |
+| set-up: venv and pip install | 36 | 37 |
+| build: gm/ID tables, netlists and layouts of `pair` and `caparray` | 56 | 88 |
+| check: unit tests (pytest, with their own ngspice runs) | 62 | 82 |
+| check: signoff drc | 9 | 8 |
 | check: signoff lvs | 1 | 1 |
 | check: signoff pex | 1 | 1 |
 | check: signoff spec, lef, lock | 0 | 0 |
-| check, whole step | 17 | 20 |
-| whole `.ci/run` (wall clock) | 47 | 50 |
+| check, whole step | 74 | 94 |
+| whole `.ci/run` (wall clock) | 166 | 219 |
 
 No bench exists yet, so the spec check ran no simulation, and the table of bench run count times run time is still empty (`gomsa:ci_budget` in `signoff/pending`).
+
+## gm/ID tables
+
+`gomsa tables` makes six ngspice runs, one a device and process. Run alone on one core (`taskset -c 4`, `--jobs 1`, commit e806fb7), the six runs took 11.7 s to 19.6 s each and 86 s together, and the whole command 113 s of wall clock. The rest is reading the sweep output and writing the CSV files. That is 1.9 core-minutes. In the CI runs above the tables are most of the build step.
+
+The unit tests add nine more ngspice runs: six check decks (one a device and process, in parallel up to the core count) and three short runs of the builder tests.
 
 ## Bench runs
 
