@@ -26,11 +26,11 @@ build/tables/.built: $(VENV)/.installed signoff/mdac.limits.toml gomsa/corners.p
 	$(GOMSA) tables
 	touch $@
 
-build/netlist: $(VENV)/.installed $(SIZES) $(wildcard gomsa/*.py gomsa/*/*.py gomsa/netlist/templates/*)
+build/netlist: $(VENV)/.installed $(SIZES) $(wildcard gomsa/*.py gomsa/cells/*.py gomsa/netlist/*.py gomsa/netlist/templates/*)
 	$(GOMSA) netlist --sizes $(SIZES) --out $@ $(CELLS)
 	touch $@
 
-build/gds: $(VENV)/.installed $(SIZES) $(wildcard gomsa/*.py gomsa/*/*.py)
+build/gds: $(VENV)/.installed $(SIZES) $(wildcard gomsa/*.py gomsa/cells/*.py gomsa/layout/*.py)
 	$(GOMSA) layout --sizes $(SIZES) --out $@ $(CELLS)
 	touch $@
 

@@ -117,18 +117,26 @@ def _run_check(device, process, temp):
 
 # LISTED MISSES
 
-def pytest_collection_modifyitems(config, items):
-    misses = tomllib.loads(MISSES.read_text()).get("miss", [])
+def listed_misses(text, collected):
+    """Entries of misses.toml by test id; a garbled entry or one naming no collected test fails."""
+    try:
+        misses = tomllib.loads(text).get("miss", [])
+    except tomllib.TOMLDecodeError as error:
+        raise pytest.UsageError(f"{MISSES}: not valid TOML ({error})") from None
     listed = {}
     for entry in misses:
         if not {"test", "figure", "reason"} <= set(entry):
             raise pytest.UsageError(f"{MISSES}: every miss needs test, figure and reason")
         listed[entry["test"]] = entry
-    collected = {item.nodeid for item in items}
     files = {nodeid.split("::")[0] for nodeid in collected}
     stale = [test for test in listed if test.split("::")[0] in files and test not in collected]
     if stale:
         raise pytest.UsageError(f"{MISSES}: no such test {', '.join(stale)}")
+    return listed
+
+
+def pytest_collection_modifyitems(config, items):
+    listed = listed_misses(MISSES.read_text(), {item.nodeid for item in items})
     for item in items:
         entry = listed.get(item.nodeid)
         if entry:

@@ -133,6 +133,18 @@ def test_table_of_another_width_fails(tmp_path):
         tables.load("nfet_g5v0d10v5", "tt", tmp_path)
 
 
+def test_table_of_another_device_fails(tmp_path):
+    (tmp_path / "pfet_g5v0d10v5_tt.csv").write_text((CASES / "good.csv").read_text())
+    with pytest.raises(TableError, match="holds sky130_fd_pr__nfet_g5v0d10v5 at tt, not sky130_fd_pr__pfet"):
+        tables.load("pfet_g5v0d10v5", "tt", tmp_path)
+
+
+def test_table_of_another_grid_fails(tmp_path):
+    (tmp_path / "nfet_g5v0d10v5_tt.csv").write_text((CASES / "good.csv").read_text())
+    with pytest.raises(TableError, match="its l axis is not the grid of this version"):
+        tables.load("nfet_g5v0d10v5", "tt", tmp_path)
+
+
 def test_missing_output_fails(tiny_grid, tmp_path):
     with pytest.raises(TableError, match="ngspice wrote no sweep output"):
         sweep.parse(tmp_path / sweep.OUTPUT, grid.DEVICES["nfet_g5v0d10v5"])
