@@ -27,6 +27,8 @@ DESIGN_BIAS = (0.87, 0.6)
 DESIGN_LENGTHS = (0.5, 1.0, 4.0)
 DESIGN_GM_ID = (6, 10, 14)
 RATIO_GM_ID = (3, 5, 8, 10, 15, 20, 25)
+RATIO_DENSITIES = (1e-9, 1e-8)        # A/um, weak inversion
+PLATEAU_LENGTH = 4.0
 PARAMETERS = ("id", "gm", "gds", "vth")
 
 
@@ -206,17 +208,19 @@ def design_study(fine_runs):
 def ratio_study():
     print("## gm at ff over gm at ss at fixed ID/W")
     print()
-    print("ID/W is taken from the tt table at the gm/ID of each column, VDS 1 V, VSB 0 V.")
+    print("ID/W is taken from the tt table at the gm/ID of each column, or given in A/um, VDS 1 V, VSB 0 V.")
     for name in tables.DEVICES:
         typical, slow, fast = (tables.load(name, process) for process in ("tt", "ss", "ff"))
         print()
-        print(f"| {name} L (um) | " + " | ".join(f"{gm_id} S/A" for gm_id in RATIO_GM_ID) + " |")
-        print("|---|" + "---|" * len(RATIO_GM_ID))
+        print(f"| {name} L (um) | " + " | ".join(f"{gm_id} S/A" for gm_id in RATIO_GM_ID) + " | "
+              + " | ".join(f"{density:g} A/um" for density in RATIO_DENSITIES) + " |")
+        print("|---|" + "---|" * (len(RATIO_GM_ID) + len(RATIO_DENSITIES)))
         for length in GRID_LENGTHS:
             cells = []
-            for gm_id in RATIO_GM_ID:
+            targets = [("gm_id", gm_id) for gm_id in RATIO_GM_ID] + [("density", d) for d in RATIO_DENSITIES]
+            for kind, target in targets:
                 try:
-                    density = typical.at_gm_id(gm_id, length, 1.0, 0.0).id_w
+                    density = typical.at_gm_id(target, length, 1.0, 0.0).id_w if kind == "gm_id" else target
                     ratio = (fast.at_current_density(density, length, 1.0, 0.0).gm_w
                              / slow.at_current_density(density, length, 1.0, 0.0).gm_w)
                     cells.append(f"{ratio:.2f}")
@@ -224,7 +228,42 @@ def ratio_study():
                     cells.append("-")
             print(f"| {length:g} | " + " | ".join(cells) + " |")
     print()
-    print("A dash marks a gm/ID that one of the three tables does not reach at that length.")
+    print("A dash marks a target that one of the three tables does not reach at that length.")
+    print()
+
+
+# CUT-OFF AND THE PLATEAU
+
+def cutoff_study():
+    print("## Cut-off")
+    print()
+    print("Grid points where the model gives gm = 0 or a negative gmb, and the largest drain current among them.")
+    print()
+    print("| device | process | gm = 0 | gmb < 0 | largest ID (A) |")
+    print("|---|---|---|---|---|")
+    for name in tables.DEVICES:
+        for process in ("tt", "ss", "ff"):
+            values = tables.load(name, process).values.reshape(-1, len(tables.FIGURES))
+            zero = values[:, tables.FIGURES.index("gm")] <= 0
+            negative = values[:, tables.FIGURES.index("gmb")] < 0
+            either = zero | negative
+            largest = f"{values[either, 0].max():.2g}" if either.any() else "-"
+            print(f"| {name} | {process} | {int(zero.sum())} | {int(negative.sum())} | {largest} |")
+    print()
+
+    table = tables.load("nfet_g5v0d10v5", "ff")
+    length = list(table.axes["l"]).index(PLATEAU_LENGTH)
+    drain = list(table.axes["vds"]).index(1.0)
+    rows = table.values[length, 0, drain]
+    print(f"gm/ID of nfet_g5v0d10v5 at ff, L {PLATEAU_LENGTH:g} um, VDS 1 V, VSB 0 V:")
+    print()
+    print("| VGS (V) | ID/W (A/um) | gm/ID (S/A) |")
+    print("|---|---|---|")
+    for index, gate in enumerate(table.axes["vgs"]):
+        if 0.4 <= gate <= 1.0:
+            current = rows[index, tables.FIGURES.index("id")]
+            print(f"| {gate:.2f} | {current / table.width:.2g} | "
+                  f"{rows[index, tables.FIGURES.index('gm')] / current:.1f} |")
     print()
 
 
@@ -244,6 +283,7 @@ def main():
     length_study(length_runs)
     design_study(fine_runs)
     ratio_study()
+    cutoff_study()
 
 
 if __name__ == "__main__":
