@@ -51,7 +51,7 @@ Review of the plan
      - major
      - Reading the ss table at ff moves gm at fixed current density by only 1.30x to 1.50x, so a tolerance set to catch a factor of 2 misses the fault.
      - ``gomsa predict`` tolerances of ±20 % on gm and GBW and ±3 dB on gain.
-     - Partly covered. The tables give gm at ff over gm at ss, at the same ID/W and L, of 1.37 to 1.51 for the NMOS over all eight lengths, gm/ID from 3 S/A to 15 S/A and 1 nA/µm to 10 nA/µm, against a test bar of 1.3 (``tests/test_tables_check.py``). The PMOS falls to 1.27 (``doc/studies/tables.md``). Still open (``gomsa:predict``, ``gomsa:faults:ss_read_as_ff``): the patched lookup moving every predicted gm at ff_3v0 by at least 1.3x.
+     - Partly covered. The tables give gm at ff over gm at ss, at the same ID/W and L, of 1.37 to 1.55 for the NMOS over all eight lengths, gm/ID from 3 S/A to 15 S/A and 1 nA/µm to 10 nA/µm (``make table-study`` at 2e830ef). ``tests/test_tables_check.py`` holds the least of them above 1.3. The PMOS falls to 1.27. Still open (``gomsa:predict``, ``gomsa:faults:ss_read_as_ff``): the patched lookup moving every predicted gm at ff_3v0 by at least 1.3x.
    * - 8
      - major
      - ``ota`` has ports ``PHI1B`` and ``PHI2B`` but ``mdac_sc`` had none, so the PMOS halves of the CMFB switches floated in ``mdac``. LVS cannot see a gate that floats in the schematic too.
@@ -99,7 +99,7 @@ Second review of the plan
 gm/ID tables
 ------------
 
-The tables of ``gomsa tables`` were checked against fresh ngspice runs by the unit tests (``tests/test_tables_check.py``) and by ``make table-study`` (``doc/studies/tables.md``, commit e806fb7). Each row is a finding of those runs and what we did about it. Misses stay in ``tests/misses.toml``.
+The tables of ``gomsa tables`` were checked against fresh ngspice runs by the unit tests (``tests/test_tables_check.py``) and by ``make table-study`` (``doc/studies/tables.md``, commit 2e830ef). Each row is a finding of those runs and what we did about it. Misses stay in ``tests/misses.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +110,7 @@ The tables of ``gomsa tables`` were checked against fresh ngspice runs by the un
      - what we did
      - cover
    * - T1
-     - Deep in cut-off at ff and -40 °C the model returns gm = 0 and a slightly negative gmb at 1e-20 A, so gm cannot be interpolated in its logarithm.
+     - Deep in cut-off at ff and -40 °C the NMOS model returns gm = 0 at 39 grid points and a negative gmb at 780, all at 1.3e-19 A or less, so gm cannot be interpolated in its logarithm.
      - Interpolation runs in log(ID) and in the ratios gm/ID, gds/ID and gmb/ID. The tables must hold ID, gds, the capacitances, vth and vdsat above zero and gm at zero or above.
      - Garbled-input tests on the CSV reader and on the simulator output (``tests/test_tables_csv.py``, ``tests/test_tables_build.py``).
    * - T2
@@ -118,7 +118,7 @@ The tables of ``gomsa tables`` were checked against fresh ngspice runs by the un
      - Design lookups solve for VGS on each neighbouring grid slice and interpolate the figures at the target gm/ID or current density. The worst ID/W error fell to 3.0 %.
      - ``test_design_lookups_match_a_fine_sweep`` at 0.5 µm, 1 µm and 4 µm: ID/W, fT and gm/gds within 5 %, VGS within 5 mV, all six device and process pairs.
    * - T3
-     - The kit's length bins bend log(ID) against L. Between grid lengths below 1 µm no interpolation along L holds 3 % in weak inversion (up to 26 % in ID and 38 % in gds). At the unit tests' point (0.7 µm) the PMOS at ff reads ID 8.2 % and gm 4.1 % high, and design lookups at 0.7 µm miss gm/gds by up to 9 % or VGS by up to 6.2 mV.
+     - The kit's length bins bend log(ID) against L. Between grid lengths below 1 µm no interpolation along L holds 3 % in weak inversion (up to 26 % in ID and 38 % in gds). At the unit tests' point (0.7 µm) the PMOS at ff reads ID 8.2 % and gm 4.1 % high, and design lookups at 0.7 µm miss gm/gds by up to 9 % or VGS by up to 6.2 mV (``make check`` at e806fb7). The other figures come from ``make table-study``.
      - Linear interpolation in log L is kept, since splines, 1/L and 1/L² axes and alignment by overdrive did no better. The sizer takes its lengths from the grid.
      - Listed misses in ``tests/misses.toml``: the two point rows of the PMOS at ff and the 0.7 µm design lookups at all six pairs.
    * - T4
@@ -126,7 +126,7 @@ The tables of ``gomsa tables`` were checked against fresh ngspice runs by the un
      - The sizer keeps fingers at 5 µm or wider, or a narrow-device table is added.
      - ``test_width_scaled_table_gives_gm_at_fixed_current_density``. The four misses at 0.8 µm are listed.
    * - T5
-     - At ff and -40 °C the NMOS has a gm/ID plateau near 22 S/A below threshold with a small hump, so one gm/ID can have more than one VGS. Below 0.1 nA/µm gm/ID climbs on the cut-off flank above q/kT.
+     - At ff and -40 °C the NMOS has a gm/ID plateau below threshold, 22.0 S/A to 23.5 S/A from 0.5 V to 0.85 V at 4 µm, with a small hump, so one gm/ID can have more than one VGS. Below 0.1 nA/µm gm/ID climbs on the cut-off flank above q/kT.
      - Design lookups take the highest VGS that meets the target and ignore gate voltages below 0.1 nA/µm.
      - Made-up curves with two humps in both orders, and the floor just above and below (``tests/test_tables_csv.py``).
    * - T6

@@ -200,7 +200,7 @@ class Table:
     exponentials in VGS and power laws in L exactly, which matters in weak
     inversion, where a 50 mV step changes it fourfold. gm itself is not taken
     in log, because deep in cut-off at -40 C the model returns gm = 0 and a
-    slightly negative gmb at 1e-20 A.
+    negative gmb at 1e-19 A and less.
 
     Design lookups (at a gm/ID or a current density) solve for VGS on each
     neighbouring grid slice of L, VSB and VDS and interpolate the figures at

@@ -51,11 +51,11 @@ Each table is `build/tables/DEVICE_PROCESS.csv`, for example `build/tables/nfet_
 
 ![gm/ID charts of the NMOS at tt](doc/gmid_nfet_g5v0d10v5.png)
 
-The charts of both devices are written by `make png` (`gomsa tables-plot`). Three limits of the tables came out of the tests (`doc/design_review.rst`, table findings):
+The charts of both devices are written by `make png` (`gomsa tables-plot`). Three limits of the tables came out of the tests and of `make table-study` (`doc/design_review.rst`, table findings, with the runs that gave each figure):
 
 - Between grid lengths below 1 µm, the kit's length bins make interpolation coarse. The sizer takes its lengths from the grid.
 - Fingers narrower than about 5 µm are not described by the width-scaled 10 µm table. At 0.8 µm, gm is up to 11 % below it.
-- At ff and -40 °C the NMOS has a gm/ID plateau near 22 S/A below threshold with a small hump, so a target gm/ID there can have more than one gate voltage. The design lookups take the highest.
+- At ff and -40 °C the NMOS has a gm/ID plateau of 22 S/A to 23.5 S/A below threshold with a small hump, so a target gm/ID there can have more than one gate voltage. The design lookups take the highest.
 
 ## Commands
 

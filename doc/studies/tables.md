@@ -8,11 +8,11 @@ From the checkout root, after `make`:
 
     make table-study
 
-`studies/tables/run.py` runs 18 ngspice decks, two at a time with one thread each, under `build/studies/tables/`, and prints the tables below. It took 1 min 49 s on this machine. The figures below come from that run at commit e806fb7 on 2026-12-20.
+`studies/tables/run.py` runs 18 ngspice decks, two at a time with one thread each, under `build/studies/tables/`, and prints the tables below. It took 1 min 31 s on this machine. The figures below come from that run at commit 2e830ef on 2026-12-20.
 
 - Length decks have the eight grid lengths and seven lengths between them (0.55 µm to 3.5 µm) as separate 10 µm instances. The gate is swept in 50 mV steps at two drain and bulk levels, at tt, ss and ff for both devices.
 - Design decks have 10 µm devices of 0.5 µm, 1 µm and 4 µm, swept in 1 mV steps at VDS 0.87 V and VSB 0.6 V, both off the grid.
-- The corner ratio is read from the built tables alone.
+- The corner ratio, the cut-off points and the plateau are read from the built tables alone.
 
 ## Length interpolation
 
@@ -61,30 +61,62 @@ A design lookup returns the bias at a target gm/ID. The first version built the 
 
 ## gm at ff over gm at ss
 
-The fault `ss_read_as_ff` will make the lookup return the ss table at ff, and `gomsa predict` must see that through its ±20 % tolerance on gm. The table gives gm at ff over gm at ss at the same ID/W and L. ID/W comes from the tt table at the gm/ID of each column, with VDS 1 V and VSB 0 V.
+The fault `ss_read_as_ff` will make the lookup return the ss table at ff, and `gomsa predict` must see that through its ±20 % tolerance on gm. The table gives gm at ff over gm at ss at the same ID/W and L. ID/W comes from the tt table at the gm/ID of each column, or is given in A/µm in the last two columns, with VDS 1 V and VSB 0 V.
 
-| nfet_g5v0d10v5 L (µm) | 3 S/A | 5 S/A | 8 S/A | 10 S/A | 15 S/A | 20 S/A | 25 S/A |
-|---|---|---|---|---|---|---|---|
-| 0.5 | 1.42 | 1.46 | 1.50 | 1.51 | 1.48 | - | - |
-| 0.6 | 1.37 | 1.40 | 1.43 | 1.45 | 1.47 | - | - |
-| 0.8 | 1.40 | 1.41 | 1.43 | 1.44 | 1.47 | - | - |
-| 1 | 1.44 | 1.45 | 1.46 | 1.47 | 1.49 | - | - |
-| 1.5 | 1.44 | 1.44 | 1.46 | 1.46 | 1.49 | - | - |
-| 2 | 1.45 | 1.44 | 1.45 | 1.46 | 1.49 | - | - |
-| 3 | 1.46 | 1.44 | 1.45 | 1.45 | 1.48 | - | - |
-| 4 | 1.46 | 1.44 | 1.44 | 1.45 | 1.48 | - | - |
+| nfet_g5v0d10v5 L (µm) | 3 S/A | 5 S/A | 8 S/A | 10 S/A | 15 S/A | 20 S/A | 25 S/A | 1e-09 A/µm | 1e-08 A/µm |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.5 | 1.42 | 1.46 | 1.50 | 1.51 | 1.48 | - | - | 1.55 | 1.55 |
+| 0.6 | 1.37 | 1.40 | 1.43 | 1.45 | 1.47 | - | - | 1.54 | 1.53 |
+| 0.8 | 1.40 | 1.41 | 1.43 | 1.44 | 1.47 | - | - | 1.54 | 1.54 |
+| 1 | 1.44 | 1.45 | 1.46 | 1.47 | 1.49 | - | - | 1.54 | 1.54 |
+| 1.5 | 1.44 | 1.44 | 1.46 | 1.46 | 1.49 | - | - | 1.54 | 1.54 |
+| 2 | 1.45 | 1.44 | 1.45 | 1.46 | 1.49 | - | - | 1.54 | 1.54 |
+| 3 | 1.46 | 1.44 | 1.45 | 1.45 | 1.48 | - | - | 1.52 | 1.54 |
+| 4 | 1.46 | 1.44 | 1.44 | 1.45 | 1.48 | - | - | 1.50 | 1.53 |
 
-| pfet_g5v0d10v5 L (µm) | 3 S/A | 5 S/A | 8 S/A | 10 S/A | 15 S/A | 20 S/A | 25 S/A |
-|---|---|---|---|---|---|---|---|
-| 0.5 | 1.40 | 1.35 | 1.31 | 1.30 | 1.34 | 1.48 | - |
-| 0.6 | 1.39 | 1.34 | 1.32 | 1.33 | 1.38 | 1.51 | - |
-| 0.8 | 1.37 | 1.31 | 1.30 | 1.31 | 1.36 | 1.51 | - |
-| 1 | 1.38 | 1.34 | 1.31 | 1.32 | 1.37 | 1.49 | - |
-| 1.5 | 1.37 | 1.33 | 1.29 | 1.28 | 1.30 | 1.39 | - |
-| 2 | 1.35 | 1.32 | 1.29 | 1.28 | 1.28 | 1.34 | - |
-| 3 | 1.36 | 1.31 | 1.27 | 1.27 | 1.32 | 1.45 | - |
-| 4 | 1.36 | 1.30 | 1.27 | 1.28 | 1.34 | 1.49 | - |
+| pfet_g5v0d10v5 L (µm) | 3 S/A | 5 S/A | 8 S/A | 10 S/A | 15 S/A | 20 S/A | 25 S/A | 1e-09 A/µm | 1e-08 A/µm |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.5 | 1.40 | 1.35 | 1.31 | 1.30 | 1.34 | 1.48 | - | 1.51 | 1.47 |
+| 0.6 | 1.39 | 1.34 | 1.32 | 1.33 | 1.38 | 1.51 | - | 1.53 | 1.51 |
+| 0.8 | 1.37 | 1.31 | 1.30 | 1.31 | 1.36 | 1.51 | - | 1.52 | 1.50 |
+| 1 | 1.38 | 1.34 | 1.31 | 1.32 | 1.37 | 1.49 | - | 1.51 | 1.49 |
+| 1.5 | 1.37 | 1.33 | 1.29 | 1.28 | 1.30 | 1.39 | - | 1.47 | 1.39 |
+| 2 | 1.35 | 1.32 | 1.29 | 1.28 | 1.28 | 1.34 | - | 1.42 | 1.32 |
+| 3 | 1.36 | 1.31 | 1.27 | 1.27 | 1.32 | 1.45 | - | 1.47 | 1.39 |
+| 4 | 1.36 | 1.30 | 1.27 | 1.28 | 1.34 | 1.49 | - | 1.49 | 1.41 |
 
-A dash marks a gm/ID that one of the three tables does not reach at that length above 0.1 nA/µm. The NMOS stays between 1.37 and 1.51, so the fault moves every NMOS gm by more than the 1.3 that the plan counts on. The PMOS falls to 1.27 near gm/ID of 8 to 10 S/A at long lengths. That is still outside the ±20 % tolerance of `gomsa predict`, but with little to spare.
+A dash marks a target that one of the three tables does not reach at that length above 0.1 nA/µm. The NMOS stays between 1.37 and 1.55, so the fault moves every NMOS gm by more than the 1.3 that the plan counts on. The PMOS falls to 1.27 near gm/ID of 8 to 10 S/A at long lengths. That is still outside the ±20 % tolerance of `gomsa predict`, but with little to spare.
+
+## Cut-off and the ff plateau
+
+The model gives gm = 0 or a negative gmb only for the NMOS at ff and -40 °C, and only deep in cut-off. This is why gm is interpolated as gm/ID and not in its logarithm.
+
+| device | process | gm = 0 | gmb < 0 | largest ID (A) |
+|---|---|---|---|---|
+| nfet_g5v0d10v5 | tt | 0 | 0 | - |
+| nfet_g5v0d10v5 | ss | 0 | 0 | - |
+| nfet_g5v0d10v5 | ff | 39 | 780 | 1.3e-19 |
+| pfet_g5v0d10v5 | tt | 0 | 0 | - |
+| pfet_g5v0d10v5 | ss | 0 | 0 | - |
+| pfet_g5v0d10v5 | ff | 0 | 0 | - |
+
+Below threshold the same NMOS has a plateau with a small hump, so one gm/ID can have more than one VGS. The design lookups take the highest. The run printed gm/ID at L 4 µm, VDS 1 V and VSB 0 V:
+
+| VGS (V) | ID/W (A/µm) | gm/ID (S/A) |
+|---|---|---|
+| 0.40 | 1.1e-12 | 24.4 |
+| 0.45 | 3.6e-12 | 22.8 |
+| 0.50 | 1.1e-11 | 22.2 |
+| 0.55 | 3.3e-11 | 22.0 |
+| 0.60 | 1e-10 | 22.0 |
+| 0.65 | 3e-10 | 22.0 |
+| 0.70 | 9.1e-10 | 22.3 |
+| 0.75 | 2.8e-09 | 22.8 |
+| 0.80 | 9e-09 | 23.5 |
+| 0.85 | 2.9e-08 | 23.3 |
+| 0.90 | 8.8e-08 | 20.3 |
+| 0.95 | 2.2e-07 | 15.9 |
+| 1.00 | 4.4e-07 | 12.2 |
+
 
 Below 0.1 nA/µm the model's gm/ID climbs on the cut-off flank. In the tt table the NMOS of 2 µm at VDS 1 V and VSB 1.5 V reads 40.3 S/A for VGS up to 0.2 V, above q/kT (38.7 S/A at 27 °C), at 1e-19 A/µm and less. Those current densities carry no bias of this design, so the design lookups ignore gate voltages below 0.1 nA/µm.
