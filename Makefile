@@ -2,15 +2,17 @@ PYTHON ?= python3.11
 VENV := .venv
 BIN := $(VENV)/bin
 SIZES := specs/placeholders.toml
+SPEC := specs/stage1.toml
+PLAN := build/plan/stage1.json
 CELLS := pair caparray
 
 # an empty HOME must do
 export PIP_CACHE_DIR := $(CURDIR)/build/cache/pip
 export MPLCONFIGDIR := $(CURDIR)/build/cache/matplotlib
 
-.PHONY: all check test signoff png review2 table-study clean
+.PHONY: all check test signoff png review2 table-study plan-study clean
 
-all: $(VENV)/.installed build/tables/.built build/netlist build/gds
+all: $(VENV)/.installed build/tables/.built $(PLAN) build/netlist build/gds
 
 GOMSA := $(BIN)/python -m gomsa
 
@@ -26,12 +28,16 @@ build/tables/.built: $(VENV)/.installed signoff/mdac.limits.toml gomsa/corners.p
 	$(GOMSA) tables
 	touch $@
 
-build/netlist: $(VENV)/.installed $(SIZES) $(wildcard gomsa/*.py gomsa/cells/*.py gomsa/netlist/*.py gomsa/netlist/templates/*)
-	$(GOMSA) netlist --sizes $(SIZES) --out $@ $(CELLS)
+# the plan and its P(delta) chart, which is committed
+$(PLAN): $(VENV)/.installed $(SPEC) signoff/mdac.limits.toml gomsa/cli.py gomsa/planner.py gomsa/plan_plot.py gomsa/mim.py gomsa/spec.py gomsa/corners.py gomsa/cells/caparray.py
+	$(GOMSA) plan $(SPEC) --out $(@D) --chart doc/planner_power.png
+
+build/netlist: $(VENV)/.installed $(SIZES) $(PLAN) $(wildcard gomsa/*.py gomsa/cells/*.py gomsa/netlist/*.py gomsa/netlist/templates/*)
+	$(GOMSA) netlist --sizes $(SIZES) --plan $(PLAN) --out $@ $(CELLS)
 	touch $@
 
-build/gds: $(VENV)/.installed $(SIZES) $(wildcard gomsa/*.py gomsa/cells/*.py gomsa/layout/*.py)
-	$(GOMSA) layout --sizes $(SIZES) --out $@ $(CELLS)
+build/gds: $(VENV)/.installed $(SIZES) $(PLAN) $(wildcard gomsa/*.py gomsa/cells/*.py gomsa/layout/*.py)
+	$(GOMSA) layout --sizes $(SIZES) --plan $(PLAN) --out $@ $(CELLS)
 	touch $@
 
 test: all
@@ -55,6 +61,10 @@ review2:
 # outside CI: length interpolation, design lookups and the corner ratio of the tables
 table-study: build/tables/.built
 	$(BIN)/python studies/tables/run.py
+
+# outside CI: the stage-1 capacitors against Cp, n and the hold-noise factor
+plan-study: $(VENV)/.installed
+	$(BIN)/python studies/planner/run.py
 
 clean:
 	rm -rf build

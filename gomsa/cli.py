@@ -2,12 +2,16 @@
 
 import argparse
 import importlib
+import json
 import os
 import sys
+from pathlib import Path
 
 from gomsa import corners, netlist, sizes
 
 CELLS = ("pair", "caparray")
+PLANNED = ("caparray",)  # cells whose parameters come from the plan, not the sizes file
+PLAN = "build/plan/stage1.json"
 
 
 def _cell(name):
@@ -15,6 +19,17 @@ def _cell(name):
 
 
 def _params(args, name):
+    if name in PLANNED:
+        path = Path(args.plan)
+        if not path.is_file():
+            raise ValueError(f"{path}: plan not found; gomsa plan writes it")
+        try:
+            data = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise ValueError(f"{path}: not valid JSON ({error})") from None
+        if not isinstance(data.get(name), dict):
+            raise ValueError(f"{path}: the plan has no {name} table")
+        return _cell(name).Params.from_table(data[name])
     data = sizes.load(args.sizes)
     return _cell(name).Params.from_table(sizes.cell_table(data, name, args.sizes))
 
@@ -34,6 +49,51 @@ def cmd_layout(args):
         path = f"{args.out}/{name}.gds"
         write_gds(design, path, name)
         print(f"layout {name}: {path}")
+
+
+def _rounded(value, digits=6):
+    if isinstance(value, float):
+        return float(f"{value:.{digits}g}")
+    if isinstance(value, dict):
+        return {key: _rounded(item, digits) for key, item in value.items()}
+    if isinstance(value, list):
+        return [_rounded(item, digits) for item in value]
+    return value
+
+
+def cmd_plan(args):
+    from gomsa import mim, plan_plot, planner, spec
+    from gomsa.cells import caparray
+
+    stage = spec.load(args.spec)
+    wmin, wmax, lmin, lmax = caparray.size_limits()
+    record = planner.plan(stage, mim.load(), (max(wmin, lmin), min(wmax, lmax)))
+    record["generator"] = f"gomsa plan {args.spec}"
+    optima = [planner.Optimum(**item) for item in record["power"]["configurations"]]
+    for item in optima:
+        print(f"configuration {item.configuration}: optimum delta {item.delta:.4f}, "
+              f"P = {item.power:.4f} ({item.relative:.3f} of P at delta = 1)")
+    chosen, capacitors, next_stage = record["power"]["chosen"], record["capacitors"], record["next_stage"]
+    print(f"chosen: configuration {chosen}, next stage at {next_stage['scale']:.4f} of stage 1")
+
+    noise = record["noise"]["at_corner"]
+    print(f"Cs = Cf = {capacitors['cs_pf']:.4f} pF nominal, {capacitors['cs_at_corner_pf']:.4f} pF at the "
+          f"{capacitors['mim_corner']} MIM corner: {capacitors['units']} units of "
+          f"{capacitors['unit_side_um']:g} x {capacitors['unit_side_um']:g} um ({capacitors['unit_ff']:.2f} fF)")
+    print(f"noise at {noise['temp_c']:g} C, {capacitors['mim_corner']} MIM corner, input-referred: "
+          f"switches {noise['switches_uv']:.1f} uV, OTA phi1 sample {noise['ota_sample_uv']:.1f} uV, "
+          f"OTA phi2 hold {noise['ota_hold_uv']:.1f} uV, total {noise['total_uv']:.1f} uV "
+          f"(target {record['noise']['target_uv']:g} uV)")
+    print(f"beta {noise['beta']:.4f}, Ceff {noise['ceff_pf']:.4f} pF, next-stage load {next_stage['load_pf']:.4f} pF "
+          f"a side; 3-sigma gain error {capacitors['gain_error_3sigma_pct']:.4f} % "
+          f"(row {capacitors['gain_error_limit_pct']:g} %)")
+
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / f"{Path(args.spec).stem}.json"
+    path.write_text(json.dumps(_rounded(record), indent=2) + "\n")
+    print(f"plan: {path}")
+    print(f"chart: {plan_plot.chart(optima, stage.stages, args.chart)}")
 
 
 def cmd_tables(args):
@@ -60,9 +120,16 @@ def main(argv=None):
     for name, function, out in (("netlist", cmd_netlist, "build/netlist"), ("layout", cmd_layout, "build/gds")):
         sub = commands.add_parser(name)
         sub.add_argument("--sizes", default="specs/placeholders.toml")
+        sub.add_argument("--plan", default=PLAN, help="plan of the cells that the planner sizes")
         sub.add_argument("--out", default=out)
         sub.add_argument("cells", nargs="*", default=list(CELLS), metavar="CELL")
         sub.set_defaults(function=function)
+
+    sub = commands.add_parser("plan", help="capacitor scaling and the stage capacitors")
+    sub.add_argument("spec", metavar="SPEC")
+    sub.add_argument("--out", default="build/plan")
+    sub.add_argument("--chart", default="doc/planner_power.png")
+    sub.set_defaults(function=cmd_plan)
 
     sub = commands.add_parser("tables", help="gm/ID tables of both thick-oxide devices")
     sub.add_argument("--limits", default=str(corners.LIMITS))

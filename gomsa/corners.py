@@ -1,8 +1,9 @@
 """Corners of the specification, read from the locked limits file."""
 
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from gomsa.files import read_toml
 
 LIMITS = Path("signoff/mdac.limits.toml")
 
@@ -21,12 +22,7 @@ class Corner:
 
 def load(path=LIMITS):
     path = Path(path)
-    if not path.is_file():
-        raise CornerError(f"{path}: limits file not found")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise CornerError(f"{path}: not valid TOML ({error})") from None
+    data = read_toml(path, "limits file", CornerError)
 
     entries = data.get("corner")
     if not isinstance(entries, list) or not entries:

@@ -1,7 +1,6 @@
 """Reading the sizes file that drives the netlist and layout generators."""
 
-import tomllib
-from pathlib import Path
+from gomsa.files import read_toml
 
 KITS = ("sky130",)
 
@@ -11,13 +10,7 @@ class SizesError(ValueError):
 
 
 def load(path):
-    path = Path(path)
-    if not path.is_file():
-        raise SizesError(f"{path}: sizes file not found")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SizesError(f"{path}: not valid TOML ({error})") from None
+    data = read_toml(path, "sizes file", SizesError)
     kit = data.get("kit")
     if kit not in KITS:
         raise SizesError(f"{path}: kit {kit!r} has no technology here, only {', '.join(KITS)}")

@@ -41,6 +41,19 @@ def instance_name(width, length):
     return f"w{width:g}l{length:g}".replace(".", "p")
 
 
+def run_ngspice(folder, name, deck, spiceinit=sweep.SPICEINIT):
+    """Run one deck in batch mode on one thread and return its log."""
+    (folder / ".spiceinit").write_text(spiceinit)
+    (folder / name).write_text(deck)
+    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    log = result.stdout + result.stderr
+    (folder / "ngspice.out").write_text(log)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice exited {result.returncode} in {folder}")
+    return log
+
+
 def _check_deck(device, process, temp):
     template = jinja2.Template((CASES / "tables" / "check.spice.j2").read_text(),
                                trim_blocks=True, lstrip_blocks=True, undefined=jinja2.StrictUndefined)
@@ -60,14 +73,7 @@ def _run_check(device, process, temp):
     folder.mkdir(parents=True, exist_ok=True)
     for name in ("off_grid.txt", "on_grid.txt"):
         (folder / name).unlink(missing_ok=True)
-    (folder / ".spiceinit").write_text(sweep.SPICEINIT)
-    (folder / "check.spice").write_text(_check_deck(device, process, temp))
-    result = subprocess.run(["ngspice", "-b", "check.spice"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    log = result.stdout + result.stderr
-    (folder / "ngspice.out").write_text(log)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice exited {result.returncode} in {folder}")
+    log = run_ngspice(folder, "check.spice", _check_deck(device, process, temp))
 
     operating_point = {}
     for parameter in PARAMETERS:

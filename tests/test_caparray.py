@@ -1,4 +1,5 @@
 from collections import Counter
+import json
 import math
 from pathlib import Path
 
@@ -13,7 +14,7 @@ from gomsa.layout.export import write_gds
 from gomsa.layout.layers import gds
 
 CASES = Path(__file__).parent / "cases"
-PLACEHOLDERS = Path(__file__).parents[1] / "specs" / "placeholders.toml"
+PLAN = Path(__file__).parents[1] / "build" / "plan" / "stage1.json"
 PLATES = {
     ("SUMP", "BSP"): "CSP",
     ("SUMP", "BFP"): "CFP",
@@ -96,12 +97,13 @@ def test_netlist_puts_the_top_plate_first():
     assert ".subckt caparray SUMP SUMN BSP BFP BSN BFN VSS" in text
     devices = [line.split() for line in text.splitlines() if line.startswith("X")]
     assert [line[:3] for line in devices] == [
-        ["XCSP", "SUMP", "BSP"],
-        ["XCFP", "SUMP", "BFP"],
-        ["XCSN", "SUMN", "BSN"],
-        ["XCFN", "SUMN", "BFN"],
+        [f"X{name}_{unit}", top, bottom]
+        for name, top, bottom in (("CSP", "SUMP", "BSP"), ("CFP", "SUMP", "BFP"),
+                                  ("CSN", "SUMN", "BSN"), ("CFN", "SUMN", "BFN"))
+        for unit in range(4)
     ]
-    assert all(line[3:] == ["sky130_fd_pr__cap_mim_m3_1", "w=4.5", "l=6", "m=4"] for line in devices)
+    # one instance a unit, never m, so that every unit draws its own mismatch
+    assert all(line[3:] == ["sky130_fd_pr__cap_mim_m3_1", "w=4.5", "l=6"] for line in devices)
 
 
 # TEMPLATE AND GRIDS
@@ -161,11 +163,13 @@ def _units(path):
     return units
 
 
-@pytest.fixture(scope="module", params=[PLACEHOLDERS, CASES / "caparray_4um.toml", "smallest"])
+@pytest.fixture(scope="module", params=["plan", CASES / "caparray_4um.toml", "smallest"])
 def built(request, tmp_path_factory):
     if request.param == "smallest":
         wmin, _wmax, lmin, _lmax = size_limits()
         params = Params.from_table({"unit_w": wmin, "unit_l": lmin, "units": 2})
+    elif request.param == "plan":
+        params = Params.from_table(json.loads(PLAN.read_text())["caparray"])
     else:
         params = Params.from_table(sizes.cell_table(sizes.load(request.param), "caparray"))
     path = tmp_path_factory.mktemp("caparray") / "caparray.gds"

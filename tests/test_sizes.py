@@ -6,7 +6,8 @@ from gomsa import cli, sizes
 def test_placeholder_file_loads_and_says_so():
     data = sizes.load("specs/placeholders.toml")
     assert data["status"] == "placeholder"
-    assert {"pair", "caparray"} <= set(data)
+    assert "pair" in data
+    assert "caparray" not in data  # the plan sizes it
 
 
 def test_missing_file_fails(tmp_path):

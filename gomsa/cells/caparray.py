@@ -7,6 +7,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from gomsa.files import check_keys
+
 DEVICE = "sky130_fd_pr__cap_mim_m3_1"
 CAPACITORS = ("CSP", "CFP", "CSN", "CFN")
 KEYS = ("unit_w", "unit_l", "units")
@@ -62,12 +64,7 @@ class Params:
     def from_table(cls, table):
         if not isinstance(table, dict):
             raise ValueError(f"caparray: expected a table of {', '.join(KEYS)}, got {type(table).__name__}")
-        missing = [key for key in KEYS if key not in table]
-        if missing:
-            raise ValueError(f"caparray: missing key {', '.join(missing)}; keys are {', '.join(KEYS)}")
-        unknown = sorted(key for key in table if key not in KEYS)
-        if unknown:
-            raise ValueError(f"caparray: unknown key {', '.join(unknown)}; keys are {', '.join(KEYS)}")
+        check_keys(table, KEYS, "caparray", ValueError)
 
         units = table["units"]
         if isinstance(units, bool) or not isinstance(units, int):
