@@ -36,7 +36,7 @@ Review of the plan
      - major
      - The sampled noise is ``2kT(Cs+Cf+Cp)/(Cs+Cf)^2``, which gives 178 µV at ss and 85 °C and 189 µV at the low MIM corner. A short transient with unseeded noise would read above 200 µV in a quarter of runs.
      - The judged figure is deterministic, from extracted capacitances and ``.noise``. The planner aims at 170 µV or less at the low MIM corner and 85 °C.
-     - Not covered yet (``gomsa:planner``, ``mdac:spec:input_noise``, ``gomsa:studies:trnoise``). Planned: three identical runs at ss_3v0, and a seeded transient of 200 samples within 15 % in power.
+     - Partly covered. The planner holds the three input-referred terms (switches, the OTA's φ1 sample, its φ2 hold) to 170 µV at 85 °C with the MIM at the kit's low corner. ``Cs = Cf`` = 1.076 pF nominal (0.935 pF at the low corner) gives 169.2 µV (``doc/planner.md``, ``make`` at d180923). Each term is held to a hand calculation, and the MIM density and spread to ngspice (``tests/test_planner.py``, ``tests/test_mim.py``). Still open (``mdac:spec:input_noise``, ``gomsa:studies:trnoise``): the deterministic bench, three identical runs at ss_3v0, and a seeded transient of 200 samples within 15 % in power.
    * - 5
      - major
      - The offset budget left out the booster offsets and put the current sources below their saturation voltage. With σ = 1.8 mV, a 40-sample 3σ estimate exceeds 6 mV in 15 % of sample draws.
@@ -84,7 +84,7 @@ Second review of the plan
      - blocker
      - In φ1 the top plates sit at ``VCM`` and the OTA outputs are only shorted, so the capacitors never store the OTA offset. In φ2 it reaches the output as Vos/β, with β = 0.40. The allowed 6 mV becomes 3.8 LSB at the stage input, and a one-sigma part at 1.5 mV gives 0.95 LSB, against 0.5 LSB. ``mdac_residue`` runs without mismatch and would pass.
      - The OTA of φ1 is closed in unity gain so that ``Cs`` and ``Cf`` store its offset, with that phase's noise and stability in the budget. ``mdac_residue`` also runs over mismatch samples outside CI. This is the rule for the ``ota`` and ``mdac_sc`` cells when they are drawn.
-     - Not built yet (``mdac:spec:residue_error``, ``gomsa:studies:monte_carlo``). The case holds: the behavioural deck of ``make review2`` gives 0.95 LSB at 1.5 mV and 3.8 LSB at 6 mV with the plan's φ1, and 0.001 LSB with the OTA in unity gain. The costs of unity-gain φ1 (sampled OTA noise, φ1 settling, the open-loop gap from 46 ns to 49 ns) are not simulated yet.
+     - Partly covered. The case holds: the behavioural deck of ``make review2`` gives 0.95 LSB at 1.5 mV and 3.8 LSB at 6 mV with the plan's φ1, and 0.001 LSB with the OTA in unity gain. The planner's part is built: the noise budget carries the OTA's φ1 sample, ``(4/3) n kT/(Cs + Cf + Cp)`` referred to the input by ``(Cs + Cf + Cp)/(2 Cf)``, 90.4 µV at 85 °C and the low MIM corner, and that term moves ``Cs = Cf`` to 1.076 pF (``doc/planner.md``, ``make`` at d180923). Still open (``mdac:spec:residue_error``, ``gomsa:studies:monte_carlo``, ``gomsa:sizing``): the sizer's prediction of the φ1 noise and margin, the φ1 settling and the open-loop gap from 46 ns to 49 ns in simulation, and the residue bench over mismatch.
    * - R2.2
      - major
      - Sign-off runs the Monte Carlo rows at the two typical corners only, while the offset budget is set at ss and 85 °C. A σ that is 10 % higher at ss turns a 5.7 mV 3σ at tt into 6.3 mV.
@@ -94,7 +94,7 @@ Second review of the plan
      - major
      - A device simulated with instance ``m`` shares one mismatch draw among its copies, because ``m`` does not reach the model's ``mult``. Its σ then reads √m too high: 1.657 mV against 1.171 mV for the same 100 µm² as m = 2 (``make review2``). The netlists write each finger group with ``m``.
      - The offset and gain-error benches must give each device its true area in the mismatch term, by separate instances or by ``mult``, and the choice is checked against one sample of the extracted netlist.
-     - Not built yet (``mdac:spec:offset``).
+     - Partly covered. The ``caparray`` schematic writes every MIM unit as its own instance (``test_netlist_has_one_instance_a_unit_top_plate_first``), and Magic's extraction of the cell lists every unit apart (``signoff run`` at d180923). Still open (``mdac:spec:offset``): the OTA netlist and the offset and gain-error benches, with the check against one sample of the extracted netlist.
 
 gm/ID tables
 ------------

@@ -92,7 +92,7 @@ def test_unknown_key_fails():
         Params.from_table(_table(unit_area=36.0))
 
 
-def test_netlist_puts_the_top_plate_first():
+def test_netlist_has_one_instance_a_unit_top_plate_first():
     text = netlist.render("caparray", netlist_context(Params.from_table(_table(unit_w=4.5, units=4))))
     assert ".subckt caparray SUMP SUMN BSP BFP BSN BFN VSS" in text
     devices = [line.split() for line in text.splitlines() if line.startswith("X")]

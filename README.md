@@ -2,7 +2,7 @@
 
 Gomsa takes the specification of a pipelined-ADC stage and returns device sizes, SPICE netlists, xschem schematics and a layout for SKY130. Its first block is the residue amplifier (MDAC) of a 1.5-bit stage of a 10-bit converter at 10 MS/s, built from `sky130_fd_pr__nfet_g5v0d10v5`, `sky130_fd_pr__pfet_g5v0d10v5` and `sky130_fd_pr__cap_mim_m3_1` at 3.3 V. The specification is the locked `signoff/mdac.limits.toml`.
 
-The first step of the tool is in place: gm/ID tables of both thick-oxide devices at the three process corners of the specification, which the sizer will read. Two cells are drawn so far, both from placeholder sizes in `specs/placeholders.toml` until the planner and the sizer exist:
+The first two steps of the tool are in place: gm/ID tables of both thick-oxide devices at the three process corners of the specification, which the sizer will read, and the planner, which turns the stage specification `specs/stage1.toml` into the stage capacitors. Two cells are drawn so far. `caparray` takes its units from the plan, and `pair` takes placeholder sizes from `specs/placeholders.toml` until the sizer exists:
 
 | cell | contents | ports |
 |---|---|---|
@@ -15,9 +15,9 @@ The first step of the tool is in place: gm/ID tables of both thick-oxide devices
 | `l` | `pair` | gate length (µm) | at least 0.5 µm, the thick-oxide minimum |
 | `fingers` | `pair` | fingers per segment, four segments a device | even, so that every segment starts and ends on the shared source |
 | `unit_w`, `unit_l` | `caparray` | MIM unit sides (µm) | within the kit's 2 µm to 30 µm |
-| `units` | `caparray` | units per capacitor | even and at least 2, so that every capacitor has point-symmetric pairs about the array centre |
+| `units` | `caparray` | units per capacitor | even and at least 2, so that every capacitor has point-symmetric pairs about the array centre; the planner takes multiples of 4 |
 
-In `caparray` the top plate (`capm`) of each capacitor faces the summing node (`SUMP`, `SUMN`) and the bottom plate (met3) the driven side.
+In `caparray` the top plate (`capm`) of each capacitor faces the summing node (`SUMP`, `SUMN`) and the bottom plate (met3) the driven side. Its schematic writes every unit as its own instance, so that each draws its own mismatch.
 
 ![pair](doc/pair.png)
 
@@ -57,14 +57,31 @@ The charts of both devices are written by `make png` (`gomsa tables-plot`). Thre
 - Fingers narrower than about 5 µm are not described by the width-scaled 10 µm table. At 0.8 µm, gm is up to 11 % below it.
 - At ff and -40 °C the NMOS has a gm/ID plateau of 22 S/A to 23.5 S/A below threshold with a small hump, so a target gm/ID there can have more than one gate voltage. The design lookups take the highest.
 
+## Planner
+
+`gomsa plan specs/stage1.toml` recomputes the power model of "A Low-Voltage Low-Power 10-Bit 200 MS/s Pipelined ADC in 90 nm CMOS" (Sec. 2.1, Eq. 1 to 3) for both configurations of its Fig. 1(b), finds the optimum scaling factor δ of each, and chooses stage-1 `Cs = Cf` from the noise target and the matching of the MIM units. The MIM density, corner spread and mismatch are read from the kit's model files. The plan goes to `build/plan/stage1.json` and the chart of P(δ) to `doc/planner_power.png`.
+
+| figure | value |
+|---|---|
+| optimum δ, configuration 1 (stage 2 scaled by δ) | 0.2776, the one chosen |
+| optimum δ, configuration 2 (stage 2 equal to stage 1) | 0.2985 |
+| `Cs = Cf` | 1.076 pF, 8 units of 8.05 µm × 8.05 µm per capacitor |
+| input-referred noise at 85 °C and the low MIM corner | 169.2 µV (switches 78.3, OTA φ1 sample 90.4, OTA φ2 hold 119.7), target 170 µV |
+| 3σ gain error from unit mismatch | 0.031 %, row 0.1 % |
+| next-stage load per side | 0.677 pF |
+
+The figures are from `make` at commit d180923. `doc/planner.md` gives the model, the kit figures, the next-stage load and how the choice moves with the planning inputs that the sizer will replace.
+
+![P(δ) of both configurations](doc/planner_power.png)
+
 ## Commands
 
-    make          # creates .venv with the dependencies, builds the gm/ID tables, writes netlists and layouts
+    make          # creates .venv with the dependencies, builds the gm/ID tables, plans, writes netlists and layouts
     make check    # unit tests, then signoff run signoff/mdac.toml
 
-`.ci/run` runs both on a clean clone and prints `signoff/pending` at the end. The package runs from the checkout as `.venv/bin/python -m gomsa`, for example `.venv/bin/python -m gomsa layout --sizes specs/placeholders.toml pair`, which writes `build/gds/pair.gds`. `gomsa netlist` writes the matching subcircuit to `build/netlist/`. Both read the same sizes file, so the LVS schematic and the layout never come from different numbers.
+`.ci/run` runs both on a clean clone and prints `signoff/pending` at the end. The package runs from the checkout as `.venv/bin/python -m gomsa`, for example `.venv/bin/python -m gomsa layout --sizes specs/placeholders.toml pair`, which writes `build/gds/pair.gds`. `gomsa netlist` writes the matching subcircuit to `build/netlist/`. Both read the same sizes file and the same plan (`--plan`, `build/plan/stage1.json` by default), so the LVS schematic and the layout never come from different numbers.
 
-`make review2` runs the two behavioural and Monte Carlo studies of `doc/studies/review2.md` outside CI, and `make table-study` runs the study of the tables in `doc/studies/tables.md`.
+`make review2` runs the two behavioural and Monte Carlo studies of `doc/studies/review2.md` outside CI, `make table-study` runs the study of the tables in `doc/studies/tables.md`, and `make plan-study` the sensitivity table of `doc/planner.md`.
 
 The unit tests compare the tables with fresh ngspice runs. A test case that fails stays in, listed with its figure and reason in `tests/misses.toml`. pytest marks it as an expected failure and prints the list, and it fails CI once it passes, so that its entry is removed.
 
@@ -78,10 +95,11 @@ The project's sign-off is the machine's `signoff` command, run on `signoff/mdac.
 |---|---|
 | `signoff` | sign-off: KLayout and Magic DRC, Magic and netgen LVS, extraction, benches |
 | Python 3.11 | the `gomsa` package, in `.venv` |
-| NumPy, SciPy | table interpolation (`scipy.interpolate.RegularGridInterpolator`) |
+| NumPy, SciPy | table interpolation (`scipy.interpolate.RegularGridInterpolator`), the planner's bracketed minimiser (`scipy.optimize.minimize_scalar`) |
+| SymPy | the tests' own evaluation of Eq. 2 and Eq. 3 |
 | laygo2 | placement and routing grids, templates and placement of the layout generators |
 | klayout (Python module and program) | GDS writing, layout read-back in tests, PNG views |
-| ngspice | the gm/ID sweeps of `gomsa tables`, and the benches run by `signoff` |
+| ngspice | the gm/ID sweeps of `gomsa tables`, the tests' checks of the tables and of the MIM model, and the benches run by `signoff` |
 | Magic, netgen | run by `signoff` |
 | SKY130 (`$PDK_ROOT/sky130A`) | device models, DRC decks, technology files |
 
