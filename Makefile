@@ -4,7 +4,9 @@ BIN := $(VENV)/bin
 SIZES := specs/placeholders.toml
 SPEC := specs/stage1.toml
 PLAN := build/plan/stage1.json
-CELLS := pair caparray
+SIZING := build/sizing/stage1.json
+CELLS := pair caparray ota
+DRAWN := pair caparray
 
 # an empty HOME must do
 export PIP_CACHE_DIR := $(CURDIR)/build/cache/pip
@@ -12,7 +14,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/cache/matplotlib
 
 .PHONY: all check test signoff png review2 table-study plan-study clean
 
-all: $(VENV)/.installed build/tables/.built $(PLAN) build/netlist build/gds
+all: $(VENV)/.installed build/tables/.built $(PLAN) $(SIZING) build/netlist build/gds
 
 GOMSA := $(BIN)/python -m gomsa
 
@@ -32,12 +34,16 @@ build/tables/.built: $(VENV)/.installed signoff/mdac.limits.toml gomsa/corners.p
 $(PLAN): $(VENV)/.installed $(SPEC) signoff/mdac.limits.toml gomsa/cli.py gomsa/planner.py gomsa/plan_plot.py gomsa/mim.py gomsa/spec.py gomsa/corners.py gomsa/cells/caparray.py
 	$(GOMSA) plan $(SPEC) --out $(@D) --chart doc/planner_power.png
 
-build/netlist: $(VENV)/.installed $(SIZES) $(PLAN) $(wildcard gomsa/*.py gomsa/cells/*.py gomsa/netlist/*.py gomsa/netlist/templates/*)
-	$(GOMSA) netlist --sizes $(SIZES) --plan $(PLAN) --out $@ $(CELLS)
+# the OTA by a fixed count of TPE trials on one core; designs/stage1/sizes.json is its committed copy
+$(SIZING): $(VENV)/.installed $(SPEC) $(PLAN) build/tables/.built signoff/mdac.limits.toml gomsa/cli.py gomsa/kit.py $(wildcard gomsa/sizing/*.py)
+	$(GOMSA) size $(SPEC) --out $(@D)
+
+build/netlist: $(VENV)/.installed $(SIZES) $(PLAN) $(SIZING) $(wildcard gomsa/*.py gomsa/cells/*.py gomsa/netlist/*.py gomsa/netlist/templates/*)
+	$(GOMSA) netlist --sizes $(SIZES) --plan $(PLAN) --sizing $(SIZING) --out $@ $(CELLS)
 	touch $@
 
 build/gds: $(VENV)/.installed $(SIZES) $(PLAN) $(wildcard gomsa/*.py gomsa/cells/*.py gomsa/layout/*.py)
-	$(GOMSA) layout --sizes $(SIZES) --plan $(PLAN) --out $@ $(CELLS)
+	$(GOMSA) layout --sizes $(SIZES) --plan $(PLAN) --out $@ $(DRAWN)
 	touch $@
 
 test: all
@@ -51,7 +57,7 @@ check: all
 	signoff run signoff/mdac.toml
 
 png: build/gds build/tables/.built
-	for cell in $(CELLS); do klayout -zz -r scripts/layout_png.py -rd gds=build/gds/$$cell.gds -rd png=doc/$$cell.png; done
+	for cell in $(DRAWN); do klayout -zz -r scripts/layout_png.py -rd gds=build/gds/$$cell.gds -rd png=doc/$$cell.png; done
 	$(GOMSA) tables-plot --out doc
 
 # outside CI: the two cases of the second review of the plan

@@ -8,10 +8,14 @@ import sys
 from pathlib import Path
 
 from gomsa import corners, netlist, sizes
+from gomsa.files import read_json, rounded
 
-CELLS = ("pair", "caparray")
+CELLS = ("pair", "caparray", "ota")
+DRAWN = ("pair", "caparray")  # cells with a layout generator
 PLANNED = ("caparray",)  # cells whose parameters come from the plan, not the sizes file
+SIZED = ("ota",)  # cells drawn from the sizing record
 PLAN = "build/plan/stage1.json"
+SIZING = "build/sizing/stage1.json"
 
 
 def _cell(name):
@@ -20,23 +24,23 @@ def _cell(name):
 
 def _params(args, name):
     if name in PLANNED:
-        path = Path(args.plan)
-        if not path.is_file():
-            raise ValueError(f"{path}: plan not found; gomsa plan writes it")
-        try:
-            data = json.loads(path.read_text())
-        except json.JSONDecodeError as error:
-            raise ValueError(f"{path}: not valid JSON ({error})") from None
+        data = read_json(args.plan, "plan", ValueError, "; gomsa plan writes it")
         if not isinstance(data.get(name), dict):
-            raise ValueError(f"{path}: the plan has no {name} table")
+            raise ValueError(f"{args.plan}: the plan has no {name} table")
         return _cell(name).Params.from_table(data[name])
     data = sizes.load(args.sizes)
     return _cell(name).Params.from_table(sizes.cell_table(data, name, args.sizes))
 
 
 def cmd_netlist(args):
+    from gomsa.sizing import record
+
     for name in args.cells:
-        path = netlist.write(name, _cell(name).netlist_context(_params(args, name)), args.out)
+        if name in SIZED:
+            context = _cell(name).netlist_context(record.load(args.sizing))
+        else:
+            context = _cell(name).netlist_context(_params(args, name))
+        path = netlist.write(name, context, args.out)
         print(f"netlist {name}: {path}")
 
 
@@ -44,21 +48,13 @@ def cmd_layout(args):
     from gomsa.layout.export import write_gds
 
     for name in args.cells:
+        if name not in DRAWN:
+            raise ValueError(f"{name} has no layout generator yet")
         generator = importlib.import_module(f"gomsa.layout.{name}")
         design = generator.build(_params(args, name))
         path = f"{args.out}/{name}.gds"
         write_gds(design, path, name)
         print(f"layout {name}: {path}")
-
-
-def _rounded(value, digits=6):
-    if isinstance(value, float):
-        return float(f"{value:.{digits}g}")
-    if isinstance(value, dict):
-        return {key: _rounded(item, digits) for key, item in value.items()}
-    if isinstance(value, list):
-        return [_rounded(item, digits) for item in value]
-    return value
 
 
 def cmd_plan(args):
@@ -91,9 +87,47 @@ def cmd_plan(args):
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     path = out / f"{Path(args.spec).stem}.json"
-    path.write_text(json.dumps(_rounded(record), indent=2) + "\n")
+    path.write_text(json.dumps(rounded(record), indent=2) + "\n")
     print(f"plan: {path}")
     print(f"chart: {plan_plot.chart(optima, stage.stages, args.chart)}")
+
+
+TABLE_FIGURES = (("dc_gain_db", "DC gain (dB)"), ("phase_margin_deg", "phase margin (deg)"),
+                 ("phi1_sample_lsb", "phi1 sample (LSB)"), ("phi2_static_lsb", "phi2 static (LSB)"),
+                 ("phi2_settling_lsb", "phi2 settling (LSB)"), ("input_noise_uv", "noise (uV)"),
+                 ("offset_sigma_mv", "offset sigma (mV)"), ("supply_ma", "supply (mA)"),
+                 ("source_margin_v", "source headroom (V)"))
+
+
+def cmd_size(args):
+    from gomsa import spec
+    from gomsa.sizing import record, search
+
+    stage = spec.load(args.spec)
+    plan = search.load_plan(args.plan)
+    search.check_tables(stage, args.tables)
+    evaluation = search.Evaluation(stage, search.loads_of(stage, plan), search.mismatch(), args.tables)
+    trials = args.trials if args.trials is not None else stage.sizing["trials"]
+    design, study = search.search(evaluation, trials, stage.sizing["seed"], report=lambda line: print(line, flush=True))
+    devices, results, _penalty = evaluation.run(design)
+    halved = search.halved_tail_gain(evaluation, devices)
+    verdicts = search.verdicts(evaluation.rules, results)
+    generator = f"gomsa size {args.spec}"
+    path = record.write(record.build(generator, stage, args.plan, design, devices, results, halved, verdicts, study),
+                        Path(args.out) / f"{Path(args.spec).stem}.json")
+
+    names = [corner.name for corner, _figures in results]
+    print("figure".ljust(22) + "".join(name.rjust(10) for name in names))
+    for key, label in TABLE_FIGURES:
+        print(label.ljust(22) + "".join(f"{figures[key]:10.4g}" for _corner, figures in results))
+    print("halved booster tails".ljust(22) + "".join(f"{halved[name]:10.4g}" for name in names))
+    print(f"sizing: {path}")
+    missed = [(row, corner, value) for row, corner, value, met in verdicts if not met]
+    for row, corner, value in missed:
+        bound = ">=" if row.sense == "min" else "<="
+        print(f"gomsa size: row {row.name} missed: {row.figure} = {value:.4g} at {corner}, limit {bound} {row.limit:g}",
+              file=sys.stderr)
+    return 1 if missed else 0
 
 
 def cmd_tables(args):
@@ -121,8 +155,9 @@ def main(argv=None):
         sub = commands.add_parser(name)
         sub.add_argument("--sizes", default="specs/placeholders.toml")
         sub.add_argument("--plan", default=PLAN, help="plan of the cells that the planner sizes")
+        sub.add_argument("--sizing", default=SIZING, help="sizing record of the cells that the sizer sizes")
         sub.add_argument("--out", default=out)
-        sub.add_argument("cells", nargs="*", default=list(CELLS), metavar="CELL")
+        sub.add_argument("cells", nargs="*", default=list(CELLS if name == "netlist" else DRAWN), metavar="CELL")
         sub.set_defaults(function=function)
 
     sub = commands.add_parser("plan", help="capacitor scaling and the stage capacitors")
@@ -130,6 +165,14 @@ def main(argv=None):
     sub.add_argument("--out", default="build/plan")
     sub.add_argument("--chart", default="doc/planner_power.png")
     sub.set_defaults(function=cmd_plan)
+
+    sub = commands.add_parser("size", help="the OTA by gm/ID and a TPE search")
+    sub.add_argument("spec", metavar="SPEC")
+    sub.add_argument("--plan", default=PLAN)
+    sub.add_argument("--tables", default="build/tables")
+    sub.add_argument("--out", default="build/sizing")
+    sub.add_argument("--trials", type=int, default=None, help="the specification's count by default")
+    sub.set_defaults(function=cmd_size)
 
     sub = commands.add_parser("tables", help="gm/ID tables of both thick-oxide devices")
     sub.add_argument("--limits", default=str(corners.LIMITS))
@@ -149,11 +192,11 @@ def main(argv=None):
     if unknown:
         parser.error(f"unknown cell {', '.join(unknown)}; cells are {', '.join(CELLS)}")
     try:
-        args.function(args)
+        status = args.function(args)
     except (sizes.SizesError, ValueError) as error:
         print(f"gomsa {args.command}: {error}", file=sys.stderr)
         return 1
-    return 0
+    return status or 0
 
 
 if __name__ == "__main__":

@@ -1,16 +1,15 @@
 """Density, corner spread and mismatch of the MIM capacitor, read from the kit's model files."""
 
 import math
-import os
 import re
 from dataclasses import dataclass
-from pathlib import Path
+
+from gomsa import kit
+from gomsa.kit import COMBINED, GLOBALS, NUMBER
 
 DEVICE = "sky130_fd_pr__cap_mim_m3_1"
-COMBINED = Path("sky130A/libs.tech/combined")
 LIBRARY = "sky130.lib.spice"
 MODEL = "continuous/models_capacitors.spice"
-GLOBALS = "continuous/models_global.spice"
 
 # library sections whose capacitor parameters set each MIM corner
 SECTIONS = {"nominal": "tt", "low": "ll", "high": "hh"}
@@ -21,7 +20,6 @@ FORM = ("wc={w+sw_cap_mim_dw*1e6}",
         "lc={l+sw_cap_mim_dw*1e6}",
         "carea={sw_cap_mim_ca*wc*lc*(1+mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)*sw_mm_cmim/sqrt(wc*lc*mult))}",
         "c1c0c1c={carea}")
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class MimError(ValueError):
@@ -57,9 +55,7 @@ class Mim:
 
 
 def _read(path):
-    if not path.is_file():
-        raise MimError(f"{path}: kit model file not found")
-    return path.read_text()
+    return kit.read(path, MimError)
 
 
 def _sections(path):
@@ -118,10 +114,7 @@ def _check_form(path):
 
 
 def load(root=None):
-    root = root if root is not None else os.environ.get("PDK_ROOT")
-    if not root:
-        raise MimError(f"PDK_ROOT is not set, so the {DEVICE} model cannot be read")
-    folder = Path(root) / COMBINED
+    folder = kit.folder(root, MimError, f"the {DEVICE} model")
     library = folder / LIBRARY
     sections = _sections(library)
     _check_form(folder / MODEL)
@@ -144,11 +137,7 @@ def load(root=None):
     if len(factors) != 1:
         raise MimError(f"{library}: the MIM sections disagree on mismatch_factor ({sorted(factors)})")
 
-    text = _read(folder / GLOBALS)
-    matches = re.findall(rf"\+\s*sw_mm_cmim\s*=\s*({NUMBER})", text)
-    if len(matches) != 1:
-        raise MimError(f"{folder / GLOBALS}: expected one sw_mm_cmim, found {len(matches)}")
-    mismatch = float(matches[0]) * factors.pop()
+    mismatch = kit.global_parameter("sw_mm_cmim", root, MimError) * factors.pop()
     if mismatch <= 0:
         raise MimError(f"{folder / GLOBALS}: sw_mm_cmim is {mismatch:g}")
     return Mim(corners=corners, mismatch=mismatch, source=f"$PDK_ROOT/{COMBINED / LIBRARY}")

@@ -37,6 +37,16 @@ SCHEMA = {
         "unit_side_max_um": "positive",
         "unit_side_step_um": "positive",
     },
+    "sizing": {
+        "offset_sigma_mv": "positive",
+        "headroom_v": "non_negative",
+        "loop_damping": "positive",
+        "phi1_sample_lsb": "positive",
+        "phi2_static_lsb": "positive",
+        "phi2_settling_lsb": "positive",
+        "trials": "count",
+        "seed": "count",
+    },
 }
 ROWS = {"noise": "input_noise", "gain_error": "gain_error"}
 
@@ -56,6 +66,8 @@ class Stage:
     noise: dict
     planning: dict
     array: dict
+    sizing: dict
+    rows: dict  # row name -> (bound, limit) of the limits file
 
     @property
     def stages(self):
@@ -137,5 +149,8 @@ def load(path):
     if sections["noise"]["target_uv"] > noise_limit:
         raise SpecError(f"{path}: [noise] target_uv = {sections['noise']['target_uv']} uV is above the "
                         f"{ROWS['noise']} row's {noise_limit:g} uV")
+    bounds = {row["name"]: (bound, float(row[bound])) for row in limit_data.get("spec", [])
+              if isinstance(row, dict) and "name" in row for bound in ("min", "max") if bound in row}
     return Stage(path=str(path), limits=str(limits), corners=stage_corners, noise_limit_uv=noise_limit,
-                 gain_error_limit_pct=_row(limits, limit_data, ROWS["gain_error"], "max"), **sections)
+                 gain_error_limit_pct=_row(limits, limit_data, ROWS["gain_error"], "max"), rows=bounds,
+                 **sections)

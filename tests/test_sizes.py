@@ -29,9 +29,14 @@ def test_missing_cell_table_fails():
 
 def test_cli_refuses_unknown_cell(capsys):
     with pytest.raises(SystemExit) as stop:
-        cli.main(["layout", "ota"])
+        cli.main(["layout", "mdac"])
     assert stop.value.code == 2
-    assert "unknown cell ota" in capsys.readouterr().err
+    assert "unknown cell mdac" in capsys.readouterr().err
+
+
+def test_cli_refuses_a_layout_it_cannot_draw(tmp_path, capsys):
+    assert cli.main(["layout", "--out", str(tmp_path), "ota"]) == 1
+    assert "ota has no layout generator yet" in capsys.readouterr().err
 
 
 def test_cli_reports_bad_sizes_file(tmp_path, capsys):

@@ -378,11 +378,13 @@ def _from_interpolated(values):
 
 def _last_crossing(curve, target):
     """Index and fraction of the highest grid cell in which the piecewise-linear curve equals target."""
-    for index in range(len(curve) - 2, -1, -1):
-        low, high = sorted((curve[index], curve[index + 1]))
-        if low - EDGE <= target <= high + EDGE:
-            if curve[index + 1] == curve[index]:
-                return index, 1.0
-            fraction = (target - curve[index]) / (curve[index + 1] - curve[index])
-            return index, min(max(float(fraction), 0.0), 1.0)
-    raise TableError(f"the curve never reaches {target:g}")
+    low = np.minimum(curve[:-1], curve[1:])
+    high = np.maximum(curve[:-1], curve[1:])
+    cells = np.flatnonzero((low - EDGE <= target) & (target <= high + EDGE))
+    if not len(cells):
+        raise TableError(f"the curve never reaches {target:g}")
+    index = int(cells[-1])
+    if curve[index + 1] == curve[index]:
+        return index, 1.0
+    fraction = (target - curve[index]) / (curve[index + 1] - curve[index])
+    return index, min(max(float(fraction), 0.0), 1.0)

@@ -1,0 +1,124 @@
+"""Differential half circuit of the OTA with both boosters, in its phi1 and phi2 networks.
+
+Common-mode nodes (tails, CMFB nodes, bias lines) are AC ground in the
+differential mode. Each transistor is stamped as a transconductance, an output
+conductance and its capacitances. The closed-loop poles show every loop at
+once: the main loop, each booster's own loop and the doublets they make.
+"""
+
+import numpy as np
+import scipy.linalg
+
+MAIN = ("in", "F", "O", "S", "GP", "GN", "BPF", "BPS", "BNF", "BNT")
+# device role: (drain, gate, source); None is AC ground
+TRANSISTORS = {
+    "in": ("F", "in", None),
+    "src": ("F", None, None),
+    "pcas": ("O", "GP", "F"),
+    "ncas": ("O", "GN", "S"),
+    "sink": ("S", None, None),
+    "bp_in": ("BPF", "F", None),
+    "bp_src": ("BPF", None, None),
+    "bp_pcas": ("GP", None, "BPF"),
+    "bp_ncas": ("GP", None, "BPS"),
+    "bp_sink": ("BPS", None, None),
+    "bp_sinkc": ("BPS", None, None),
+    "bn_in": ("BNF", "S", None),
+    "bn_sink": ("BNF", None, None),
+    "bn_sinkc": ("BNF", None, None),
+    "bn_ncas": ("GN", None, "BNF"),
+    "bn_pcas": ("GN", None, "BNT"),
+    "bn_src": ("BNT", None, None),
+}
+CM_GATES = {"GP": "bp_cm_pair", "GN": "bn_cm_pair"}  # each booster output carries one CMFB pair gate
+
+
+class Network:
+    def __init__(self, nodes):
+        self.index = {name: number for number, name in enumerate(nodes)}
+        size = len(nodes)
+        self.g = np.zeros((size, size))
+        self.c = np.zeros((size, size))
+
+    def _stamp(self, matrix, a, b, value):
+        for node, sign in ((a, 1), (b, -1)):
+            if node is None:
+                continue
+            i = self.index[node]
+            matrix[i, i] += value
+            other = b if sign == 1 else a
+            if other is not None:
+                matrix[i, self.index[other]] -= value
+
+    def conductance(self, a, b, value):
+        self._stamp(self.g, a, b, value)
+
+    def capacitor(self, a, b, value):
+        self._stamp(self.c, a, b, value)
+
+    def transconductance(self, out_from, out_to, control_plus, control_minus, value):
+        """Current value * (v+ - v-) leaving node out_from and entering out_to."""
+        for node, sign in ((out_from, 1), (out_to, -1)):
+            if node is None:
+                continue
+            i = self.index[node]
+            for control, weight in ((control_plus, 1), (control_minus, -1)):
+                if control is not None:
+                    self.g[i, self.index[control]] += sign * weight * value
+
+    def transistor(self, point, drain, gate, source):
+        self.transconductance(drain, source, gate, source, point.gm)
+        self.transconductance(drain, source, None, source, point.gmb)  # body on a rail
+        self.conductance(drain, source, point.gds)
+        self.capacitor(gate, source, point.cgs)
+        self.capacitor(gate, drain, point.cgd)
+        self.capacitor(gate, None, max(point.cgg - point.cgs - point.cgd, 0.0))
+        self.capacitor(drain, None, point.cdb)
+        if source is not None:
+            self.capacitor(source, None, point.cdb)  # the source junction, as large as the drain's
+
+    def poles(self):
+        """Closed-loop poles (rad/s) of the network with no source."""
+        values = scipy.linalg.eigvals(-self.g, self.c)
+        return values[np.isfinite(values)]
+
+
+def half_circuit(points, extra_nodes):
+    network = Network(MAIN + tuple(extra_nodes))
+    for role, (drain, gate, source) in TRANSISTORS.items():
+        network.transistor(points[role], drain, gate, source)
+    for node, role in CM_GATES.items():
+        network.capacitor(node, None, points[role].cgg)
+    return network
+
+
+def phi1(points, c_out, r_unity, r_bottom, c_sum, c_array):
+    """Unity gain: the output through its switch to the input, the array behind the bottom-plate switch."""
+    network = half_circuit(points, ("B",))
+    network.capacitor("O", None, c_out)
+    network.conductance("O", "in", 1 / r_unity)
+    network.capacitor("in", None, c_sum)
+    network.capacitor("in", "B", c_array)
+    network.conductance("B", None, 1 / r_bottom)
+    return network
+
+
+def phi2(points, c_out, r_feedback, r_bottom, r_next, cs, cf, cp, c_load):
+    """Amplification: Cf from the output through its switch, Cs to the DAC, the next stage behind its switch."""
+    network = half_circuit(points, ("X", "Y", "Z"))
+    network.capacitor("O", None, c_out)
+    network.conductance("O", "X", 1 / r_feedback)
+    network.capacitor("X", "in", cf)
+    network.capacitor("in", None, cp)
+    network.capacitor("in", "Y", cs)
+    network.conductance("Y", None, 1 / r_bottom)
+    network.conductance("O", "Z", 1 / r_next)
+    network.capacitor("Z", None, c_load)
+    return network
+
+
+def damping(poles):
+    """Least damping ratio of the complex poles (1 when all are real), and the largest real part."""
+    complex_poles = poles[np.abs(poles.imag) > 1e-6 * np.maximum(np.abs(poles), 1.0)]
+    least = float(np.min(-complex_poles.real / np.abs(complex_poles))) if len(complex_poles) else 1.0
+    return least, float(np.max(poles.real))

@@ -1,0 +1,357 @@
+"""Sizes of the gain-boosted folded-cascode OTA and its operating point at a corner.
+
+Every current is a whole multiple of IBIAS. The boosters copy the levels of the
+main amplifier: their cascode gates sit on the same replica levels (VGP, VGN)
+and their sources and sinks on the same mirror densities, so their internal
+nodes sit where the main folding node F and sink node S sit.
+"""
+
+import math
+from dataclasses import dataclass
+
+from gomsa import tables
+from gomsa.sizing.design import (CMFB_MIRROR, CMFB_PAIR, CMFB_SHARE, CMFB_SINK, CMFB_TAIL_UNITS, FINGER_MIN_UM,
+                                 IBIAS, REFERENCE_UNITS, SWITCH_L_UM, fingers)
+
+NFET = "nfet_g5v0d10v5"
+PFET = "pfet_g5v0d10v5"
+ITERATIONS = 6
+VDS_FLOOR = 0.05  # the table's least VDS; a switch's on-resistance is read there
+DESIGN_VDD = 3.0  # replica levels are set at ss, 85 C and the low supply
+REPLICA_L_UM = 4.0
+LOST = 1e-3 * IBIAS  # the least current a controlled sink is evaluated at
+
+
+class SizingError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str  # NFET or PFET
+    l: float  # um
+    w: float  # um, total
+    current: float  # A at every corner
+    count: int = 1  # identical devices of this role
+
+    @property
+    def fingers(self):
+        return fingers(self.w)[0]
+
+    @property
+    def finger_w(self):
+        return fingers(self.w)[1]
+
+
+@dataclass(frozen=True)
+class Point:
+    """A device's operating point, scaled to its width."""
+    vgs: float
+    vds: float
+    vsb: float
+    vth: float
+    vdsat: float
+    gm: float
+    gds: float
+    gmb: float
+    cgg: float
+    cgs: float
+    cgd: float
+    cdb: float
+
+    @property
+    def gm_id(self):
+        return self.gm / self.current if self.current else 0.0
+
+    current: float = 0.0
+
+
+def _table(kind, process, folder):
+    return tables.load(kind, process, folder)
+
+
+def operating(table, device, vds, vsb, current=None):
+    current = device.current if current is None else current
+    point = table.at_current_density(current / device.w, device.l, vds, vsb)
+    w = device.w
+    return Point(vgs=point.vgs, vds=vds, vsb=vsb, vth=point.vth, vdsat=point.vdsat,
+                 gm=point.gm_w * w, gds=point.gds_w * w, gmb=point.gmb_w * w, cgg=point.cgg_w * w,
+                 cgs=point.cgs_w * w, cgd=point.cgd_w * w, cdb=point.cdb_w * w, current=current)
+
+
+def width_at(table, gm_id, current, l, vds, vsb):
+    return current / table.at_gm_id(gm_id, l, vds, vsb).id_w
+
+
+# SIZES
+
+def size(design, tables_folder, vcm, headroom):
+    """Devices of the OTA and the mdac_sc switches in its loops."""
+    n_tt = _table(NFET, "tt", tables_folder)
+    p_tt = _table(PFET, "tt", tables_folder)
+    n_ss = _table(NFET, "ss", tables_folder)
+    p_ss = _table(PFET, "ss", tables_folder)
+    d = design
+    if d.booster_tail_units % 2:
+        raise SizingError("booster_tail_units must be even, so that each input device carries whole units")
+
+    tail = d.tail_units * IBIAS
+    branch = d.branch_units * IBIAS
+    source = tail / 2 + branch
+    booster_tail = d.booster_tail_units * IBIAS
+    booster_branch = d.booster_branch_units * IBIAS
+
+    # unit mirror devices, one IBIAS each, at a nominal bias
+    n_unit = width_at(n_tt, d.gm_id_nsrc, IBIAS, d.l_nsrc, 0.5, 0.0)
+    p_unit = width_at(p_tt, d.gm_id_psrc, IBIAS, d.l_psrc, 0.5, 0.0)
+    pcas_density = width_at(p_tt, d.gm_id_pc, branch, d.l_pc, 0.7, 0.5) / branch  # um per A
+    ncas_density = width_at(n_tt, d.gm_id_nc, branch, d.l_nc, 0.7, 0.5) / branch
+    sink_density = width_at(n_tt, d.gm_id_ns, branch, d.l_ns, 0.5, 0.0) / branch
+
+    def mirror(name, kind, units, count=1):
+        unit = n_unit if kind == NFET else p_unit
+        length = d.l_nsrc if kind == NFET else d.l_psrc
+        return Device(name, kind, length, unit * units, units * IBIAS, count)
+
+    devices = [
+        Device("in", NFET, d.l_in, width_at(n_tt, d.gm_id_in, tail / 2, d.l_in, 1.0, 0.5), tail / 2, 2),
+        mirror("tail", NFET, d.tail_units),
+        mirror("src", PFET, d.tail_units / 2 + d.branch_units, 2),
+        Device("pcas", PFET, d.l_pc, pcas_density * branch, branch, 2),
+        Device("ncas", NFET, d.l_nc, ncas_density * branch, branch, 2),
+        Device("sink", NFET, d.l_ns, sink_density * branch, branch, 2),
+    ]
+
+    # boosters: BP (NMOS inputs) holds F, BN (PMOS inputs) holds S
+    half = booster_tail / 2
+    devices += [
+        Device("bp_in", NFET, d.l_bi, width_at(n_tt, d.gm_id_bi, half, d.l_bi, 0.8, 1.5), half, 2),
+        mirror("bp_tail", NFET, d.booster_tail_units),
+        mirror("bp_src", PFET, d.booster_tail_units / 2 + d.booster_branch_units, 2),
+        Device("bp_pcas", PFET, d.l_pc, pcas_density * booster_branch, booster_branch, 2),
+        Device("bp_ncas", NFET, d.l_nc, ncas_density * booster_branch, booster_branch, 2),
+        Device("bn_in", PFET, d.l_bi, width_at(p_tt, d.gm_id_bi, half, d.l_bi, 0.8, 1.5), half, 2),
+        mirror("bn_tail", PFET, d.booster_tail_units),
+        Device("bn_ncas", NFET, d.l_nc, ncas_density * booster_branch, booster_branch, 2),
+        Device("bn_pcas", PFET, d.l_pc, pcas_density * booster_branch, booster_branch, 2),
+        mirror("bn_src", PFET, d.booster_branch_units, 2),
+    ]
+
+    # Each booster's sinks are split: a fixed mirror and a part that its own CMFB
+    # sets. Controlling only part of them on short NMOS gates keeps the
+    # common-mode loop fast and its gain moderate.
+    # common-mode pairs of each booster compare its outputs with its reference
+    # level; the output-side current sets the controlled sinks through a short
+    # PMOS diode and mirror and an NMOS diode that carries as much as both
+    # controlled sinks, which keeps the loop's inner poles well above its crossing.
+    # The reference side drains into a like diode, so that both sides of each
+    # pair see the same drain voltage.
+    pair_current = CMFB_TAIL_UNITS * IBIAS / 2
+    pair_w = width_at(n_tt, CMFB_PAIR["gm_id"], pair_current, CMFB_PAIR["l"], 0.8, 0.8)
+    sense = CMFB_TAIL_UNITS * IBIAS
+    diode_w = width_at(p_tt, CMFB_MIRROR["gm_id"], sense, CMFB_MIRROR["l"], 1.0, 0.0)
+    fast_unit = width_at(n_tt, CMFB_SINK["gm_id"], IBIAS, CMFB_SINK["l"], 0.4, 0.0)
+    for booster, units in (("bp", d.booster_branch_units), ("bn", d.booster_tail_units // 2 + d.booster_branch_units)):
+        controlled = max(1, units // CMFB_SHARE)
+        drive = 2 * controlled * IBIAS
+        devices += [
+            mirror(f"{booster}_sink", NFET, units - controlled, 2),
+            Device(f"{booster}_sinkc", NFET, CMFB_SINK["l"], fast_unit * controlled, controlled * IBIAS, 2),
+            Device(f"{booster}_cm_pair", NFET, CMFB_PAIR["l"], pair_w, pair_current, 4),
+            mirror(f"{booster}_cm_tail", NFET, CMFB_TAIL_UNITS, 2),
+            Device(f"{booster}_cm_diode", PFET, CMFB_MIRROR["l"], diode_w, sense),
+            Device(f"{booster}_cm_load", PFET, CMFB_MIRROR["l"], diode_w, sense),
+            Device(f"{booster}_cm_mirror", PFET, CMFB_MIRROR["l"], diode_w * drive / sense, drive),
+            Device(f"{booster}_cm_ndiode", NFET, CMFB_SINK["l"], fast_unit * 2 * controlled, drive),
+        ]
+
+    # bias: the IBIAS diode, the PMOS mirror diode and three replica levels, each on its own leg
+    reference = REFERENCE_UNITS * IBIAS
+    devices += [
+        mirror("b_ref", NFET, 1),
+        mirror("b_pleg", NFET, REFERENCE_UNITS),
+        mirror("b_pdiode", PFET, REFERENCE_UNITS),
+        mirror("b_cmleg", PFET, REFERENCE_UNITS),
+        Device("b_cmref", NFET, d.l_ns, sink_density * reference, reference),
+    ]
+    replicas = _replicas(design, {device.name: device for device in devices}, n_ss, p_ss, vcm, headroom)
+    devices += replicas
+    for replica, leg, kind in zip(replicas, ("b_gnleg", "b_gpleg"), (PFET, NFET)):
+        devices.append(mirror(leg, kind, round(replica.current / IBIAS)))
+
+    # fingers on a 10 nm step, which the layout grid holds
+    devices = [Device(device.name, device.kind, device.l, device.fingers * round(device.finger_w, 2),
+                      device.current, device.count) for device in devices]
+    narrow = [f"{device.name} ({device.w:.3g} um)" for device in devices if device.finger_w < FINGER_MIN_UM - 1e-9]
+    if narrow:
+        raise SizingError(f"narrower than the {FINGER_MIN_UM:g} um finger that the width-scaled tables describe: "
+                          + ", ".join(narrow))
+    return {device.name: device for device in devices}
+
+
+def _replicas(design, devices, n_ss, p_ss, vcm, headroom):
+    """Diodes whose gate levels put the sources and sinks headroom + margin above vdsat at ss and 85 C."""
+    vdd = DESIGN_VDD
+    sinks = [devices[name] for name in ("sink", "bp_sink", "bn_sink", "bp_sinkc", "bn_sinkc")]
+    sources = [devices[name] for name in ("src", "bp_src", "bn_src")]
+    sink_vdsat = max(operating(n_ss, device, 0.6, 0.0).vdsat for device in sinks)
+    source_vdsat = max(operating(p_ss, device, 0.6, 0.0).vdsat for device in sources)
+    s_level = sink_vdsat + headroom + design.margin_v
+    f_level = vdd - (source_vdsat + headroom + design.margin_v)
+
+    ncas, pcas = devices["ncas"], devices["pcas"]
+    gate_n = s_level + operating(n_ss, ncas, vcm - s_level, s_level).vgs
+    gate_p = vdd - f_level + operating(p_ss, pcas, f_level - vcm, vdd - f_level).vgs  # VSG of the diode
+    return [_replica("b_gnref", NFET, n_ss, gate_n), _replica("b_gpref", PFET, p_ss, gate_p)]
+
+
+def _replica(name, kind, table, gate):
+    """A diode at gate volts, long and fed with whole units of IBIAS so that it is no narrower than a finger.
+
+    A diode at the cascode's own length would be under 1.5 um wide on one unit.
+    """
+    density = table.value("id", REPLICA_L_UM, gate, gate, 0.0) / table.width
+    units = max(1, math.ceil(FINGER_MIN_UM * density / IBIAS))
+    return Device(name, kind, REPLICA_L_UM, units * IBIAS / density, units * IBIAS)
+
+
+# OPERATING POINT
+
+def _diode(table, device):
+    gate = 1.0
+    for _ in range(ITERATIONS):
+        gate = operating(table, device, gate, 0.0).vgs
+    return gate
+
+
+@dataclass
+class Bias:
+    """Node voltages and device points of one corner, with the output common mode at vout."""
+    vdd: float
+    vout: float
+    nodes: dict
+    points: dict
+
+
+def bias(devices, corner, vcm, tables_folder, vout=None, booster_tail_scale=1.0):
+    """Solve the bias chain of one corner. Output levels other than vcm move only the output devices."""
+    n = tables.for_corner(NFET, corner, tables_folder)
+    p = tables.for_corner(PFET, corner, tables_folder)
+    vdd = corner.vdd
+    vout = vcm if vout is None else vout
+    table = {NFET: n, PFET: p}
+
+    def op(name, vds, vsb, current=None):
+        device = devices[name]
+        return operating(table[device.kind], device, vds, vsb, current)
+
+    gate_p = vdd - _diode(p, devices["b_gpref"])
+    gate_n = _diode(n, devices["b_gnref"])
+    cm_ref = _diode(n, devices["b_cmref"])
+
+    # folding node F and sink node S
+    f, s = vdd - 0.5, 0.5
+    for _ in range(ITERATIONS):
+        f = gate_p + op("pcas", max(f - vout, 0.05), vdd - f).vgs
+        s = gate_n - op("ncas", max(vout - s, 0.05), s).vgs
+    f_vcm = f
+    for _ in range(ITERATIONS):
+        f_vcm = gate_p + op("pcas", f_vcm - vcm, vdd - f_vcm).vgs
+    tail_node = 0.5
+    for _ in range(ITERATIONS):
+        tail_node = vcm - op("in", f_vcm - tail_node, tail_node).vgs
+
+    points = {
+        "in": op("in", f_vcm - tail_node, tail_node),
+        "tail": op("tail", tail_node, 0.0),
+        "src": op("src", vdd - f_vcm, 0.0),
+        "pcas": op("pcas", f - vout, vdd - f),
+        "ncas": op("ncas", vout - s, s),
+        "sink": op("sink", s, 0.0),
+    }
+
+    # boosters: BP senses F and drives the PMOS cascode gates (gate_p); BN senses S and drives gate_n
+    # BP's sources are fixed, so its branches carry what its inputs leave
+    half = devices["bp_in"].current * booster_tail_scale
+    branch = devices["bp_src"].current - half
+    bp_fold = gate_p + op("bp_pcas", gate_p, 0.0, branch).vgs  # first guess
+    bp_s = gate_n - op("bp_ncas", gate_p - s, s, branch).vgs
+    bp_tail = 0.8
+    for _ in range(ITERATIONS):
+        bp_fold = gate_p + op("bp_pcas", bp_fold - gate_p, vdd - bp_fold, branch).vgs
+        bp_s = gate_n - op("bp_ncas", gate_p - bp_s, bp_s, branch).vgs
+        bp_tail = f - op("bp_in", bp_fold - bp_tail, bp_tail, half).vgs
+    # BN's sources are fixed, so its branches carry what they give
+    bn_branch = devices["bn_src"].current
+    bn_fold = s
+    bn_top = vdd - 0.5
+    bn_tail = s + 1.0
+    for _ in range(ITERATIONS):
+        bn_fold = gate_n - op("bn_ncas", gate_n - bn_fold, bn_fold, bn_branch).vgs
+        bn_top = gate_p + op("bn_pcas", bn_top - gate_n, vdd - bn_top, bn_branch).vgs
+        bn_tail = s + op("bn_in", bn_tail - bn_fold, vdd - bn_tail, half).vgs
+    points.update({
+        "bp_in": op("bp_in", bp_fold - bp_tail, bp_tail, half),
+        "bp_tail": op("bp_tail", bp_tail, 0.0, 2 * half),
+        "bp_src": op("bp_src", vdd - bp_fold, 0.0),
+        "bp_pcas": op("bp_pcas", bp_fold - gate_p, vdd - bp_fold, branch),
+        "bp_ncas": op("bp_ncas", gate_p - bp_s, bp_s, branch),
+        "bp_sink": op("bp_sink", bp_s, 0.0),
+        "bp_sinkc": op("bp_sinkc", bp_s, 0.0, max(branch - devices["bp_sink"].current, LOST)),
+        "bn_in": op("bn_in", bn_tail - bn_fold, vdd - bn_tail, half),
+        "bn_tail": op("bn_tail", vdd - bn_tail, 0.0, 2 * half),
+        "bn_sink": op("bn_sink", bn_fold, 0.0),
+        "bn_sinkc": op("bn_sinkc", bn_fold, 0.0, max(half + bn_branch - devices["bn_sink"].current, LOST)),
+        "bn_ncas": op("bn_ncas", gate_n - bn_fold, bn_fold, bn_branch),
+        "bn_pcas": op("bn_pcas", bn_top - gate_n, vdd - bn_top, bn_branch),
+        "bn_src": op("bn_src", vdd - bn_top, 0.0, bn_branch),
+    })
+
+    # booster common-mode pairs, their diodes and mirrors
+    for booster, level in (("bp", gate_p), ("bn", gate_n)):
+        diode = _diode(p, devices[f"{booster}_cm_diode"])
+        ndiode = _diode(n, devices[f"{booster}_cm_ndiode"])
+        node = 0.5
+        for _ in range(ITERATIONS):
+            node = level - op(f"{booster}_cm_pair", vdd - diode - node, node).vgs
+        points[f"{booster}_cm_pair"] = op(f"{booster}_cm_pair", vdd - diode - node, node)
+        points[f"{booster}_cm_tail"] = op(f"{booster}_cm_tail", node, 0.0)
+        points[f"{booster}_cm_diode"] = op(f"{booster}_cm_diode", diode, 0.0)
+        points[f"{booster}_cm_load"] = op(f"{booster}_cm_load", diode, 0.0)
+        points[f"{booster}_cm_mirror"] = op(f"{booster}_cm_mirror", vdd - ndiode, 0.0)
+        points[f"{booster}_cm_ndiode"] = op(f"{booster}_cm_ndiode", ndiode, 0.0)
+
+    # bias legs
+    ref = _diode(n, devices["b_ref"])
+    pdiode = _diode(p, devices["b_pdiode"])
+    points.update({
+        "b_ref": op("b_ref", ref, 0.0),
+        "b_pdiode": op("b_pdiode", pdiode, 0.0),
+        "b_pleg": op("b_pleg", vdd - pdiode, 0.0),
+        "b_gpref": op("b_gpref", vdd - gate_p, 0.0),
+        "b_gpleg": op("b_gpleg", gate_p, 0.0),
+        "b_gnref": op("b_gnref", gate_n, 0.0),
+        "b_gnleg": op("b_gnleg", vdd - gate_n, 0.0),
+        "b_cmref": op("b_cmref", cm_ref, 0.0),
+        "b_cmleg": op("b_cmleg", vdd - cm_ref, 0.0),
+    })
+    # a booster whose fixed sinks alone take more than its branches carry has lost its common mode
+    lost = {f"{booster}_cm_lost": float(points[f"{booster}_sinkc"].current <= LOST) for booster in ("bp", "bn")}
+    nodes = {**lost, "f": f, "s": s, "f_vcm": f_vcm, "tail": tail_node, "gate_p": gate_p, "gate_n": gate_n,
+             "cm_ref": cm_ref, "cmc": points["sink"].vgs, "bp_fold": bp_fold, "bp_s": bp_s, "bp_tail": bp_tail,
+             "bn_fold": bn_fold, "bn_top": bn_top, "bn_tail": bn_tail, "vbn": ref, "vbp": vdd - pdiode}
+    return Bias(vdd=vdd, vout=vout, nodes=nodes, points=points)
+
+
+def switch(table_n, table_p, w, node, vdd):
+    """Conductance (S) and capacitance on each side (F) of a transmission gate at a node voltage."""
+    halves = [table_n.lookup(SWITCH_L_UM, vdd - node, VDS_FLOOR, node)]
+    # Below about VDD - 2.5 V the PMOS half's body bias leaves the grid. It then
+    # conducts little, and leaving it out reads the gate's resistance high.
+    if vdd - node <= table_p.axes["vsb"][-1]:
+        halves.append(table_p.lookup(SWITCH_L_UM, node, VDS_FLOOR, vdd - node))
+    scale = w / table_n.width
+    conductance = sum(half["id"] for half in halves) / VDS_FLOOR * scale
+    side = sum(half["cdb"] + half["cgg"] / 2 for half in halves) * scale
+    return conductance, side
