@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table tracks the findings of the plan's design review and of the second review of the plan. Each row names the failing case, the fix we adopted, and the test or run that covers it. A row whose cover is not built yet says so in the last column and has a row in ``signoff/pending``.
+This table tracks the findings of the plan's design review, of the second review of the plan and of the review of the offset-storage change, and what the tables and the sizer turned up. Each row names the failing case, the fix we adopted, and the test or run that covers it. A row whose cover is not built yet says so in the last column and has a row in ``signoff/pending``.
 
 Findings 1 and 7 were simulated by the first review. The others were found by arithmetic on the plan's numbers. Both cases of the second review were then simulated by ``make review2`` (``doc/studies/review2.md``), which also turned up R2.3.
 
@@ -21,7 +21,7 @@ Review of the plan
      - blocker
      - The booster input pairs sit at 1.2 V to 1.9 V of source-to-bulk voltage. A gm/ID grid that stops at 1.0 V raises on every booster query, so the sizer cannot evaluate either booster.
      - VSB from 0 to 2.5 V in 0.25 V steps, VDS every 50 mV below 0.3 V. The sizer exits non-zero and names the rows it misses when no trial is feasible.
-     - Partly covered. The tables span VSB from 0 V to 2.5 V in 0.25 V steps and VDS every 50 mV below 0.3 V. A lookup at VSB 1.9 V succeeds and one at 2.6 V raises, naming the axis (``tests/test_tables_check.py``). Still open (``gomsa:sizing``): every sized device inside the grid at every corner, and an impossible current limit that makes ``gomsa size`` fail.
+     - Covered. The tables span VSB from 0 V to 2.5 V in 0.25 V steps and VDS every 50 mV below 0.3 V. A lookup at VSB 1.9 V succeeds and one at 2.6 V raises, naming the axis (``tests/test_tables_check.py``). Every device of the sized OTA lies inside the grid at every corner (``test_every_sized_device_lies_inside_the_grid_at_every_corner``), and an impossible supply-current limit makes ``gomsa size`` exit 1 naming ``supply_current`` with its figure, corner and limit (``test_impossible_supply_current_fails_and_names_the_row``).
    * - 2
      - blocker
      - The phase-margin row names ``mdac``, but a bench that joins ``ota`` and ``mdac_sc`` itself does not hold that cell and lacks the joining wires.
@@ -41,12 +41,12 @@ Review of the plan
      - major
      - The offset budget left out the booster offsets and put the current sources below their saturation voltage. With σ = 1.8 mV, a 40-sample 3σ estimate exceeds 6 mV in 15 % of sample draws.
      - Target σ ≤ 1.5 mV with every term, booster inputs of 30 µm² or more, sources at their saturation voltage plus 0.15 V at ss and 85 °C, area to the sources and sinks.
-     - Not covered yet (``gomsa:sizing``, ``mdac:spec:offset``, ``gomsa:studies:monte_carlo``). Planned: ``make mc N=1000`` against the sizer's σ within 10 %.
+     - Partly covered. The sizer holds σ with every term to 1.5 mV at every corner: 1.39 mV at ss_3v0 (pair 0.86 mV, sources 0.88 mV, sinks 0.63 mV, boosters 0.13 mV and 0.08 mV), and the sources and sinks at their saturation voltage plus 0.15 V at ss and 85 °C (``doc/sizing.md``, ``make`` at 965b869). The booster inputs are not held to 30 µm². The sizer refers a booster's offset through the sources' or sinks' output conductance over ``gm1``, 0.022 (BP) and 0.014 (BN) at ss_3v0 against the plan's 0.15, and 10 mV in series with a booster input moves the input offset by 0.19 mV and 0.08 mV in ngspice (``test_booster_offset_reaches_the_input_as_predicted``; the BN case is a listed miss, 1.76 times high). A 30 µm² gate on the folding node made the booster loop underdamped (Sizer, S2). Still open (``mdac:spec:offset``, ``gomsa:studies:monte_carlo``): ``make mc N=1000`` against the sizer's σ within 10 %.
    * - 6
      - major
      - ``booster_tail_halved`` planted in the netlist template leaves the extracted layout at full tail, so it fails only LVS. An unboosted folded cascode of long devices may exceed 72.25 dB anyway.
      - The fault is planted where the sizing record becomes booster sizes, which feeds netlist and layout alike. A second entry is caught by ``gomsa predict``. The sizer predicts the halved-tail gain. The design is never weakened to catch it.
-     - Not covered yet (``gomsa:faults:booster_tail_halved``).
+     - Partly covered. The booster sizes reach the netlist only through ``gomsa.sizing.record.booster_sizes`` (``test_netlist_takes_the_booster_sizes_from_their_one_function``). The sizer predicts the least DC gain with both booster tails halved: 128.9 dB at ss_3v0, far above 72.25 dB, so ``dc_gain`` cannot catch the fault (``doc/sizing.md``, ``make`` at 965b869). Still open (``gomsa:faults:booster_tail_halved``, ``gomsa:predict``): the planted fault and its ``gomsa predict`` entry.
    * - 7
      - major
      - Reading the ss table at ff moves gm at fixed current density by only 1.30x to 1.50x, so a tolerance set to catch a factor of 2 misses the fault.
@@ -84,7 +84,7 @@ Second review of the plan
      - blocker
      - In φ1 the top plates sit at ``VCM`` and the OTA outputs are only shorted, so the capacitors never store the OTA offset. In φ2 it reaches the output as Vos/β, with β = 0.40. The allowed 6 mV becomes 3.8 LSB at the stage input, and a one-sigma part at 1.5 mV gives 0.95 LSB, against 0.5 LSB. ``mdac_residue`` runs without mismatch and would pass.
      - The OTA of φ1 is closed in unity gain so that ``Cs`` and ``Cf`` store its offset, with that phase's noise and stability in the budget. ``mdac_residue`` also runs over mismatch samples outside CI. This is the rule for the ``ota`` and ``mdac_sc`` cells when they are drawn.
-     - Partly covered. The case holds: the behavioural deck of ``make review2`` gives 0.95 LSB at 1.5 mV and 3.8 LSB at 6 mV with the plan's φ1, and 0.001 LSB with the OTA in unity gain. The planner's part is built: the noise budget carries the OTA's φ1 sample, ``(4/3) n kT/(Cs + Cf + Cp)`` referred to the input by ``(Cs + Cf + Cp)/(2 Cf)``, 90.4 µV at 85 °C and the low MIM corner, and that term moves ``Cs = Cf`` to 1.076 pF (``doc/planner.md``, ``make`` at d180923). Still open (``mdac:spec:residue_error``, ``gomsa:studies:monte_carlo``, ``gomsa:sizing``): the sizer's prediction of the φ1 noise and margin, the φ1 settling and the open-loop gap from 46 ns to 49 ns in simulation, and the residue bench over mismatch.
+     - Partly covered. The case holds: the behavioural deck of ``make review2`` gives 0.95 LSB at 1.5 mV and 3.8 LSB at 6 mV with the plan's φ1, and 0.001 LSB with the OTA in unity gain. The planner's part is built: the noise budget carries the OTA's φ1 sample, ``(4/3) n kT/(Cs + Cf + Cp)`` referred to the input by ``(Cs + Cf + Cp)/(2 Cf)``, 90.4 µV at 85 °C and the low MIM corner, and that term moves ``Cs = Cf`` to 1.076 pF (``doc/planner.md``, ``make`` at d180923). The sizer's part is built: it predicts the OTA's φ1 noise from its own devices (95.3 µV at ss_3v0), the φ1 loop's crossing and margin, and the damping of every closed-loop pole of the half circuit in φ1 (``doc/sizing.md``, ``make`` at 965b869). Still open (``mdac:spec:residue_error``, ``gomsa:studies:monte_carlo``): the open-loop gap from 46 ns to 49 ns in simulation and the residue bench over mismatch.
    * - R2.2
      - major
      - Sign-off runs the Monte Carlo rows at the two typical corners only, while the offset budget is set at ss and 85 °C. A σ that is 10 % higher at ss turns a 5.7 mV 3σ at tt into 6.3 mV.
@@ -94,7 +94,60 @@ Second review of the plan
      - major
      - A device simulated with instance ``m`` shares one mismatch draw among its copies, because ``m`` does not reach the model's ``mult``. Its σ then reads √m too high: 1.657 mV against 1.171 mV for the same 100 µm² as m = 2 (``make review2``). The netlists write each finger group with ``m``.
      - The offset and gain-error benches must give each device its true area in the mismatch term, by separate instances or by ``mult``, and the choice is checked against one sample of the extracted netlist.
-     - Partly covered. The ``caparray`` schematic writes every MIM unit as its own instance (``test_netlist_has_one_instance_a_unit_top_plate_first``), and Magic's extraction of the cell lists every unit apart (``signoff run`` at d180923). Still open (``mdac:spec:offset``): the OTA netlist and the offset and gain-error benches, with the check against one sample of the extracted netlist.
+     - Partly covered. The ``caparray`` schematic writes every MIM unit as its own instance (``test_netlist_has_one_instance_a_unit_top_plate_first``), and Magic's extraction of the cell lists every unit apart (``signoff run`` at d180923). The ``ota`` netlist writes every device as one instance with ``w`` its whole width and ``nf`` fingers, because the kit's subcircuit passes ``w`` and ``nf`` to the model but ``mult`` only to the mismatch term. A first netlist with ``mult`` fingers drew 154 µA from VDDA in ngspice against 0.76 mA predicted. Still open (``mdac:spec:offset``): the offset and gain-error benches, with the check against one sample of the extracted netlist.
+
+Review of the offset-storage change
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - cover
+   * - R3.1
+     - major
+     - With the OTA in unity gain it supplies the whole tracking charge of the new sample. After a +1 V to -1 V sign change the summing nodes are kicked by about 0.6 V, and at ``gm1`` = 0.70 mS with 10/0.5 µm switches the stored charge is still 0.28 LSB off at 46 ns.
+     - The φ1 sample gets 0.05 LSB of the residue error. The sizer predicts the sign-change transient with the switch resistances and ``1/gm1`` in the path, and the output excursion, and keeps the output devices saturated over it.
+     - Partly covered. The sizer predicts 0.037 LSB at ss_3v0 with 45 µm unity-gain switches and a 0.58 V excursion (``doc/sizing.md``, ``make`` at 965b869). The ngspice transient of the sized OTA with its switches gives 0.039 LSB, 1.05 times the prediction (``test_phi1_sample_matches_ngspice``). Still open (``mdac:spec:residue_error``): the residue bench with the sign-change step.
+   * - R3.2
+     - major
+     - A φ1 switch joining ``OTAP`` and ``OTAN`` with the unity-gain switches closed ties the summing nodes together and stores only 25 % to 38 % of the offset.
+     - No output reset in φ1.
+     - Not built yet (``mdac:lvs:mdac_sc``: no ``mdac_sc`` netlist exists). Planned: a netlist test of ``mdac_sc`` that fails when any switch joins ``OTAP`` to ``OTAN``.
+
+Sizer
+-----
+
+The first sizings of the OTA were run in ngspice by ``tests/test_sizing_spice.py``. Each row is a failure of those runs and what we changed (``doc/sizing.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 34 28
+
+   * - #
+     - finding
+     - what we did
+     - cover
+   * - S1
+     - Each booster's CMFB set all of its long PMOS sources through one diode. That node, loaded by the wide gates, sat near 13 MHz, and the boosters' common mode oscillated near 50 MHz.
+     - The CMFB sets half of the booster's sinks on 1 µm devices, and the sizer solves each booster's common-mode loop and holds its margin to 63°.
+     - The φ1 transient settles to a tenth of the predicted sample error 2 µs after the step (``test_phi1_run_settles``).
+   * - S2
+     - After the sign change the outputs oscillated differentially near 40 MHz. The booster loops were underdamped, with the folding-node pole of long, wide PMOS sources at 160 MHz, and the loop gains at the OTA input did not show it.
+     - The sizer finds the closed-loop poles of the differential half circuit with both boosters in φ1 and φ2 and holds their least damping to 0.5 (0.55 in the search).
+     - The same transient; the sized design has a least damping of 0.59.
+   * - S3
+     - The φ1 sample was 38 LSB off at 46 ns against 0.04 LSB predicted. The sources carried less than the tail, so a folding node collapsed by 1.8 V while the pair slewed and the booster railed.
+     - The sources carry at least the whole tail.
+     - ``test_phi1_sample_matches_ngspice``.
+   * - S4
+     - S sat 40 mV to 65 mV above its prediction. A booster CMFB that set a quarter of the sinks' current had less range than the mirrors' error at their own drain voltages, and its pairs' two sides had unequal drain voltages.
+     - The CMFB sets half of the current, and the reference sides drain into a like diode. S still sits 48 mV to 62 mV high, because the sizer takes mirrored currents as exact.
+     - ``test_node_matches_ngspice``; the S rows and two F rows at 3.6 V are listed misses, left to the prediction check (``gomsa:predict``).
 
 gm/ID tables
 ------------

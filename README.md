@@ -2,7 +2,7 @@
 
 Gomsa takes the specification of a pipelined-ADC stage and returns device sizes, SPICE netlists, xschem schematics and a layout for SKY130. Its first block is the residue amplifier (MDAC) of a 1.5-bit stage of a 10-bit converter at 10 MS/s, built from `sky130_fd_pr__nfet_g5v0d10v5`, `sky130_fd_pr__pfet_g5v0d10v5` and `sky130_fd_pr__cap_mim_m3_1` at 3.3 V. The specification is the locked `signoff/mdac.limits.toml`.
 
-The first two steps of the tool are in place: gm/ID tables of both thick-oxide devices at the three process corners of the specification, which the sizer will read, and the planner, which turns the stage specification `specs/stage1.toml` into the stage capacitors. Two cells are drawn so far. `caparray` takes its units from the plan, and `pair` takes placeholder sizes from `specs/placeholders.toml` until the sizer exists:
+The first three steps of the tool are in place: gm/ID tables of both thick-oxide devices at the three process corners of the specification, the planner, which turns the stage specification `specs/stage1.toml` into the stage capacitors, and the sizer, which sizes the whole `ota` cell and writes its netlist. Two cells are drawn so far. `caparray` takes its units from the plan, and `pair` takes placeholder sizes from `specs/placeholders.toml` until its generator reads the sizer's record:
 
 | cell | contents | ports |
 |---|---|---|
@@ -74,9 +74,24 @@ The figures are from `make` at commit d180923. `doc/planner.md` gives the model,
 
 ![P(δ) of both configurations](doc/planner_power.png)
 
+## Sizer
+
+`gomsa size specs/stage1.toml` sizes the gain-boosted folded cascode with its two boosters, their common-mode loops, the bias and the switched-capacitor CMFB, and the `mdac_sc` switches in the OTA's loops, by the gm/ID method. It solves the bias chain and predicts every figure at all six corners from the tables, and an Optuna TPE search (seed 1, 600 trials, one process, about 2 minutes) finds the least supply current that meets every row with margin. It writes `build/sizing/stage1.json`, which `gomsa netlist ota` renders into `build/netlist/ota.spice`, and exits 1 naming each missed row when no trial meets them all. `designs/stage1/sizes.json` is the committed copy, held to the built one by signoff's `rebuilt` check.
+
+| figure, worst corner | predicted | row |
+|---|---|---|
+| DC gain, least over ±1 V | 134.9 dB | ≥ 72.25 dB |
+| phase margin, lesser of the φ1 and φ2 loops | 83.0° | ≥ 60° |
+| residue error (φ1 sample, φ2 static, φ2 settling) | 0.044 LSB | ≤ 0.5 LSB |
+| input noise at 85 °C | 143.9 µV | ≤ 200 µV |
+| offset σ | 1.39 mV | 1.5 mV (6 mV 3σ) |
+| supply current | 0.82 mA | ≤ 2.5 mA |
+
+The figures are from `make` at commit 965b869. `doc/sizing.md` gives every figure at every corner, the devices, the rules of the search and the checks of the netlist in ngspice.
+
 ## Commands
 
-    make          # creates .venv with the dependencies, builds the gm/ID tables, plans, writes netlists and layouts
+    make          # creates .venv with the dependencies, builds the gm/ID tables, plans, sizes, writes netlists and layouts
     make check    # unit tests, then signoff run signoff/mdac.toml
 
 `.ci/run` runs both on a clean clone and prints `signoff/pending` at the end. The package runs from the checkout as `.venv/bin/python -m gomsa`, for example `.venv/bin/python -m gomsa layout --sizes specs/placeholders.toml pair`, which writes `build/gds/pair.gds`. `gomsa netlist` writes the matching subcircuit to `build/netlist/`. Both read the same sizes file and the same plan (`--plan`, `build/plan/stage1.json` by default), so the LVS schematic and the layout never come from different numbers.
@@ -97,6 +112,7 @@ The project's sign-off is the machine's `signoff` command, run on `signoff/mdac.
 | Python 3.11 | the `gomsa` package, in `.venv` |
 | NumPy, SciPy | table interpolation (`scipy.interpolate.RegularGridInterpolator`), the planner's bracketed minimiser (`scipy.optimize.minimize_scalar`) |
 | SymPy | the tests' own evaluation of Eq. 2 and Eq. 3 |
+| Optuna | the sizer's TPE search |
 | laygo2 | placement and routing grids, templates and placement of the layout generators |
 | klayout (Python module and program) | GDS writing, layout read-back in tests, PNG views |
 | ngspice | the gm/ID sweeps of `gomsa tables`, the tests' checks of the tables and of the MIM model, and the benches run by `signoff` |

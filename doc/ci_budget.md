@@ -22,6 +22,12 @@ Both runs are `.ci/run` on a clean clone of commit 1759369 with an empty `HOME`,
 
 No bench exists yet, so the spec check ran no simulation, and the table of bench run count times run time is still empty (`gomsa:ci_budget` in `signoff/pending`).
 
+## Sizer
+
+`gomsa size specs/stage1.toml` runs 600 TPE trials in one process, and CI runs it on every landing through `make`. Pinned to one core (`taskset -c 5`, commit 965b869) it took 109 s of wall clock, 1.8 core-minutes, against the 5 core-minutes it is allowed. A trial that a corner rejects stops at that corner, so most infeasible trials cost a fraction of the 0.5 s that a full six-corner evaluation takes. Its output was byte for byte the one that `make` wrote on all cores.
+
+The tests of the sizer add about 10 ngspice runs (`tests/test_sizing_spice.py`: six operating points, three booster-offset points and one 2.2 µs transient of about 40 s) and three short searches of 2 to 6 trials (`tests/test_sizing.py`).
+
 ## gm/ID tables
 
 `gomsa tables` makes six ngspice runs, one a device and process. Run alone on one core (`taskset -c 4`, `--jobs 1`, commit e806fb7), the six runs took 11.7 s to 19.6 s each and 86 s together, and the whole command 113 s of wall clock. The rest is reading the sweep output and writing the CSV files. That is 1.9 core-minutes. In the CI runs above the tables are most of the build step.
