@@ -89,7 +89,7 @@ Second review of the plan
      - major
      - Sign-off runs the Monte Carlo rows at the two typical corners only, while the offset budget is set at ss and 85 °C. A σ that is 10 % higher at ss turns a 5.7 mV 3σ at tt into 6.3 mV.
      - ``make mc`` runs both mismatch benches on the extracted netlists at all six corners before a release, holds them to the same limits and lists every miss.
-     - Not built yet (``gomsa:studies:monte_carlo``). For the input pair the case does not hold in simulation: the kit's threshold mismatch has no corner or temperature term, and 200 pairs of 100 µm² give σ = 1.171 mV at tt and 1.189 mV at ss and 85 °C with the same seed (``make review2``). The sources, sinks and boosters are referred to the input by gm ratios that do move with the corner, so the six-corner runs are kept.
+     - Not built yet (``gomsa:studies:monte_carlo``). For the input pair the case does not hold in simulation: the kit's threshold mismatch has no corner or temperature term, and 200 pairs of 100 µm² give σ = 1.171 mV at tt and 1.189 mV at ss and 85 °C with the same seed (``make review2``). The sources, sinks and boosters are referred to the input by gm ratios that do move with the corner, so the six-corner runs are kept. The sizer predicts σ at all six corners, 1.32 mV to 1.39 mV with the highest at ss_3v0 (``doc/sizing.md``, ``make`` at 965b869).
    * - R2.3
      - major
      - A device simulated with instance ``m`` shares one mismatch draw among its copies, because ``m`` does not reach the model's ``mult``. Its σ then reads √m too high: 1.657 mV against 1.171 mV for the same 100 µm² as m = 2 (``make review2``). The netlists write each finger group with ``m``.
