@@ -12,7 +12,7 @@ DRAWN := pair caparray
 export PIP_CACHE_DIR := $(CURDIR)/build/cache/pip
 export MPLCONFIGDIR := $(CURDIR)/build/cache/matplotlib
 
-.PHONY: all check test signoff png review2 table-study plan-study clean
+.PHONY: all check test predict signoff png review2 table-study plan-study clean
 
 all: $(VENV)/.installed build/tables/.built $(PLAN) $(SIZING) build/netlist build/gds
 
@@ -52,8 +52,15 @@ test: all
 signoff: all
 	signoff run signoff/mdac.toml
 
+# The sizer's gm, gain and GBW against ngspice at every corner. The record and
+# the netlist are made only when they are missing, so that a copy with a
+# planted fault is judged on what was built before the fault.
+predict: $(VENV)/.installed $(if $(wildcard $(SIZING)),,$(SIZING)) $(if $(wildcard build/netlist/ota.spice),,build/netlist)
+	$(GOMSA) predict --sizing $(SIZING) --plan $(PLAN) --spec $(SPEC)
+
 check: all
 	$(BIN)/pytest -q -rxX
+	$(MAKE) predict
 	signoff run signoff/mdac.toml
 
 png: build/gds build/tables/.built

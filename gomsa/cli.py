@@ -130,6 +130,38 @@ def cmd_size(args):
     return 1 if missed else 0
 
 
+def cmd_predict(args):
+    from gomsa import predict
+
+    figures, outputs = predict.check(args.spec, args.sizing, args.plan, args.netlist, args.tables, args.runs,
+                                     args.jobs)
+    for corner, (vod, common) in outputs.items():
+        print(f"{corner:8} operating point: Vod {vod * 1e3:+.3f} mV, output common mode {common:.4f} V")
+    lines = [f"{'corner':8} {'figure':24} {'predicted':>12} {'simulated':>12} {'ratio':>8}"]
+    for figure in figures:
+        lines.append(f"{figure.corner:8} {figure.name:24} {figure.predicted:12.5g} {figure.simulated:12.5g} "
+                     f"{figure.ratio:8.4f}{'' if figure.passed else '  outside'}")
+    table = Path(args.runs) / "figures.txt"
+    table.parent.mkdir(parents=True, exist_ok=True)
+    table.write_text("\n".join(lines) + "\n")
+
+    # one line per corner and kind of figure, the worst device for gm
+    print(lines[0])
+    for corner in dict.fromkeys(figure.corner for figure in figures):
+        mine = [figure for figure in figures if figure.corner == corner]
+        chosen = [predict.worst([figure for figure in mine if figure.name.startswith("gm ")])]
+        chosen += [figure for figure in mine if not figure.name.startswith("gm ")]
+        for figure in chosen:
+            print(f"{figure.corner:8} {figure.name:24} {figure.predicted:12.5g} {figure.simulated:12.5g} "
+                  f"{figure.ratio:8.4f}")
+    print(f"predict: every figure in {table}")
+    outside = [figure for figure in figures if not figure.passed]
+    for figure in outside:
+        print(f"gomsa predict: {figure.corner} {figure.name} outside its tolerance: predicted {figure.predicted:.5g}, "
+              f"simulated {figure.simulated:.5g} {figure.unit}", file=sys.stderr)
+    return 1 if outside else 0
+
+
 def cmd_tables(args):
     from gomsa.tables import sweep
 
@@ -173,6 +205,16 @@ def main(argv=None):
     sub.add_argument("--out", default="build/sizing")
     sub.add_argument("--trials", type=int, default=None, help="the specification's count by default")
     sub.set_defaults(function=cmd_size)
+
+    sub = commands.add_parser("predict", help="the sizer's gm, gain and GBW against ngspice at every corner")
+    sub.add_argument("--spec", default="specs/stage1.toml")
+    sub.add_argument("--sizing", default=SIZING)
+    sub.add_argument("--plan", default=PLAN)
+    sub.add_argument("--netlist", default="build/netlist/ota.spice")
+    sub.add_argument("--tables", default="build/tables")
+    sub.add_argument("--runs", default="build/runs/predict")
+    sub.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs, the core count by default")
+    sub.set_defaults(function=cmd_predict)
 
     sub = commands.add_parser("tables", help="gm/ID tables of both thick-oxide devices")
     sub.add_argument("--limits", default=str(corners.LIMITS))

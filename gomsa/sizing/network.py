@@ -39,6 +39,7 @@ class Network:
         size = len(nodes)
         self.g = np.zeros((size, size))
         self.c = np.zeros((size, size))
+        self.gamma = np.zeros((size, size))  # inverse inductances
 
     def _stamp(self, matrix, a, b, value):
         for node, sign in ((a, 1), (b, -1)):
@@ -55,6 +56,9 @@ class Network:
 
     def capacitor(self, a, b, value):
         self._stamp(self.c, a, b, value)
+
+    def inductor(self, a, b, value):
+        self._stamp(self.gamma, a, b, 1 / value)
 
     def transconductance(self, out_from, out_to, control_plus, control_minus, value):
         """Current value * (v+ - v-) leaving node out_from and entering out_to."""
@@ -78,9 +82,19 @@ class Network:
             self.capacitor(source, None, point.cdb)  # the source junction, as large as the drain's
 
     def poles(self):
-        """Closed-loop poles (rad/s) of the network with no source."""
+        """Closed-loop poles (rad/s) of the network with no source and no inductor."""
+        if np.any(self.gamma):
+            raise ValueError("the poles of a network with inductors are not solved here")
         values = scipy.linalg.eigvals(-self.g, self.c)
         return values[np.isfinite(values)]
+
+    def voltages(self, frequencies, drive):
+        """Node voltages (frequency x node) with 1 A into node `drive`."""
+        s = 2j * np.pi * np.asarray(frequencies)[:, np.newaxis, np.newaxis]
+        matrices = self.g + s * self.c + self.gamma / s
+        current = np.zeros((len(frequencies), len(self.index), 1), dtype=complex)
+        current[:, self.index[drive], 0] = 1.0
+        return np.linalg.solve(matrices, current)[..., 0]
 
 
 def half_circuit(points, extra_nodes):
@@ -122,3 +136,23 @@ def damping(poles):
     complex_poles = poles[np.abs(poles.imag) > 1e-6 * np.maximum(np.abs(poles), 1.0)]
     least = float(np.min(-complex_poles.real / np.abs(complex_poles))) if len(complex_poles) else 1.0
     return least, float(np.max(poles.real))
+
+
+DRIVE = 1.0  # S from the ideal source of the bench to its node
+
+
+def phi2_bench(points, c_extra_out, cs, cf, c_load):
+    """The deck of gomsa predict: Cf with a 1 GH inductor across it, Cs to a driven node, the load."""
+    network = half_circuit(points, ("D",))
+    network.capacitor("O", None, c_extra_out + c_load)
+    network.capacitor("O", "in", cf)
+    network.inductor("O", "in", 1e9)
+    network.capacitor("in", "D", cs)
+    network.conductance("D", None, DRIVE)
+    return network
+
+
+def open_loop_gain(network, frequencies):
+    """Output over input of the OTA in its network, driven from node D."""
+    voltages = network.voltages(frequencies, "D")
+    return voltages[:, network.index["O"]] / voltages[:, network.index["in"]]

@@ -218,10 +218,10 @@ def _replica(name, kind, table, gate):
 
 # OPERATING POINT
 
-def _diode(table, device):
+def _diode(table, device, current=None):
     gate = 1.0
     for _ in range(ITERATIONS):
-        gate = operating(table, device, gate, 0.0).vgs
+        gate = operating(table, device, gate, 0.0, current).vgs
     return gate
 
 
@@ -235,7 +235,14 @@ class Bias:
 
 
 def bias(devices, corner, vcm, tables_folder, vout=None, booster_tail_scale=1.0):
-    """Solve the bias chain of one corner. Output levels other than vcm move only the output devices."""
+    """Solve the bias chain of one corner.
+
+    A mirror copies its diode's gate voltage, not its current: each mirror's
+    current is read at that gate voltage and its own drain voltage. Where a
+    CMFB sets a current, the current that the other devices leave decides its
+    gate, and for a booster the offset of its common-mode pairs that this needs.
+    Output levels other than vcm move only the output devices.
+    """
     n = tables.for_corner(NFET, corner, tables_folder)
     p = tables.for_corner(PFET, corner, tables_folder)
     vdd = corner.vdd
@@ -244,103 +251,127 @@ def bias(devices, corner, vcm, tables_folder, vout=None, booster_tail_scale=1.0)
 
     def op(name, vds, vsb, current=None):
         device = devices[name]
-        return operating(table[device.kind], device, vds, vsb, current)
+        return operating(table[device.kind], device, max(vds, VDS_FLOOR), vsb, current)
 
-    gate_p = vdd - _diode(p, devices["b_gpref"])
-    gate_n = _diode(n, devices["b_gnref"])
-    cm_ref = _diode(n, devices["b_cmref"])
+    def copy(name, gate, vds, vsb=0.0):
+        device = devices[name]
+        own = table[device.kind]
+        return own.value("id", device.l, gate, max(vds, VDS_FLOOR), vsb) / own.width * device.w
 
-    # folding node F and sink node S
-    f, s = vdd - 0.5, 0.5
+    # references: the IBIAS diode, the PMOS diode on its leg, the replica levels on theirs
+    vgs_n = _diode(n, devices["b_ref"])
+    vsg_p, gate_p, gate_n, cm_ref = 1.2, vdd - 1.5, 1.4, 1.0
     for _ in range(ITERATIONS):
-        f = gate_p + op("pcas", max(f - vout, 0.05), vdd - f).vgs
-        s = gate_n - op("ncas", max(vout - s, 0.05), s).vgs
-    f_vcm = f
-    for _ in range(ITERATIONS):
-        f_vcm = gate_p + op("pcas", f_vcm - vcm, vdd - f_vcm).vgs
-    tail_node = 0.5
-    for _ in range(ITERATIONS):
-        tail_node = vcm - op("in", f_vcm - tail_node, tail_node).vgs
+        vsg_p = _diode(p, devices["b_pdiode"], copy("b_pleg", vgs_n, vdd - vsg_p))
+        gate_p = vdd - _diode(p, devices["b_gpref"], copy("b_gpleg", vgs_n, gate_p))
+        gate_n = _diode(n, devices["b_gnref"], copy("b_gnleg", vsg_p, vdd - gate_n))
+        cm_ref = _diode(n, devices["b_cmref"], copy("b_cmleg", vsg_p, vdd - cm_ref))
 
+    # main amplifier, both boosters and their CMFB offsets, solved together
+    f = f_vcm = bp_fold = bn_top = vdd - 0.5
+    s = bp_s = bn_fold = 0.5
+    tail_node, bp_tail, bn_tail = 0.5, 1.2, 1.8
+    shift = {"bp": 0.0, "bn": 0.0}  # booster output common mode over its reference level
+    lost = {"bp": False, "bn": False}
+    nodes_ct = {"bp": 0.4, "bn": 0.4}
+    for _ in range(ITERATIONS):
+        gp, gn = gate_p + shift["bp"], gate_n + shift["bn"]
+        tail = copy("tail", vgs_n, tail_node)
+        branch = copy("src", vsg_p, vdd - f_vcm) - tail / 2
+        if branch <= 0:
+            raise SizingError(f"{corner.name}: the main sources carry less than half of the tail")
+        f = gp + op("pcas", f - vout, vdd - f, branch).vgs
+        f_vcm = gp + op("pcas", f_vcm - vcm, vdd - f_vcm, branch).vgs
+        s = gn - op("ncas", vout - s, s, branch).vgs
+        tail_node = vcm - op("in", f_vcm - tail_node, tail_node, tail / 2).vgs
+
+        bp_half = copy("bp_tail", vgs_n, bp_tail) * booster_tail_scale / 2
+        bp_branch = copy("bp_src", vsg_p, vdd - bp_fold) - bp_half
+        bp_fold = gate_p + op("bp_pcas", bp_fold - gp, vdd - bp_fold, bp_branch).vgs
+        bp_s = gate_n - op("bp_ncas", gp - bp_s, bp_s, bp_branch).vgs
+        bp_tail = f - op("bp_in", bp_fold - bp_tail, bp_tail, bp_half).vgs
+        bp_control = bp_branch - copy("bp_sink", vgs_n, bp_s)
+
+        bn_half = copy("bn_tail", vsg_p, vdd - bn_tail) * booster_tail_scale / 2
+        bn_branch = copy("bn_src", vsg_p, vdd - bn_top)
+        bn_fold = gate_n - op("bn_ncas", gn - bn_fold, bn_fold, bn_branch).vgs
+        bn_top = gate_p + op("bn_pcas", bn_top - gn, vdd - bn_top, bn_branch).vgs
+        bn_tail = s + op("bn_in", bn_tail - bn_fold, vdd - bn_tail, bn_half).vgs
+        bn_control = bn_half + bn_branch - copy("bn_sink", vgs_n, bn_fold)
+
+        for booster, control, sink_node, level in (("bp", bp_control, bp_s, gate_p), ("bn", bn_control, bn_fold, gate_n)):
+            lost[booster] = control <= LOST
+            if lost[booster]:
+                shift[booster] = 0.0
+                continue
+            # the pairs' output side must carry what sets the controlled sinks to `control`
+            gate_y = op(f"{booster}_sinkc", sink_node, 0.0, control).vgs
+            drive = copy(f"{booster}_cm_ndiode", gate_y, gate_y)
+            gate_x = op(f"{booster}_cm_mirror", vdd - gate_y, 0.0, drive).vgs
+            sensed = copy(f"{booster}_cm_diode", gate_x, gate_x)
+            pair_tail = copy(f"{booster}_cm_tail", vgs_n, nodes_ct[booster])
+            pair = op(f"{booster}_cm_pair", vdd - gate_x - nodes_ct[booster], nodes_ct[booster], pair_tail / 2)
+            nodes_ct[booster] = level + shift[booster] - pair.vgs
+            if abs(sensed - pair_tail) >= 0.9 * pair_tail:
+                lost[booster] = True
+                shift[booster] = 0.0
+                continue
+            shift[booster] = (sensed - pair_tail) / pair.gm
+
+    gp, gn = gate_p + shift["bp"], gate_n + shift["bn"]
     points = {
-        "in": op("in", f_vcm - tail_node, tail_node),
-        "tail": op("tail", tail_node, 0.0),
-        "src": op("src", vdd - f_vcm, 0.0),
-        "pcas": op("pcas", f - vout, vdd - f),
-        "ncas": op("ncas", vout - s, s),
-        "sink": op("sink", s, 0.0),
-    }
-
-    # boosters: BP senses F and drives the PMOS cascode gates (gate_p); BN senses S and drives gate_n
-    # BP's sources are fixed, so its branches carry what its inputs leave
-    half = devices["bp_in"].current * booster_tail_scale
-    branch = devices["bp_src"].current - half
-    bp_fold = gate_p + op("bp_pcas", gate_p, 0.0, branch).vgs  # first guess
-    bp_s = gate_n - op("bp_ncas", gate_p - s, s, branch).vgs
-    bp_tail = 0.8
-    for _ in range(ITERATIONS):
-        bp_fold = gate_p + op("bp_pcas", bp_fold - gate_p, vdd - bp_fold, branch).vgs
-        bp_s = gate_n - op("bp_ncas", gate_p - bp_s, bp_s, branch).vgs
-        bp_tail = f - op("bp_in", bp_fold - bp_tail, bp_tail, half).vgs
-    # BN's sources are fixed, so its branches carry what they give
-    bn_branch = devices["bn_src"].current
-    bn_fold = s
-    bn_top = vdd - 0.5
-    bn_tail = s + 1.0
-    for _ in range(ITERATIONS):
-        bn_fold = gate_n - op("bn_ncas", gate_n - bn_fold, bn_fold, bn_branch).vgs
-        bn_top = gate_p + op("bn_pcas", bn_top - gate_n, vdd - bn_top, bn_branch).vgs
-        bn_tail = s + op("bn_in", bn_tail - bn_fold, vdd - bn_tail, half).vgs
-    points.update({
-        "bp_in": op("bp_in", bp_fold - bp_tail, bp_tail, half),
-        "bp_tail": op("bp_tail", bp_tail, 0.0, 2 * half),
-        "bp_src": op("bp_src", vdd - bp_fold, 0.0),
-        "bp_pcas": op("bp_pcas", bp_fold - gate_p, vdd - bp_fold, branch),
-        "bp_ncas": op("bp_ncas", gate_p - bp_s, bp_s, branch),
-        "bp_sink": op("bp_sink", bp_s, 0.0),
-        "bp_sinkc": op("bp_sinkc", bp_s, 0.0, max(branch - devices["bp_sink"].current, LOST)),
-        "bn_in": op("bn_in", bn_tail - bn_fold, vdd - bn_tail, half),
-        "bn_tail": op("bn_tail", vdd - bn_tail, 0.0, 2 * half),
-        "bn_sink": op("bn_sink", bn_fold, 0.0),
-        "bn_sinkc": op("bn_sinkc", bn_fold, 0.0, max(half + bn_branch - devices["bn_sink"].current, LOST)),
-        "bn_ncas": op("bn_ncas", gate_n - bn_fold, bn_fold, bn_branch),
-        "bn_pcas": op("bn_pcas", bn_top - gate_n, vdd - bn_top, bn_branch),
+        "in": op("in", f_vcm - tail_node, tail_node, tail / 2),
+        "tail": op("tail", tail_node, 0.0, tail),
+        "src": op("src", vdd - f_vcm, 0.0, branch + tail / 2),
+        "pcas": op("pcas", f - vout, vdd - f, branch),
+        "ncas": op("ncas", vout - s, s, branch),
+        "sink": op("sink", s, 0.0, branch),
+        "bp_in": op("bp_in", bp_fold - bp_tail, bp_tail, bp_half),
+        "bp_tail": op("bp_tail", bp_tail, 0.0, 2 * bp_half),
+        "bp_src": op("bp_src", vdd - bp_fold, 0.0, bp_branch + bp_half),
+        "bp_pcas": op("bp_pcas", bp_fold - gp, vdd - bp_fold, bp_branch),
+        "bp_ncas": op("bp_ncas", gp - bp_s, bp_s, bp_branch),
+        "bp_sink": op("bp_sink", bp_s, 0.0, bp_branch - max(bp_control, 0.0)),
+        "bp_sinkc": op("bp_sinkc", bp_s, 0.0, max(bp_control, LOST)),
+        "bn_in": op("bn_in", bn_tail - bn_fold, vdd - bn_tail, bn_half),
+        "bn_tail": op("bn_tail", vdd - bn_tail, 0.0, 2 * bn_half),
+        "bn_sink": op("bn_sink", bn_fold, 0.0, bn_half + bn_branch - max(bn_control, 0.0)),
+        "bn_sinkc": op("bn_sinkc", bn_fold, 0.0, max(bn_control, LOST)),
+        "bn_ncas": op("bn_ncas", gn - bn_fold, bn_fold, bn_branch),
+        "bn_pcas": op("bn_pcas", bn_top - gn, vdd - bn_top, bn_branch),
         "bn_src": op("bn_src", vdd - bn_top, 0.0, bn_branch),
-    })
-
-    # booster common-mode pairs, their diodes and mirrors
+    }
     for booster, level in (("bp", gate_p), ("bn", gate_n)):
-        diode = _diode(p, devices[f"{booster}_cm_diode"])
-        ndiode = _diode(n, devices[f"{booster}_cm_ndiode"])
-        node = 0.5
-        for _ in range(ITERATIONS):
-            node = level - op(f"{booster}_cm_pair", vdd - diode - node, node).vgs
-        points[f"{booster}_cm_pair"] = op(f"{booster}_cm_pair", vdd - diode - node, node)
-        points[f"{booster}_cm_tail"] = op(f"{booster}_cm_tail", node, 0.0)
-        points[f"{booster}_cm_diode"] = op(f"{booster}_cm_diode", diode, 0.0)
-        points[f"{booster}_cm_load"] = op(f"{booster}_cm_load", diode, 0.0)
-        points[f"{booster}_cm_mirror"] = op(f"{booster}_cm_mirror", vdd - ndiode, 0.0)
-        points[f"{booster}_cm_ndiode"] = op(f"{booster}_cm_ndiode", ndiode, 0.0)
+        ct = nodes_ct[booster]
+        pair_tail = copy(f"{booster}_cm_tail", vgs_n, ct)
+        control = max(points[f"{booster}_sinkc"].current, LOST)
+        gate_y = op(f"{booster}_sinkc", points[f"{booster}_sinkc"].vds, 0.0, control).vgs
+        drive = copy(f"{booster}_cm_ndiode", gate_y, gate_y)
+        gate_x = op(f"{booster}_cm_mirror", vdd - gate_y, 0.0, drive).vgs
+        sensed = min(max(copy(f"{booster}_cm_diode", gate_x, gate_x), 0.1 * pair_tail), 1.9 * pair_tail)
+        points[f"{booster}_cm_pair"] = op(f"{booster}_cm_pair", vdd - gate_x - ct, ct, sensed / 2)
+        points[f"{booster}_cm_pair_ref"] = op(f"{booster}_cm_pair", vdd - gate_x - ct, ct, pair_tail - sensed / 2)
+        points[f"{booster}_cm_tail"] = op(f"{booster}_cm_tail", ct, 0.0, pair_tail)
+        points[f"{booster}_cm_diode"] = op(f"{booster}_cm_diode", gate_x, 0.0, sensed)
+        points[f"{booster}_cm_load"] = op(f"{booster}_cm_load", gate_x, 0.0, 2 * pair_tail - sensed)
+        points[f"{booster}_cm_mirror"] = op(f"{booster}_cm_mirror", vdd - gate_y, 0.0, drive)
+        points[f"{booster}_cm_ndiode"] = op(f"{booster}_cm_ndiode", gate_y, 0.0, drive)
 
-    # bias legs
-    ref = _diode(n, devices["b_ref"])
-    pdiode = _diode(p, devices["b_pdiode"])
     points.update({
-        "b_ref": op("b_ref", ref, 0.0),
-        "b_pdiode": op("b_pdiode", pdiode, 0.0),
-        "b_pleg": op("b_pleg", vdd - pdiode, 0.0),
-        "b_gpref": op("b_gpref", vdd - gate_p, 0.0),
-        "b_gpleg": op("b_gpleg", gate_p, 0.0),
-        "b_gnref": op("b_gnref", gate_n, 0.0),
-        "b_gnleg": op("b_gnleg", vdd - gate_n, 0.0),
-        "b_cmref": op("b_cmref", cm_ref, 0.0),
-        "b_cmleg": op("b_cmleg", vdd - cm_ref, 0.0),
+        "b_ref": op("b_ref", vgs_n, 0.0),
+        "b_pdiode": op("b_pdiode", vsg_p, 0.0, copy("b_pleg", vgs_n, vdd - vsg_p)),
+        "b_pleg": op("b_pleg", vdd - vsg_p, 0.0, copy("b_pleg", vgs_n, vdd - vsg_p)),
+        "b_gpref": op("b_gpref", vdd - gate_p, 0.0, copy("b_gpleg", vgs_n, gate_p)),
+        "b_gpleg": op("b_gpleg", gate_p, 0.0, copy("b_gpleg", vgs_n, gate_p)),
+        "b_gnref": op("b_gnref", gate_n, 0.0, copy("b_gnleg", vsg_p, vdd - gate_n)),
+        "b_gnleg": op("b_gnleg", vdd - gate_n, 0.0, copy("b_gnleg", vsg_p, vdd - gate_n)),
+        "b_cmref": op("b_cmref", cm_ref, 0.0, copy("b_cmleg", vsg_p, vdd - cm_ref)),
+        "b_cmleg": op("b_cmleg", vdd - cm_ref, 0.0, copy("b_cmleg", vsg_p, vdd - cm_ref)),
     })
-    # a booster whose fixed sinks alone take more than its branches carry has lost its common mode
-    lost = {f"{booster}_cm_lost": float(points[f"{booster}_sinkc"].current <= LOST) for booster in ("bp", "bn")}
-    nodes = {**lost, "f": f, "s": s, "f_vcm": f_vcm, "tail": tail_node, "gate_p": gate_p, "gate_n": gate_n,
-             "cm_ref": cm_ref, "cmc": points["sink"].vgs, "bp_fold": bp_fold, "bp_s": bp_s, "bp_tail": bp_tail,
-             "bn_fold": bn_fold, "bn_top": bn_top, "bn_tail": bn_tail, "vbn": ref, "vbp": vdd - pdiode}
+    nodes = {"bp_cm_lost": float(lost["bp"]), "bn_cm_lost": float(lost["bn"]), "f": f, "s": s, "f_vcm": f_vcm,
+             "tail": tail_node, "gate_p": gate_p, "gate_n": gate_n, "gp": gp, "gn": gn, "cm_ref": cm_ref,
+             "cmc": points["sink"].vgs, "bp_fold": bp_fold, "bp_s": bp_s, "bp_tail": bp_tail, "bn_fold": bn_fold,
+             "bn_top": bn_top, "bn_tail": bn_tail, "vbn": vgs_n, "vbp": vdd - vsg_p}
     return Bias(vdd=vdd, vout=vout, nodes=nodes, points=points)
 
 

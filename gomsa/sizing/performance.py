@@ -295,8 +295,12 @@ def evaluate(devices, design, corner, loads, mismatch, tables_folder, noise_temp
 
     # closed-loop poles of the half circuit with both boosters, in both phases
     dampings, growth = [], []
-    for net in (network.phi1(points, c_out1, r_unity, r_bottom, cp, cs + cf),
-                network.phi2(points, c_out2, r_feedback, r_bottom, r_next, cs, cf, cp, loads.next_stage)):
+    # the half circuit stamps the output devices' and the input device's own capacitances itself
+    stamped_out = pc.cdb + pc.cgd + nc.cdb + nc.cgd
+    stamped_in = points["in"].cgg
+    for net in (network.phi1(points, c_out1 - stamped_out, r_unity, r_bottom, cp - stamped_in, cs + cf),
+                network.phi2(points, c_out2 - stamped_out, r_feedback, r_bottom, r_next, cs, cf, cp - stamped_in,
+                             loads.next_stage)):
         least, largest = network.damping(net.poles())
         dampings.append(least)
         growth.append(largest)

@@ -24,11 +24,11 @@ UNITS = {"tail_units": (10, 40, 2), "branch_units": (4, 30, 1), "booster_tail_un
 SWITCH_UM = (5.0, 60.0)
 MARGIN_V = (0.0, 0.15)
 # A feasible design of an earlier search, so that the search starts inside the rows
-START = {"l_in": 1.0, "gm_id_in": 16.0, "l_nsrc": 1.0, "gm_id_nsrc": 12.0, "l_psrc": 1.5, "gm_id_psrc": 6.0,
-         "l_pc": 0.8, "gm_id_pc": 15.0, "l_nc": 1.5, "gm_id_nc": 11.5, "l_ns": 1.5, "gm_id_ns": 11.5,
-         "l_bi": 0.6, "gm_id_bi": 9.5, "tail_units": 20, "branch_units": 11, "booster_tail_units": 8,
-         "booster_branch_units": 2, "margin_v": 0.06, "w_unity_um": 37.0, "w_bottom_um": 41.0,
-         "w_feedback_um": 22.0}
+START = {"l_in": 1.0, "gm_id_in": 16.0, "l_nsrc": 1.0, "gm_id_nsrc": 10.5, "l_psrc": 1.5, "gm_id_psrc": 5.5,
+         "l_pc": 0.8, "gm_id_pc": 15.0, "l_nc": 1.5, "gm_id_nc": 12.0, "l_ns": 1.5, "gm_id_ns": 9.0,
+         "l_bi": 0.8, "gm_id_bi": 9.5, "tail_units": 20, "branch_units": 11, "booster_tail_units": 8,
+         "booster_branch_units": 2, "margin_v": 0.04, "w_unity_um": 35.0, "w_bottom_um": 41.0,
+         "w_feedback_um": 20.0}
 MISS = 1e3  # objective of a trial that cannot be evaluated
 
 
@@ -143,11 +143,12 @@ def search(evaluation, trials, seed, report=print):
             trial.set_user_attr("feasible", False)
             return MISS
         current = max(figures["supply_ma"] for _corner, figures in results)
-        # a corner left out by the early stop counts as missed
-        missing = len(evaluation.corners) - len(results)
-        feasible = missing == 0 and penalty == 0
-        trial.set_constraint("rows", penalty + missing)
-        trial.set_user_attr("penalty", penalty + missing)
+        # corners left out by the early stop are taken to miss as the evaluated ones do
+        evaluated = len(results)
+        feasible = evaluated == len(evaluation.corners) and penalty == 0
+        penalty *= len(evaluation.corners) / evaluated
+        trial.set_constraint("rows", penalty)
+        trial.set_user_attr("penalty", penalty)
         trial.set_user_attr("feasible", feasible)
         state["feasible"] += feasible
         return current

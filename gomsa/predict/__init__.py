@@ -1,0 +1,222 @@
+"""The sizer's predictions of the sized OTA against ngspice at every corner."""
+
+import math
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from gomsa import spec, tables
+from gomsa.sizing import network, ota, record as sizing_record, search
+from gomsa.sizing.design import IBIAS, SC_CMFB_PF
+from gomsa.tables import sweep
+from gomsa.templates import environment
+
+GM_TOLERANCE = 0.20  # relative
+GAIN_TOLERANCE_DB = 3.0
+GBW_TOLERANCE = 0.20
+VOD_LIMIT = 10e-3  # V, differential output at the operating point
+VCM_LIMIT = 20e-3  # V, output common mode from VCM
+DC_HZ = 10.0  # where the AC run reads the DC gain, as the ota_dc bench of the plan
+# Gain times frequency at 1 MHz, on the single-pole slope, is the GBW. The
+# unity crossing itself sits near the zero that Cf feeds forward (gm/Cf).
+GBW_HZ = 1e6
+AC_START, AC_STOP, AC_POINTS = 1.0, 1e10, 20
+OUTPUT = "gain.txt"
+# transistor instances of the ota; the CMFB switches (SW_) are not predicted
+INSTANCE = re.compile(r"^X(\S+) (?:\S+ ){4}sky130_fd_pr__(\S+)", re.MULTILINE)
+SUFFIX = re.compile(r"_(a|b)$")
+REFERENCE_SIDE = re.compile(r"_(ar|br)$")  # the reference side of a booster's common-mode pairs
+
+_ENV = environment("gomsa.predict")
+
+
+class PredictError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Figure:
+    corner: str
+    name: str  # "gm <device>", "dc_gain", "gbw"
+    predicted: float
+    simulated: float
+    unit: str
+
+    @property
+    def ratio(self):
+        return self.simulated / self.predicted
+
+    @property
+    def error(self):
+        """How far outside its tolerance, as a fraction of it; 1 or less passes."""
+        if self.name == "dc_gain":
+            return abs(self.simulated - self.predicted) / GAIN_TOLERANCE_DB
+        tolerance = GBW_TOLERANCE if self.name == "gbw" else GM_TOLERANCE
+        return abs(self.ratio - 1) / tolerance
+
+    @property
+    def passed(self):
+        return self.error <= 1
+
+
+def worst(figures):
+    """The figure farthest outside its tolerance, the first of equals."""
+    if not figures:
+        raise PredictError("no figure to judge")
+    return max(figures, key=lambda figure: figure.error)
+
+
+# PREDICTION
+
+def devices_of(record):
+    """Devices of the sizing record as the sizer built them."""
+    found = {}
+    for name, entry in record["devices"].items():
+        try:
+            found[name] = ota.Device(name, entry["kind"], float(entry["l"]), float(entry["w"]),
+                                     float(entry["current_ua"]) * 1e-6, int(entry["count"]))
+        except (KeyError, TypeError, ValueError):
+            raise PredictError(f"the sizing record's device {name} lacks a kind, l, w, current or count") from None
+    return found
+
+
+def predicted(devices, corner, stage, loads, tables_folder):
+    """Predicted gm of every device role, and the loop's DC gain (dB) and GBW (Hz) in the deck's network."""
+    bias = ota.bias(devices, corner, loads.vcm, tables_folder)
+    points = bias.points
+    bench = network.phi2_bench(points, (SC_CMFB_PF["cc"] + SC_CMFB_PF["cr"]) * 1e-12, loads.cs, loads.cf,
+                               loads.next_stage)
+    frequencies = ac_frequencies()
+    gain = np.abs(network.open_loop_gain(bench, frequencies))
+    return {role: point.gm for role, point in points.items()}, dc_gain_db(frequencies, gain), gbw(frequencies, gain)
+
+
+def ac_frequencies():
+    decades = math.log10(AC_STOP / AC_START)
+    return np.logspace(math.log10(AC_START), math.log10(AC_STOP), int(round(decades * AC_POINTS)) + 1)
+
+
+def _at(frequencies, gain, frequency):
+    index = int(np.argmin(np.abs(np.log(frequencies / frequency))))
+    if abs(math.log10(frequencies[index] / frequency)) > 0.01:
+        raise PredictError(f"the AC run has no point at {frequency:g} Hz")
+    return gain[index]
+
+
+def dc_gain_db(frequencies, gain):
+    return 20 * math.log10(_at(frequencies, gain, DC_HZ))
+
+
+def gbw(frequencies, gain):
+    return GBW_HZ * _at(frequencies, gain, GBW_HZ)
+
+
+# SIMULATION
+
+def instances(netlist_text):
+    found = [{"name": name.lower(), "kind": kind} for name, kind in INSTANCE.findall(netlist_text)
+             if kind in ("nfet_g5v0d10v5", "pfet_g5v0d10v5") and not name.startswith("SW_")]
+    if not found:
+        raise PredictError("the ota netlist has no transistor")
+    return found
+
+
+def deck(corner, stage, loads, netlist, netlist_instances):
+    return _ENV.get_template("predict.spice.j2").render(
+        corner=corner.name, process=corner.process, temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}",
+        library=sweep.library(), netlist=Path(netlist).resolve(), ibias=f"{IBIAS:g}", vcm=f"{loads.vcm:g}",
+        cs=f"{loads.cs:g}", cf=f"{loads.cf:g}", load=f"{loads.next_stage:g}", instances=netlist_instances,
+        points_per_decade=AC_POINTS, start=f"{AC_START:g}", stop=f"{AC_STOP:g}", output=OUTPUT)
+
+
+def _printed(log, name, folder):
+    found = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", log, re.MULTILINE)
+    if not found:
+        raise PredictError(f"{folder}: no {name} in the ngspice log")
+    try:
+        return float(found[1])
+    except ValueError:
+        raise PredictError(f"{folder}: {name} = {found[1]} is not a number") from None
+
+
+def parse(folder, log, netlist_instances, vcm):
+    """Output voltages, gm of every instance and the AC gain of one run."""
+    vod = _printed(log, "v(outp)-v(outn)", folder)
+    common = _printed(log, "(v(outp)+v(outn))/2", folder)
+    if abs(vod) > VOD_LIMIT or abs(common - vcm) > VCM_LIMIT:
+        raise PredictError(f"{folder}: the operating point is off: Vod = {vod * 1e3:.2f} mV, output common mode "
+                           f"{common:.4f} V against {vcm:g} V (limits {VOD_LIMIT * 1e3:g} mV and "
+                           f"{VCM_LIMIT * 1e3:g} mV)")
+    gm = {item["name"]: _printed(log, f"@m.x1.x{item['name']}.msky130_fd_pr__{item['kind']}[gm]", folder)
+          for item in netlist_instances}
+    path = folder / OUTPUT
+    if not path.is_file():
+        raise PredictError(f"{folder}: ngspice wrote no AC output")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise PredictError(f"{path}: not a table of numbers ({error})") from None
+    if data.shape[1] < 3 or len(data) < 2:
+        raise PredictError(f"{path}: expected frequency, real and imaginary columns")
+    frequencies = data[:, 0]
+    gain = np.hypot(data[:, 1], data[:, 2])
+    return vod, common, gm, frequencies, gain
+
+
+def run(corner, stage, loads, netlist, netlist_instances, runs):
+    folder = Path(runs) / corner.name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / OUTPUT).unlink(missing_ok=True)
+    (folder / ".spiceinit").write_text(sweep.SPICEINIT)
+    (folder / "predict.spice").write_text(deck(corner, stage, loads, netlist, netlist_instances))
+    result = subprocess.run(["ngspice", "-b", "predict.spice"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    log = result.stdout + result.stderr
+    (folder / "ngspice.out").write_text(log)
+    if result.returncode != 0:
+        raise PredictError(f"{folder}: ngspice exited {result.returncode}")
+    return parse(folder, log, netlist_instances, loads.vcm)
+
+
+# COMPARISON
+
+def compare(corner, predicted_figures, simulated):
+    gm_roles, gain_db, bandwidth = predicted_figures
+    _vod, _common, gm, frequencies, gain = simulated
+    figures = []
+    for instance, value in gm.items():
+        role = REFERENCE_SIDE.sub("_ref", SUFFIX.sub("", instance))
+        if role not in gm_roles:
+            raise PredictError(f"{corner.name}: no prediction for device {instance} (role {role})")
+        figures.append(Figure(corner.name, f"gm {instance}", gm_roles[role], value, "S"))
+    figures.append(Figure(corner.name, "dc_gain", gain_db, dc_gain_db(frequencies, gain), "dB"))
+    figures.append(Figure(corner.name, "gbw", bandwidth, gbw(frequencies, gain), "Hz"))
+    return figures
+
+
+def check(spec_path, sizing_path, plan_path, netlist, tables_folder, runs, jobs=None, report=print):
+    stage = spec.load(spec_path)
+    record = sizing_record.load(sizing_path)
+    loads = search.loads_of(stage, search.load_plan(plan_path))
+    search.check_tables(stage, tables_folder)
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise PredictError(f"{netlist}: ota netlist not found; gomsa netlist ota writes it")
+    netlist_instances = instances(netlist.read_text())
+    devices = devices_of(record)
+    predictions = {corner.name: predicted(devices, corner, stage, loads, tables_folder) for corner in stage.corners}
+    jobs = jobs or os.cpu_count() or 1
+    with ThreadPoolExecutor(max_workers=min(jobs, len(stage.corners))) as pool:
+        futures = {corner.name: pool.submit(run, corner, stage, loads, netlist, netlist_instances, runs)
+                   for corner in stage.corners}
+        simulated = {name: future.result() for name, future in futures.items()}
+    figures = []
+    for corner in stage.corners:
+        figures += compare(corner, predictions[corner.name], simulated[corner.name])
+    outputs = {name: (result[0], result[1]) for name, result in simulated.items()}
+    return figures, outputs

@@ -1,0 +1,46 @@
+* ota in its phi2 network at {{ corner }}: operating point, gm of every device, AC run of the loop
+.lib "{{ library }}" {{ process }}
+.include {{ netlist }}
+.temp {{ temp }}
+
+vdd vdda 0 {{ vdd }}
+vss vss 0 0
+ibias vdda ibias {{ ibias }}
+vcm vcm 0 {{ vcm }}
+vp1 phi1 0 0
+vp1b phi1b 0 {{ vdd }}
+vp2 phi2 0 {{ vdd }}
+vp2b phi2b 0 0
+x1 vdda vss ibias vcm sump sumn outp outn phi1 phi1b phi2 phi2b ota
+
+* PHI2 NETWORK
+* The ideal capacitors and DC paths below live in this deck only. Each 1 GH
+* inductor closes the loop at DC across its feedback capacitor and is open at
+* the frequencies of the AC run.
+cfp outp sumn {{ cf }}
+cfn outn sump {{ cf }}
+lfp outp sumn 1e9
+lfn outn sump 1e9
+csp sump dacp {{ cs }}
+csn sumn dacn {{ cs }}
+vdacp dacp vcm dc 0 ac 0.5
+vdacn dacn vcm dc 0 ac -0.5
+clp outp 0 {{ load }}
+cln outn 0 {{ load }}
+
+* IDEAL COMMON-MODE LOOP ON CMC, through an inductor, so a DC path only
+ecm cmdrive 0 vol='v(x1.vbcm) + 20*((v(outp)+v(outn))/2 - {{ vcm }})'
+lcm cmdrive x1.cmc 1e9
+
+.control
+op
+print v(outp)-v(outn)
+print (v(outp)+v(outn))/2
+{% for instance in instances %}
+print @m.x1.x{{ instance.name }}.msky130_fd_pr__{{ instance.kind }}[gm]
+{% endfor %}
+ac dec {{ points_per_decade }} {{ start }} {{ stop }}
+let gain = (v(outp) - v(outn)) / (v(sump) - v(sumn))
+wrdata {{ output }} gain
+.endc
+.end
