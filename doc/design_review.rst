@@ -41,17 +41,17 @@ Review of the plan
      - major
      - The offset budget left out the booster offsets and put the current sources below their saturation voltage. With σ = 1.8 mV, a 40-sample 3σ estimate exceeds 6 mV in 15 % of sample draws.
      - Target σ ≤ 1.5 mV with every term, booster inputs of 30 µm² or more, sources at their saturation voltage plus 0.15 V at ss and 85 °C, area to the sources and sinks.
-     - Partly covered. The sizer holds σ with every term to 1.5 mV at every corner: 1.39 mV at ss_3v0 (pair 0.86 mV, sources 0.88 mV, sinks 0.63 mV, boosters 0.13 mV and 0.08 mV), and the sources and sinks at their saturation voltage plus 0.15 V at ss and 85 °C (``doc/sizing.md``, ``make`` at 965b869). The booster inputs are not held to 30 µm². The sizer refers a booster's offset through the sources' or sinks' output conductance over ``gm1``, 0.022 (BP) and 0.014 (BN) at ss_3v0 against the plan's 0.15, and 10 mV in series with a booster input moves the input offset by 0.19 mV and 0.08 mV in ngspice (``test_booster_offset_reaches_the_input_as_predicted``; the BN case is a listed miss, 1.76 times high). A 30 µm² gate on the folding node made the booster loop underdamped (Sizer, S2). Still open (``mdac:spec:offset``, ``gomsa:studies:monte_carlo``): ``make mc N=1000`` against the sizer's σ within 10 %.
+     - Partly covered. The sizer holds σ with every term to 1.5 mV at every corner: 1.45 mV at ss_3v6 and 1.44 mV at ss_3v0 (pair 0.88 mV, sources 0.90 mV, sinks 0.68 mV, boosters 0.09 mV and 0.05 mV), and the sources and sinks at their saturation voltage plus 0.15 V at ss and 85 °C, 0.20 V at ss_3v0 (``doc/sizing.md``, ``make`` at cbc2035). The booster inputs are not held to 30 µm². The sizer refers a booster's offset through the sources' or sinks' output conductance over ``gm1``, 0.021 (BP) and 0.010 (BN) at ss_3v0 against the plan's 0.15, and 10 mV in series with a booster input moves the input offset by 0.18 mV and 0.09 mV in ngspice (``test_booster_offset_reaches_the_input_as_predicted``). A 30 µm² gate on the folding node made the booster loop underdamped (Sizer, S2). Still open (``mdac:spec:offset``, ``gomsa:studies:monte_carlo``): ``make mc N=1000`` against the sizer's σ within 10 %.
    * - 6
      - major
      - ``booster_tail_halved`` planted in the netlist template leaves the extracted layout at full tail, so it fails only LVS. An unboosted folded cascode of long devices may exceed 72.25 dB anyway.
      - The fault is planted where the sizing record becomes booster sizes, which feeds netlist and layout alike. A second entry is caught by ``gomsa predict``. The sizer predicts the halved-tail gain. The design is never weakened to catch it.
-     - Partly covered. The booster sizes reach the netlist only through ``gomsa.sizing.record.booster_sizes`` (``test_netlist_takes_the_booster_sizes_from_their_one_function``). The sizer predicts the least DC gain with both booster tails halved: 128.9 dB at ss_3v0, far above 72.25 dB, so ``dc_gain`` cannot catch the fault (``doc/sizing.md``, ``make`` at 965b869). Still open (``gomsa:faults:booster_tail_halved``, ``gomsa:predict``): the planted fault and its ``gomsa predict`` entry.
+     - Partly covered. The booster sizes reach the netlist only through ``gomsa.sizing.record.booster_sizes`` (``test_netlist_takes_the_booster_sizes_from_their_one_function``). The ``gomsa predict`` entry, ``booster_tail_halved_predict``, halves each tail there, renders the netlist again and is caught by ``make predict`` in ``signoff run``, whose operating-point guard finds the output common mode at 0.52 V. The sizer predicts the least DC gain with both tails halved: each booster's fixed sinks then take more than its branches carry, its CMFB loses control, and the gain falls to 70.6 dB at ss_3v0 and 71.5 dB at tt_3v0, below 72.25 dB (``doc/sizing.md``, ``make`` at cbc2035). The design was not changed to bring this about. Still open (``gomsa:faults:booster_tail_halved``): the ``spec:dc_gain`` entry, which needs the ``ota_dc`` bench.
    * - 7
      - major
      - Reading the ss table at ff moves gm at fixed current density by only 1.30x to 1.50x, so a tolerance set to catch a factor of 2 misses the fault.
      - ``gomsa predict`` tolerances of ±20 % on gm and GBW and ±3 dB on gain.
-     - Partly covered. The tables give gm at ff over gm at ss, at the same ID/W and L, of 1.37 to 1.55 for the NMOS over all eight lengths, gm/ID from 3 S/A to 15 S/A and 1 nA/µm to 10 nA/µm (``make table-study`` at 2e830ef). ``tests/test_tables_check.py`` holds the least of them above 1.3. The PMOS falls to 1.27. Still open (``gomsa:predict``, ``gomsa:faults:ss_read_as_ff``): the patched lookup moving every predicted gm at ff_3v0 by at least 1.3x.
+     - Covered for ``gomsa predict``. Its tolerances are ±20 % on gm and GBW and ±3 dB on gain. The ``ss_read_as_ff`` fault is a patch of the lookup that ``signoff run`` applies to a copy, and ``make predict`` fails under it. Under the patch every predicted NMOS gm at ff_3v0 moves by 1.36 to 1.53 times (``test_ss_read_as_ff_moves_every_nmos_gm``, commit cbc2035). The tables give gm at ff over gm at ss, at the same ID/W and L, of 1.37 to 1.55 for the NMOS (``make table-study`` at 2e830ef), and the PMOS falls to 1.27, so the PMOS devices are not all held to 1.3.
    * - 8
      - major
      - ``ota`` has ports ``PHI1B`` and ``PHI2B`` but ``mdac_sc`` had none, so the PMOS halves of the CMFB switches floated in ``mdac``. LVS cannot see a gate that floats in the schematic too.
@@ -61,7 +61,7 @@ Review of the plan
      - major
      - AC and noise benches that tie the summing and CMFB nodes to fixed levels open the DC loops and rail the output.
      - 1 GH inductors across each ``Cf``, an ideal common-mode loop for the CMFB node, operating-point guards (``|Vod| ≤ 10 mV``, common mode within 20 mV of ``VCM``), transients that start with ``PHI1`` high and judge only settled periods.
-     - Not covered yet (``mdac:spec:*``). Planned: each bench prints Vod and the common mode, with runs at ff_3v0 and ss_3v0.
+     - Partly covered. The deck of ``gomsa predict`` has a 1 GH inductor across each ``Cf`` and an ideal common-mode loop on CMC through a 1 GH inductor, prints the differential output and the common mode, and fails outside ``|Vod| ≤ 10 mV`` and 20 mV of ``VCM`` (``test_operating_point_with_an_output_offset_fails``, ``test_operating_point_off_its_common_mode_fails``). At all six corners, ff_3v0 and ss_3v0 among them, it gives 0.000 mV and 1.4992 V to 1.4996 V (``make predict`` at cbc2035). Still open (``mdac:spec:*``): the benches and their transients.
    * - 10
      - major
      - A next-stage load that the φ1 reset clears hides the slewing from the opposite extreme. 0.75 pC per side instead of 0.5 pC, and the error reaches about 0.85 LSB.
@@ -84,12 +84,12 @@ Second review of the plan
      - blocker
      - In φ1 the top plates sit at ``VCM`` and the OTA outputs are only shorted, so the capacitors never store the OTA offset. In φ2 it reaches the output as Vos/β, with β = 0.40. The allowed 6 mV becomes 3.8 LSB at the stage input, and a one-sigma part at 1.5 mV gives 0.95 LSB, against 0.5 LSB. ``mdac_residue`` runs without mismatch and would pass.
      - The OTA of φ1 is closed in unity gain so that ``Cs`` and ``Cf`` store its offset, with that phase's noise and stability in the budget. ``mdac_residue`` also runs over mismatch samples outside CI. This is the rule for the ``ota`` and ``mdac_sc`` cells when they are drawn.
-     - Partly covered. The case holds: the behavioural deck of ``make review2`` gives 0.95 LSB at 1.5 mV and 3.8 LSB at 6 mV with the plan's φ1, and 0.001 LSB with the OTA in unity gain. The planner's part is built: the noise budget carries the OTA's φ1 sample, ``(4/3) n kT/(Cs + Cf + Cp)`` referred to the input by ``(Cs + Cf + Cp)/(2 Cf)``, 90.4 µV at 85 °C and the low MIM corner, and that term moves ``Cs = Cf`` to 1.076 pF (``doc/planner.md``, ``make`` at d180923). The sizer's part is built: it predicts the OTA's φ1 noise from its own devices (95.3 µV at ss_3v0), the φ1 loop's crossing and margin, and the damping of every closed-loop pole of the half circuit in φ1 (``doc/sizing.md``, ``make`` at 965b869). Still open (``mdac:spec:residue_error``, ``gomsa:studies:monte_carlo``): the open-loop gap from 46 ns to 49 ns in simulation and the residue bench over mismatch.
+     - Partly covered. The case holds: the behavioural deck of ``make review2`` gives 0.95 LSB at 1.5 mV and 3.8 LSB at 6 mV with the plan's φ1, and 0.001 LSB with the OTA in unity gain. The planner's part is built: the noise budget carries the OTA's φ1 sample, ``(4/3) n kT/(Cs + Cf + Cp)`` referred to the input by ``(Cs + Cf + Cp)/(2 Cf)``, 90.4 µV at 85 °C and the low MIM corner, and that term moves ``Cs = Cf`` to 1.076 pF (``doc/planner.md``, ``make`` at d180923). The sizer's part is built: it predicts the OTA's φ1 noise from its own devices (96.5 µV at ss_3v6), the φ1 loop's crossing and margin, and the damping of every closed-loop pole of the half circuit in φ1 (``doc/sizing.md``, ``make`` at cbc2035). Still open (``mdac:spec:residue_error``, ``gomsa:studies:monte_carlo``): the open-loop gap from 46 ns to 49 ns in simulation and the residue bench over mismatch.
    * - R2.2
      - major
      - Sign-off runs the Monte Carlo rows at the two typical corners only, while the offset budget is set at ss and 85 °C. A σ that is 10 % higher at ss turns a 5.7 mV 3σ at tt into 6.3 mV.
      - ``make mc`` runs both mismatch benches on the extracted netlists at all six corners before a release, holds them to the same limits and lists every miss.
-     - Not built yet (``gomsa:studies:monte_carlo``). For the input pair the case does not hold in simulation: the kit's threshold mismatch has no corner or temperature term, and 200 pairs of 100 µm² give σ = 1.171 mV at tt and 1.189 mV at ss and 85 °C with the same seed (``make review2``). The sources, sinks and boosters are referred to the input by gm ratios that do move with the corner, so the six-corner runs are kept. The sizer predicts σ at all six corners, 1.32 mV to 1.39 mV with the highest at ss_3v0 (``doc/sizing.md``, ``make`` at 965b869).
+     - Not built yet (``gomsa:studies:monte_carlo``). For the input pair the case does not hold in simulation: the kit's threshold mismatch has no corner or temperature term, and 200 pairs of 100 µm² give σ = 1.171 mV at tt and 1.189 mV at ss and 85 °C with the same seed (``make review2``). The sources, sinks and boosters are referred to the input by gm ratios that do move with the corner, so the six-corner runs are kept. The sizer predicts σ at all six corners, 1.36 mV to 1.45 mV with the highest at ss_3v6 (``doc/sizing.md``, ``make`` at cbc2035).
    * - R2.3
      - major
      - A device simulated with instance ``m`` shares one mismatch draw among its copies, because ``m`` does not reach the model's ``mult``. Its σ then reads √m too high: 1.657 mV against 1.171 mV for the same 100 µm² as m = 2 (``make review2``). The netlists write each finger group with ``m``.
@@ -112,7 +112,7 @@ Review of the offset-storage change
      - major
      - With the OTA in unity gain it supplies the whole tracking charge of the new sample. After a +1 V to -1 V sign change the summing nodes are kicked by about 0.6 V, and at ``gm1`` = 0.70 mS with 10/0.5 µm switches the stored charge is still 0.28 LSB off at 46 ns.
      - The φ1 sample gets 0.05 LSB of the residue error. The sizer predicts the sign-change transient with the switch resistances and ``1/gm1`` in the path, and the output excursion, and keeps the output devices saturated over it.
-     - Partly covered. The sizer predicts 0.037 LSB at ss_3v0 with 45 µm unity-gain switches and a 0.58 V excursion (``doc/sizing.md``, ``make`` at 965b869). The ngspice transient of the sized OTA with its switches gives 0.039 LSB, 1.05 times the prediction (``test_phi1_sample_matches_ngspice``). Still open (``mdac:spec:residue_error``): the residue bench with the sign-change step.
+     - Partly covered. The sizer predicts 0.024 LSB at ss_3v0 with 35 µm unity-gain switches and a 0.56 V excursion (``doc/sizing.md``, ``make`` at cbc2035). The ngspice transient of the sized OTA with its switches gives 0.035 LSB, 1.50 times the prediction, at the edge of the test's factor of 1.5 (``test_phi1_sample_matches_ngspice``). Still open (``mdac:spec:residue_error``): the residue bench with the sign-change step.
    * - R3.2
      - major
      - A φ1 switch joining ``OTAP`` and ``OTAN`` with the unity-gain switches closed ties the summing nodes together and stores only 25 % to 38 % of the offset.
@@ -139,15 +139,15 @@ The first sizings of the OTA were run in ngspice by ``tests/test_sizing_spice.py
    * - S2
      - After the sign change the outputs oscillated differentially near 40 MHz. The booster loops were underdamped, with the folding-node pole of long, wide PMOS sources at 160 MHz, and the loop gains at the OTA input did not show it.
      - The sizer finds the closed-loop poles of the differential half circuit with both boosters in φ1 and φ2 and holds their least damping to 0.5 (0.55 in the search).
-     - The same transient; the sized design has a least damping of 0.59.
+     - The same transient; the sized design has a least damping of 0.55.
    * - S3
      - The φ1 sample was 38 LSB off at 46 ns against 0.04 LSB predicted. The sources carried less than the tail, so a folding node collapsed by 1.8 V while the pair slewed and the booster railed.
      - The sources carry at least the whole tail.
      - ``test_phi1_sample_matches_ngspice``.
    * - S4
-     - S sat 40 mV to 65 mV above its prediction. A booster CMFB that set a quarter of the sinks' current had less range than the mirrors' error at their own drain voltages, and its pairs' two sides had unequal drain voltages.
-     - The CMFB sets half of the current, and the reference sides drain into a like diode. S still sits 48 mV to 62 mV high, because the sizer takes mirrored currents as exact.
-     - ``test_node_matches_ngspice``; the S rows and two F rows at 3.6 V are listed misses, left to the prediction check (``gomsa:predict``).
+     - S sat 40 mV to 65 mV above its prediction and F up to 50 mV below at 3.6 V. The sizer took mirrored currents as exact, and the booster CMFBs took up the mirrors' errors at their own drain voltages with an offset of their pairs.
+     - The CMFB sets half of the sinks' current and its pairs drain into like diodes. The sizer solves each mirror from its diode's gate voltage at its own drain voltage, and each booster's CMFB offset from the current its controlled sinks must carry.
+     - ``test_node_matches_ngspice``: S, tail, VGP and VGN within 4.7 mV and F within 38 mV at all six corners (commit cbc2035).
 
 gm/ID tables
 ------------

@@ -76,23 +76,25 @@ The figures are from `make` at commit d180923. `doc/planner.md` gives the model,
 
 ## Sizer
 
-`gomsa size specs/stage1.toml` sizes the gain-boosted folded cascode with its two boosters, their common-mode loops, the bias and the switched-capacitor CMFB, and the `mdac_sc` switches in the OTA's loops, by the gm/ID method. It solves the bias chain and predicts every figure at all six corners from the tables, and an Optuna TPE search (seed 1, 600 trials, one process, about 2 minutes) finds the least supply current that meets every row with margin. It writes `build/sizing/stage1.json`, which `gomsa netlist ota` renders into `build/netlist/ota.spice`, and exits 1 naming each missed row when no trial meets them all. `designs/stage1/sizes.json` is the committed copy, held to the built one by signoff's `rebuilt` check.
+`gomsa size specs/stage1.toml` sizes the gain-boosted folded cascode with its two boosters, their common-mode loops, the bias and the switched-capacitor CMFB, and the `mdac_sc` switches in the OTA's loops, by the gm/ID method. It solves the bias chain and predicts every figure at all six corners from the tables, and an Optuna TPE search (seed 1, 600 trials, one process, about 2 minutes) looks for the least supply current that meets every row with margin. It writes `build/sizing/stage1.json`, which `gomsa netlist ota` renders into `build/netlist/ota.spice`, and exits 1 naming each missed row when no trial meets them all. `designs/stage1/sizes.json` is the committed copy, held to the built one by signoff's `rebuilt` check.
 
 | figure, worst corner | predicted | row |
 |---|---|---|
-| DC gain, least over ±1 V | 134.9 dB | ≥ 72.25 dB |
-| phase margin, lesser of the φ1 and φ2 loops | 83.0° | ≥ 60° |
-| residue error (φ1 sample, φ2 static, φ2 settling) | 0.044 LSB | ≤ 0.5 LSB |
-| input noise at 85 °C | 143.9 µV | ≤ 200 µV |
-| offset σ | 1.39 mV | 1.5 mV (6 mV 3σ) |
-| supply current | 0.82 mA | ≤ 2.5 mA |
+| DC gain, least over ±1 V | 138.2 dB | ≥ 72.25 dB |
+| phase margin, lesser of the φ1 and φ2 loops | 84.6° | ≥ 60° |
+| residue error (φ1 sample, φ2 static, φ2 settling) | 0.027 LSB | ≤ 0.5 LSB |
+| input noise at 85 °C | 145.4 µV | ≤ 200 µV |
+| offset σ | 1.45 mV | 1.5 mV (6 mV 3σ) |
+| supply current | 0.90 mA | ≤ 2.5 mA |
 
-The figures are from `make` at commit 965b869. `doc/sizing.md` gives every figure at every corner, the devices, the rules of the search and the checks of the netlist in ngspice.
+The figures are from `make` at commit cbc2035. `doc/sizing.md` gives every figure at every corner, the devices, the rules of the search and the checks of the netlist in ngspice.
+
+`gomsa predict` (`make predict`, which `make check` runs before `signoff run`) recomputes the predictions from the sizing record and the tables as they stand, runs the `ota` netlist in ngspice at all six corners in its φ2 network, and compares the gm of every transistor (±20 %), the gain at 10 Hz (±3 dB) and the GBW (±20 %). It exits 1 naming each figure outside its tolerance. Two planted faults, `ss_read_as_ff` and `booster_tail_halved_predict`, are patches in `tests/faults/` that signoff applies to a copy, and each must make it fail.
 
 ## Commands
 
     make          # creates .venv with the dependencies, builds the gm/ID tables, plans, sizes, writes netlists and layouts
-    make check    # unit tests, then signoff run signoff/mdac.toml
+    make check    # unit tests, make predict, then signoff run signoff/mdac.toml
 
 `.ci/run` runs both on a clean clone and prints `signoff/pending` at the end. The package runs from the checkout as `.venv/bin/python -m gomsa`, for example `.venv/bin/python -m gomsa layout --sizes specs/placeholders.toml pair`, which writes `build/gds/pair.gds`. `gomsa netlist` writes the matching subcircuit to `build/netlist/`. Both read the same sizes file and the same plan (`--plan`, `build/plan/stage1.json` by default), so the LVS schematic and the layout never come from different numbers.
 

@@ -26,9 +26,13 @@ No bench exists yet, so the spec check ran no simulation, and the table of bench
 
 ## Sizer
 
-`gomsa size specs/stage1.toml` runs 600 TPE trials in one process, and CI runs it on every landing through `make`. Pinned to one core (`taskset -c 5`, commit 965b869) it took 109 s of wall clock, 1.8 core-minutes, against the 5 core-minutes it is allowed. A trial that a corner rejects stops at that corner, so most infeasible trials cost a fraction of the 0.5 s that a full six-corner evaluation takes. Its output was byte for byte the one that `make` wrote on all cores.
+`gomsa size specs/stage1.toml` runs 600 TPE trials in one process, and CI runs it on every landing through `make`. Pinned to one core (`taskset -c 5`, commit 965b869) it took 109 s of wall clock, 1.8 core-minutes, against the 5 core-minutes it is allowed. At cbc2035 the same search took 121 s within `make predict` on the whole machine. A trial that a corner rejects stops at that corner, so most infeasible trials cost a fraction of the 0.5 s that a full six-corner evaluation takes. Its output was byte for byte the one that `make` wrote on all cores.
 
 The tests of the sizer add about 10 ngspice runs (`tests/test_sizing_spice.py`: six operating points, three booster-offset points and one 2.2 µs transient of about 40 s) and three short searches of 2 to 6 trials (`tests/test_sizing.py`).
+
+## Prediction check
+
+`make predict` makes six ngspice runs, one a corner, and recomputes the sizer's predictions. Alone on one core (`taskset -c 6`, `--jobs 1`, commit cbc2035) it took 58 s of wall clock, about one core-minute. In CI the runs go in parallel up to the core count. The `faults` check of `signoff run` runs it twice more, in the copies with `ss_read_as_ff` and `booster_tail_halved_predict` planted: 60 s on 8 cores at cbc2035.
 
 ## gm/ID tables
 
