@@ -37,7 +37,7 @@ Each device group has a length from the table grid and an inversion level. The w
 
 Optuna's TPE sampler (seed 1, 600 trials, one process) searches the lengths, inversion levels, currents, the extra headroom and the three switch widths of `mdac_sc`. A trial is feasible when every row below holds with its margin at every corner, and the best feasible trial has the least supply current. Each trial's summed row violation goes to the sampler as a constraint, so that it models the feasible region apart from the current. A trial that a corner rejects stops there, so that hopeless trials cost little.
 
-The search starts from a feasible design. Since the bias model solves mirrors from their gate voltages, the feasible region has become narrow, and at commit cbc2035 no trial of the 600 besides the start was feasible, so the sized design is the start itself (0.90 mA). The start came from `studies/sizing/local_search.py`, a coordinate search of 250 steps around the previous start, run once outside CI. A search that finds the region more often is open work.
+The search starts from a feasible design. Since the bias model solves mirrors from their gate voltages, the feasible region has become narrow, and at commit cbc2035 no trial of the 600 besides the start was feasible, so the sized design is the start itself (0.90 mA). The start came from a coordinate search of 250 steps (seed 1) around the previous start, run once outside CI. `studies/sizing/local_search.py` is that search written for the repository; it starts from the current start, and its committed form has not been run. A search that finds the region more often is open work.
 
 | row | figure | bound kept by the search |
 |---|---|---|
