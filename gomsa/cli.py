@@ -137,10 +137,10 @@ def cmd_predict(args):
                                      args.jobs)
     for corner, (vod, common) in outputs.items():
         print(f"{corner:8} operating point: Vod {vod * 1e3:+.3f} mV, output common mode {common:.4f} V")
-    lines = [f"{'corner':8} {'figure':24} {'predicted':>12} {'simulated':>12} {'ratio':>8}"]
+    lines = [f"{'corner':8} {'figure':24} {'predicted':>12} {'simulated':>12} {'ratio':>9}"]
     for figure in figures:
         lines.append(f"{figure.corner:8} {figure.name:24} {figure.predicted:12.5g} {figure.simulated:12.5g} "
-                     f"{figure.ratio:8.4f}{'' if figure.passed else '  outside'}")
+                     f"{figure.comparison:>9}{'' if figure.passed else '  outside'}")
     table = Path(args.runs) / "figures.txt"
     table.parent.mkdir(parents=True, exist_ok=True)
     table.write_text("\n".join(lines) + "\n")
@@ -153,7 +153,7 @@ def cmd_predict(args):
         chosen += [figure for figure in mine if not figure.name.startswith("gm ")]
         for figure in chosen:
             print(f"{figure.corner:8} {figure.name:24} {figure.predicted:12.5g} {figure.simulated:12.5g} "
-                  f"{figure.ratio:8.4f}")
+                  f"{figure.comparison:>9}")
     print(f"predict: every figure in {table}")
     outside = [figure for figure in figures if not figure.passed]
     for figure in outside:

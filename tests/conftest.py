@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import subprocess
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -11,7 +10,7 @@ import jinja2
 import numpy as np
 import pytest
 
-from gomsa import corners, tables
+from gomsa import corners, spice, tables
 from gomsa.tables import grid, sweep
 
 CASES = Path(__file__).parent / "cases"
@@ -41,17 +40,7 @@ def instance_name(width, length):
     return f"w{width:g}l{length:g}".replace(".", "p")
 
 
-def run_ngspice(folder, name, deck, spiceinit=sweep.SPICEINIT):
-    """Run one deck in batch mode on one thread and return its log."""
-    (folder / ".spiceinit").write_text(spiceinit)
-    (folder / name).write_text(deck)
-    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    log = result.stdout + result.stderr
-    (folder / "ngspice.out").write_text(log)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice exited {result.returncode} in {folder}")
-    return log
+run_ngspice = spice.run
 
 
 def _check_deck(device, process, temp):

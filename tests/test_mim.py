@@ -10,7 +10,7 @@ import jinja2
 import pytest
 
 from conftest import run_ngspice
-from gomsa import mim
+from gomsa import kit as kit_files, mim
 from gomsa.tables import sweep
 
 DECK = Path(__file__).parent / "cases" / "mim" / "mim.spice.j2"
@@ -151,3 +151,39 @@ def test_corner_factor_scales_the_spread(copied_kit):
     low = mim.load(root).corner("low")
     assert low.density == pytest.approx(2e-15 - 2 * 2.2e-16)
     assert math.isclose(low.dw, 0.15 - 2 * 0.095)
+
+
+# THRESHOLD MISMATCH OF THE TRANSISTORS
+
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+
+
+@pytest.fixture
+def copied_fets(tmp_path):
+    source = Path(os.environ["PDK_ROOT"]) / kit_files.COMBINED
+    target = tmp_path / kit_files.COMBINED
+    for name in (kit_files.GLOBALS, kit_files.FETS):
+        (target / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(source / name, target / name)
+    return tmp_path, target
+
+
+def test_threshold_mismatch_is_read_from_the_kit(copied_fets):
+    root, _folder = copied_fets
+    assert kit_files.threshold_mismatch(NFET, root) == pytest.approx(8.2e-3)
+    assert kit_files.threshold_mismatch("sky130_fd_pr__pfet_g5v0d10v5", root) == pytest.approx(12e-3)
+
+
+def test_threshold_mismatch_of_another_form_fails(copied_fets):
+    root, folder = copied_fets
+    text = (folder / kit_files.FETS).read_text().replace(f"sw_mm_vth0_{NFET}*mismatch_factor", f"sw_mm_vth0_{NFET}*2")
+    (folder / kit_files.FETS).write_text(text)
+    with pytest.raises(kit_files.KitError, match="no threshold mismatch term"):
+        kit_files.threshold_mismatch(NFET, root)
+
+
+def test_missing_threshold_mismatch_fails(copied_fets):
+    root, folder = copied_fets
+    _edit(folder / kit_files.GLOBALS, f"sw_mm_vth0_{NFET} =", f"sw_mm_vth0_{NFET}_old =")
+    with pytest.raises(kit_files.KitError, match=f"expected one sw_mm_vth0_{NFET}, found 0"):
+        kit_files.threshold_mismatch(NFET, root)

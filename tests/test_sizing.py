@@ -215,3 +215,21 @@ def test_record_without_devices_fails(tmp_path):
     path.write_text(json.dumps({"switches": {}, "cmfb": {}, "ibias_ua": 10}))
     with pytest.raises(record.RecordError, match="has no devices"):
         record.load(path)
+
+
+@pytest.mark.parametrize("sense, value, with_margin, met", [
+    ("min", 72.25, False, True), ("min", 72.24, False, False),
+    ("min", 75.25, True, True), ("min", 75.24, True, False),
+    ("max", 2.5, False, True), ("max", 2.51, False, False),
+])
+def test_row_just_inside_and_just_past_its_limit(sense, value, with_margin, met):
+    limit, margin = (72.25, 3.0) if sense == "min" else (2.5, 0.25)
+    row = rows.Row("any", "figure", limit, sense, margin=margin)
+    assert (row.violation(value, with_margin) == 0) is met
+
+
+def test_record_that_is_not_json_fails(tmp_path):
+    path = tmp_path / "sizes.json"
+    path.write_text('{"devices": ')
+    with pytest.raises(record.RecordError, match="not valid JSON"):
+        record.load(path)

@@ -3,14 +3,13 @@
 import math
 import os
 import re
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from gomsa import spec, tables
+from gomsa import spec, spice, tables
 from gomsa.sizing import network, ota, record as sizing_record, search
 from gomsa.sizing.design import IBIAS, SC_CMFB_PF
 from gomsa.tables import sweep
@@ -50,6 +49,13 @@ class Figure:
     @property
     def ratio(self):
         return self.simulated / self.predicted
+
+    @property
+    def comparison(self):
+        """Simulated over predicted, or their difference for the gain in dB."""
+        if self.name == "dc_gain":
+            return f"{self.simulated - self.predicted:+.2f} dB"
+        return f"{self.ratio:.4f}"
 
     @property
     def error(self):
@@ -172,14 +178,8 @@ def run(corner, stage, loads, netlist, netlist_instances, runs):
     folder = Path(runs) / corner.name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / OUTPUT).unlink(missing_ok=True)
-    (folder / ".spiceinit").write_text(sweep.SPICEINIT)
-    (folder / "predict.spice").write_text(deck(corner, stage, loads, netlist, netlist_instances))
-    result = subprocess.run(["ngspice", "-b", "predict.spice"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    log = result.stdout + result.stderr
-    (folder / "ngspice.out").write_text(log)
-    if result.returncode != 0:
-        raise PredictError(f"{folder}: ngspice exited {result.returncode}")
+    log = spice.run(folder, "predict.spice", deck(corner, stage, loads, netlist, netlist_instances),
+                    error=PredictError)
     return parse(folder, log, netlist_instances, loads.vcm)
 
 

@@ -287,10 +287,11 @@ def evaluate(devices, design, corner, loads, mismatch, tables_folder, noise_temp
     figures.update(phi1_ugf_mhz=f1 / 1e6, phi1_margin_deg=margin1, phi2_ugf_mhz=f2 / 1e6,
                    phi2_margin_deg=margin2, phase_margin_deg=min(margin1, margin2))
 
-    # boosters: unity-gain frequency between the loop crossing and the node pole they hold
-    for booster, cascode, load in (("bp", pc, points["bp_pcas"].cdb + points["bp_ncas"].cdb),
-                                   ("bn", nc, points["bn_pcas"].cdb + points["bn_ncas"].cdb)):
-        c_node = cascode.cgg + load + points[f"{booster}_cm_pair"].cgg
+    # boosters: unity-gain frequency between the loop crossing and the node pole they hold; each
+    # output carries a main cascode gate, its own cascodes' drains and one gate of its CMFB pairs
+    booster_load = {booster: cascode.cgg + points[f"{booster}_pcas"].cdb + points[f"{booster}_ncas"].cdb
+                    + points[f"{booster}_cm_pair"].cgg for booster, cascode in (("bp", pc), ("bn", nc))}
+    for booster, c_node in booster_load.items():
         figures[f"booster_{booster}_ugf_mhz"] = points[f"{booster}_in"].gm / (2 * math.pi * c_node) / 1e6
 
     # closed-loop poles of the half circuit with both boosters, in both phases
@@ -310,11 +311,10 @@ def evaluate(devices, design, corner, loads, mismatch, tables_folder, noise_temp
     # boosters' common-mode loops: pairs, PMOS diode, mirror, NMOS diode, controlled sinks, cascode, output
     s = 2j * math.pi * FREQUENCIES
     margins = []
-    for booster, c_node in (("bp", pc.cgg), ("bn", nc.cgg)):
+    for booster, c_out in booster_load.items():
         q = {role: points[f"{booster}_{role}"] for role in ("cm_pair", "cm_diode", "cm_mirror", "cm_ndiode",
-                                                           "sinkc", "sink", "ncas", "pcas", "in")}
+                                                           "sinkc", "sink", "ncas", "in")}
         resistance = booster_gain(points, booster)[1]
-        c_out = c_node + q["pcas"].cdb + q["ncas"].cdb + q["cm_pair"].cgg
         c_x = q["cm_diode"].cgg + q["cm_mirror"].cgg + 2 * q["cm_pair"].cdb + q["cm_diode"].cdb
         c_y = q["cm_ndiode"].cgg + 2 * q["sinkc"].cgg + q["cm_mirror"].cdb + q["cm_ndiode"].cdb
         c_s = q["sink"].cdb + q["sinkc"].cdb + (q["ncas"].cgg - q["ncas"].cgd)

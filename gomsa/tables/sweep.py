@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from gomsa import spice
 from gomsa.tables import grid
 from gomsa.templates import environment
 from gomsa.tables.table import AXES, FIGURES, TableError, check_values, write_csv
@@ -15,7 +16,7 @@ from gomsa.tables.table import AXES, FIGURES, TableError, check_values, write_cs
 PARAMETERS = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdb", "vth", "vdsat",
               "cgso", "cgdo", "cgbo", "capbd")
 OUTPUT = "sweep.txt"
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+SPICEINIT = spice.SPICEINIT
 LOG_FAULTS = ("error", "could not find", "no such", "unknown", "aborted", "singular matrix")
 
 _ENV = environment("gomsa.tables")
