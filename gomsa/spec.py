@@ -1,4 +1,4 @@
-"""The stage specification (specs/*.toml) with the corners and rows of its locked limits file."""
+"""The stage specification (specs/*.toml) with the corners and rows of its limits file."""
 
 import math
 from dataclasses import dataclass
@@ -47,8 +47,15 @@ SCHEMA = {
         "trials": "count",
         "seed": "count",
     },
+    "clock": {
+        "phi1e_fall": "fraction",
+        "phi2_rise": "fraction",
+        "read": "fraction",
+    },
 }
 ROWS = {"noise": "input_noise", "gain_error": "gain_error"}
+CLOCK_ORDER = ("phi1e_fall", "phi2_rise", "read")
+TOP_LEVEL = ("stage", "first_stage", "limits")
 
 
 class SpecError(ValueError):
@@ -58,6 +65,8 @@ class SpecError(ValueError):
 @dataclass(frozen=True)
 class Stage:
     path: str
+    number: int  # position in the pipeline, 1 for the first stage
+    first_stage: str | None  # specification of stage 1 of the same converter, for a later stage
     limits: str
     corners: tuple  # gomsa.corners.Corner
     noise_limit_uv: float  # the input_noise row
@@ -67,6 +76,7 @@ class Stage:
     planning: dict
     array: dict
     sizing: dict
+    clock: dict  # edges as fractions of the sampling period
     rows: dict  # row name -> (bound, limit) of the limits file
 
     @property
@@ -75,8 +85,27 @@ class Stage:
         return self.converter["bits"] - 2
 
     @property
+    def backend_bits(self):
+        """Bits that this stage and the stages after it resolve."""
+        return self.converter["bits"] - self.number + 1
+
+    @property
     def lsb_v(self):
-        return self.converter["full_scale_vpp"] / 2 ** self.converter["bits"]
+        return self.converter["full_scale_vpp"] / 2 ** self.backend_bits
+
+    @property
+    def period_s(self):
+        return 1 / self.converter["sample_rate_hz"]
+
+    @property
+    def phi1_window_s(self):
+        """From the rise of phi1 to the opening of the unity-gain switches."""
+        return self.clock["phi1e_fall"] * self.period_s
+
+    @property
+    def phi2_window_s(self):
+        """From the rise of phi2 to the read of the residue."""
+        return (self.clock["read"] - self.clock["phi2_rise"]) * self.period_s
 
     @property
     def hottest(self):
@@ -103,6 +132,8 @@ def _value(path, section, key, kind, value):
         raise SpecError(f"{where} = {value} must not be negative")
     if kind == "at_least_one" and value < 1:
         raise SpecError(f"{where} = {value} must be 1 or more")
+    if kind == "fraction" and not 0 < value <= 1:
+        raise SpecError(f"{where} = {value} must be a fraction of the period, above 0 and at most 1")
     return float(value)
 
 
@@ -113,16 +144,51 @@ def _row(path, data, name, bound):
     return float(rows[0][bound])
 
 
+def _number(path, data):
+    if "stage" not in data:
+        raise SpecError(f"{path}: missing field stage, the position of the stage in the pipeline")
+    number = data["stage"]
+    if isinstance(number, bool) or not isinstance(number, int) or number < 1:
+        raise SpecError(f"{path}: stage must be a whole number of 1 or more, got {number!r}")
+    return number
+
+
+def _first_stage(path, data, number):
+    if number == 1:
+        if "first_stage" in data:
+            raise SpecError(f"{path}: first_stage is only for a later stage, and this is stage 1")
+        return None
+    first = data.get("first_stage")
+    if not isinstance(first, str):
+        raise SpecError(f"{path}: missing field first_stage, the path of the stage-1 specification "
+                        f"of the same converter")
+    return first
+
+
+def _check_first_stage(path, first, converter):
+    # Read its stage number before loading it, so that a file naming itself cannot recurse.
+    first_number = _number(first, read_toml(first, "stage specification", SpecError))
+    if first_number != 1:
+        raise SpecError(f"{path}: first_stage {first} is stage {first_number}, not stage 1")
+    first_converter = load(first).converter
+    for key, value in converter.items():
+        if value != first_converter[key]:
+            raise SpecError(f"{path}: [converter] {key} = {value:g} differs from {first_converter[key]:g} "
+                            f"in the first stage {first}")
+
+
 def load(path):
     path = Path(path)
     data = read_toml(path, "stage specification", SpecError)
 
-    known = set(SCHEMA) | {"limits"}
+    known = TOP_LEVEL + tuple(SCHEMA)
     unknown = sorted(key for key in data if key not in known)
     if unknown:
-        raise SpecError(f"{path}: unknown key {', '.join(unknown)}; top-level keys are limits, {', '.join(SCHEMA)}")
+        raise SpecError(f"{path}: unknown key {', '.join(unknown)}; top-level keys are {', '.join(known)}")
+    number = _number(path, data)
+    first_stage = _first_stage(path, data, number)
     if not isinstance(data.get("limits"), str):
-        raise SpecError(f"{path}: missing field limits, the path of the locked limits file")
+        raise SpecError(f"{path}: missing field limits, the path of the limits file")
 
     sections = {}
     for section, keys in SCHEMA.items():
@@ -138,6 +204,17 @@ def load(path):
     if not math.isclose(converter["full_scale_vpp"], 2 * converter["vref_v"], rel_tol=1e-9):
         raise SpecError(f"{path}: [converter] full_scale_vpp = {converter['full_scale_vpp']} V must be twice "
                         f"vref_v = {converter['vref_v']} V in a 1.5-bit stage")
+    if number > converter["bits"] - 2:
+        raise SpecError(f"{path}: stage = {number} is past the last of the {converter['bits'] - 2} "
+                        f"1.5-bit stages")
+    if first_stage is not None:
+        _check_first_stage(path, first_stage, converter)
+
+    clock = sections["clock"]
+    for earlier, later in zip(CLOCK_ORDER, CLOCK_ORDER[1:]):
+        if not clock[earlier] < clock[later]:
+            raise SpecError(f"{path}: [clock] {earlier} = {clock[earlier]:g} must come before "
+                            f"{later} = {clock[later]:g}")
 
     limits = Path(data["limits"])
     try:
@@ -151,6 +228,7 @@ def load(path):
                         f"{ROWS['noise']} row's {noise_limit:g} uV")
     bounds = {row["name"]: (bound, float(row[bound])) for row in limit_data.get("spec", [])
               if isinstance(row, dict) and "name" in row for bound in ("min", "max") if bound in row}
-    return Stage(path=str(path), limits=str(limits), corners=stage_corners, noise_limit_uv=noise_limit,
+    return Stage(path=str(path), number=number, first_stage=first_stage, limits=str(limits),
+                 corners=stage_corners, noise_limit_uv=noise_limit,
                  gain_error_limit_pct=_row(limits, limit_data, ROWS["gain_error"], "max"), rows=bounds,
                  **sections)

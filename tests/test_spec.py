@@ -4,15 +4,16 @@ import pytest
 
 from gomsa import spec
 
-STAGE1 = Path(__file__).parents[1] / "specs" / "stage1.toml"
+SPECS = Path(__file__).parents[1] / "specs"
+STAGE1 = SPECS / "stage1.toml"
 
 
-def _write(tmp_path, old=None, new=None):
-    text = STAGE1.read_text()
+def _write(tmp_path, old=None, new=None, source=STAGE1, name="stage.toml"):
+    text = source.read_text()
     if old is not None:
-        assert old in text, f"stage1.toml lacks {old!r}"
+        assert old in text, f"{source.name} lacks {old!r}"
         text = text.replace(old, new, 1)
-    path = tmp_path / "stage.toml"
+    path = tmp_path / name
     path.write_text(text)
     return path
 
@@ -27,6 +28,7 @@ def test_stage1_loads_with_the_corners_and_rows_of_the_limits_file():
     assert stage.lsb_v == pytest.approx(1.953125e-3)
     assert stage.planning["cp_pf"] == 0.3
     assert stage.noise["mim_corner"] == "low"
+    assert (stage.number, stage.first_stage, stage.backend_bits) == (1, None, 10)
 
 
 def test_missing_file_fails(tmp_path):
@@ -51,6 +53,22 @@ GARBLED = {
     "noise_excess_below_one": ("noise_excess = 2.0", "noise_excess = 0.99", "must be 1 or more"),
     "noise_target_just_above_the_row": ("target_uv = 170", "target_uv = 200.001",
                                         "above the input_noise row's 200 uV"),
+    "missing_stage": ("stage = 1", "", "missing field stage"),
+    "stage_zero": ("stage = 1", "stage = 0", "stage must be a whole number of 1 or more, got 0"),
+    "stage_as_text": ("stage = 1", 'stage = "1"', "stage must be a whole number"),
+    "stage_just_past_the_last": ("stage = 1", 'stage = 9\nfirst_stage = "specs/stage1.toml"',
+                                 "stage = 9 is past the last of the 8"),
+    "first_stage_on_stage_1": ("stage = 1", 'stage = 1\nfirst_stage = "specs/stage1.toml"',
+                               "first_stage is only for a later stage"),
+    "missing_clock_key": ("read = 0.965", "", r"\[clock\]: missing key read"),
+    "clock_read_just_past_the_period": ("read = 0.965", "read = 1.001",
+                                        r"\[clock\] read = 1.001 must be a fraction of the period"),
+    "clock_phi1e_at_zero": ("phi1e_fall = 0.46", "phi1e_fall = 0", r"\[clock\] phi1e_fall = 0 must be a fraction"),
+    "clock_as_text": ("read = 0.965", 'read = "96.5 ns"', r"\[clock\] read must be a number"),
+    "clock_phi2_at_phi1e_fall": ("phi2_rise = 0.49", "phi2_rise = 0.46",
+                                 r"\[clock\] phi1e_fall = 0.46 must come before phi2_rise = 0.46"),
+    "clock_read_before_phi2": ("read = 0.965", "read = 0.4899",
+                               r"\[clock\] phi2_rise = 0.49 must come before read = 0.4899"),
 }
 
 
@@ -61,14 +79,36 @@ def test_garbled_specification_fails(tmp_path, case):
         spec.load(_write(tmp_path, old, new))
 
 
-def test_missing_section_fails(tmp_path):
+@pytest.mark.parametrize("section", ["array", "clock"])
+def test_missing_section_fails(tmp_path, section):
     text = STAGE1.read_text()
     path = tmp_path / "stage.toml"
-    path.write_text(text[:text.index("[array]")])
-    with pytest.raises(spec.SpecError, match=r"missing section \[array\]"):
+    path.write_text(text[:text.index(f"[{section}]")])
+    with pytest.raises(spec.SpecError, match=rf"missing section \[{section}\]"):
         spec.load(path)
 
 
 def test_noise_target_at_the_row_limit_loads(tmp_path):
     stage = spec.load(_write(tmp_path, "target_uv = 170", "target_uv = 200"))
     assert stage.noise["target_uv"] == 200
+
+
+def test_read_at_the_end_of_the_period_loads(tmp_path):
+    stage = spec.load(_write(tmp_path, "read = 0.965", "read = 1"))
+    assert stage.phi2_window_s == pytest.approx(51e-9)
+
+
+# CLOCK WINDOWS AND LSB
+
+def test_stage1_windows_by_hand():
+    stage = spec.load(STAGE1)
+    assert stage.period_s == pytest.approx(100e-9)
+    assert stage.phi1_window_s == pytest.approx(46e-9)
+    assert stage.phi2_window_s == pytest.approx(47.5e-9)
+
+
+def test_windows_follow_the_sample_rate(tmp_path):
+    stage = spec.load(_write(tmp_path, "sample_rate_hz = 10e6", "sample_rate_hz = 5e6"))
+    assert stage.period_s == pytest.approx(200e-9)
+    assert stage.phi1_window_s == pytest.approx(92e-9)
+    assert stage.phi2_window_s == pytest.approx(95e-9)
