@@ -6,6 +6,7 @@ from gomsa import spec
 
 SPECS = Path(__file__).parents[1] / "specs"
 STAGE1 = SPECS / "stage1.toml"
+STAGE2 = SPECS / "stage2.toml"
 
 
 def _write(tmp_path, old=None, new=None, source=STAGE1, name="stage.toml"):
@@ -112,3 +113,65 @@ def test_windows_follow_the_sample_rate(tmp_path):
     assert stage.period_s == pytest.approx(200e-9)
     assert stage.phi1_window_s == pytest.approx(92e-9)
     assert stage.phi2_window_s == pytest.approx(95e-9)
+
+
+def test_stage2_lsb_is_that_of_a_9_bit_back_end():
+    stage = spec.load(STAGE2)
+    assert stage.backend_bits == 9
+    assert stage.lsb_v == pytest.approx(3.90625e-3)
+    assert stage.stages == 8
+    assert stage.phi1_window_s == pytest.approx(46e-9)
+    assert stage.phi2_window_s == pytest.approx(47.5e-9)
+
+
+# LATER STAGES
+
+def test_stage2_loads_with_its_own_rows():
+    stage = spec.load(STAGE2)
+    assert (stage.number, stage.first_stage) == (2, "specs/stage1.toml")
+    assert stage.converter == spec.load(STAGE1).converter
+    assert stage.limits == "specs/stage2.limits.toml"
+    assert [corner.name for corner in stage.corners] == [corner.name for corner in spec.load(STAGE1).corners]
+    assert stage.noise_limit_uv == 400
+    assert stage.noise["target_uv"] < stage.noise_limit_uv
+    assert stage.gain_error_limit_pct == 0.2
+    assert stage.rows["dc_gain"] == ("min", 66.23)
+    assert stage.rows["residue_error"] == ("max", 0.5)
+    assert stage.rows["offset"] == ("max", 12.0)
+    assert stage.sizing["offset_sigma_mv"] == stage.rows["offset"][1] / 4
+
+
+# each case: the text replaced in stage2.toml, its replacement, the message
+GARBLED_STAGE2 = {
+    "missing_first_stage": ('first_stage = "specs/stage1.toml"', "", "missing field first_stage"),
+    "first_stage_as_a_number": ('first_stage = "specs/stage1.toml"', "first_stage = 1",
+                                "missing field first_stage"),
+    "missing_first_stage_file": ('first_stage = "specs/stage1.toml"', 'first_stage = "build/none.toml"',
+                                 "build/none.toml: stage specification not found"),
+    "first_stage_of_stage_2": ('first_stage = "specs/stage1.toml"', 'first_stage = "specs/stage2.toml"',
+                               "first_stage specs/stage2.toml is stage 2, not stage 1"),
+    "other_sample_rate": ("sample_rate_hz = 10e6", "sample_rate_hz = 5e6",
+                          r"\[converter\] sample_rate_hz = 5e\+06 differs from 1e\+07"),
+    "other_common_mode": ("vcm_v = 1.5", "vcm_v = 1.51", r"\[converter\] vcm_v = 1.51 differs from 1.5"),
+    "noise_target_just_above_the_row": ("target_uv = 340", "target_uv = 400.001",
+                                        "above the input_noise row's 400 uV"),
+}
+
+
+@pytest.mark.parametrize("case", GARBLED_STAGE2)
+def test_garbled_later_stage_fails(tmp_path, case):
+    old, new, message = GARBLED_STAGE2[case]
+    with pytest.raises(spec.SpecError, match=message):
+        spec.load(_write(tmp_path, old, new, source=STAGE2))
+
+
+def test_garbled_first_stage_fails(tmp_path):
+    first = _write(tmp_path, "[planning]", "[planning", name="first.toml")
+    path = _write(tmp_path, 'first_stage = "specs/stage1.toml"', f'first_stage = "{first}"', source=STAGE2)
+    with pytest.raises(spec.SpecError, match="first.toml: not valid TOML"):
+        spec.load(path)
+
+
+def test_last_stage_loads(tmp_path):
+    stage = spec.load(_write(tmp_path, "stage = 2", "stage = 8", source=STAGE2))
+    assert (stage.number, stage.backend_bits) == (8, 3)
