@@ -58,7 +58,7 @@ def cmd_layout(args):
 
 
 def cmd_plan(args):
-    from gomsa import mim, plan_plot, planner, spec
+    from gomsa import mim, planner, spec
     from gomsa.cells import caparray
 
     stage = spec.load(args.spec)
@@ -70,7 +70,11 @@ def cmd_plan(args):
         print(f"configuration {item.configuration}: optimum delta {item.delta:.4f}, "
               f"P = {item.power:.4f} ({item.relative:.3f} of P at delta = 1)")
     chosen, capacitors, next_stage = record["power"]["chosen"], record["capacitors"], record["next_stage"]
-    print(f"chosen: configuration {chosen}, next stage at {next_stage['scale']:.4f} of stage 1")
+    if "first_stage" in record:
+        first = record["first_stage"]
+        print(f"stage {stage.number} of the converter of {first['specification']}: target Cs = "
+              f"{first['target_cs_pf']:.4f} pF from stage 1's {first['cs_pf']:.4f} pF")
+    print(f"chosen: configuration {chosen}, next stage at {next_stage['scale']:.4f} of stage {stage.number}")
 
     noise = record["noise"]["at_corner"]
     print(f"Cs = Cf = {capacitors['cs_pf']:.4f} pF nominal, {capacitors['cs_at_corner_pf']:.4f} pF at the "
@@ -89,7 +93,10 @@ def cmd_plan(args):
     path = out / f"{Path(args.spec).stem}.json"
     path.write_text(json.dumps(rounded(record), indent=2) + "\n")
     print(f"plan: {path}")
-    print(f"chart: {plan_plot.chart(optima, stage.stages, args.chart)}")
+    if args.chart:
+        from gomsa import plan_plot
+
+        print(f"chart: {plan_plot.chart(optima, stage.stages, args.chart)}")
 
 
 TABLE_FIGURES = (("dc_gain_db", "DC gain (dB)"), ("phase_margin_deg", "phase margin (deg)"),
@@ -195,7 +202,7 @@ def main(argv=None):
     sub = commands.add_parser("plan", help="capacitor scaling and the stage capacitors")
     sub.add_argument("spec", metavar="SPEC")
     sub.add_argument("--out", default="build/plan")
-    sub.add_argument("--chart", default="doc/planner_power.png")
+    sub.add_argument("--chart", help="path of the P(delta) chart, drawn only when given")
     sub.set_defaults(function=cmd_plan)
 
     sub = commands.add_parser("size", help="the OTA by gm/ID and a TPE search")

@@ -1,4 +1,4 @@
-"""Capacitor scaling of the pipeline and the stage-1 sampling and feedback capacitors.
+"""Capacitor scaling of the pipeline and the sampling and feedback capacitors of a stage.
 
 The power model is Eq. 1 to 3 of "A Low-Voltage Low-Power 10-Bit 200 MS/s
 Pipelined ADC in 90 nm CMOS" (Sec. 2.1, Fig. 1(b)).
@@ -9,6 +9,8 @@ from dataclasses import asdict, dataclass
 
 import numpy as np
 from scipy.optimize import minimize_scalar
+
+from gomsa import spec
 
 BOLTZMANN = 1.380649e-23  # J/K
 KELVIN = 273.15
@@ -85,10 +87,21 @@ def choose_configuration(optima):
     return min(optima, key=lambda item: item.power)
 
 
-def next_stage_scale(configuration, delta, stages):
-    """Stage 2 capacitors over stage 1 capacitors."""
+def relative_capacitance(configuration, delta, stages, number):
+    """Capacitors of stage `number` over those of stage 1."""
     capacitors = stage_capacitors(configuration, delta, stages)
-    return capacitors[2] / capacitors[1]
+    if not 1 <= number < len(capacitors):
+        raise PlanError(f"a pipeline of {stages} stages of 1.5 bits has no stage {number}")
+    return capacitors[number] / capacitors[1]
+
+
+def next_stage_scale(configuration, delta, stages, number=1):
+    """Capacitors of the stage after stage `number` over its own."""
+    if number >= stages:
+        raise PlanError(f"stage {number} is the last of {stages} stages of 1.5 bits and has no next stage "
+                        f"to scale")
+    return (relative_capacitance(configuration, delta, stages, number + 1)
+            / relative_capacitance(configuration, delta, stages, number))
 
 
 # NOISE
@@ -185,41 +198,59 @@ class Choice:
     gain_error_pct: float
 
 
-def choose_capacitors(stage, mim, next_scale, side_limits, target_uv=None):
-    """The fewest units whose side stays within the largest one, and then the smallest side, that meet
-    the noise target and the gain-error row."""
-    target = stage.noise["target_uv"] if target_uv is None else target_uv
-    corner = stage.noise["mim_corner"]
+def array_sides(stage, side_limits):
     low, high = side_limits
     sides = unit_sides(low, min(high, stage.array["unit_side_max_um"]), stage.array["unit_side_step_um"])
     if not sides:
         raise PlanError(f"no unit side on the {stage.array['unit_side_step_um']} um step lies in "
                         f"{low} um to {min(high, stage.array['unit_side_max_um'])} um")
+    return sides
+
+
+def _choice(stage, mim, units, side, next_scale):
+    corner = stage.noise["mim_corner"]
+    capacitance = units * mim.capacitance(side, side, corner)
+    return Choice(units, side, mim.capacitance(side, side) * 1e15, units * mim.capacitance(side, side) * 1e12,
+                  capacitance * 1e12, stage_noise(stage, capacitance, capacitance, next_scale),
+                  gain_error_3sigma_pct(mim, side, units, corner))
+
+
+def choose_capacitors(stage, mim, next_scale, side_limits, target_uv=None):
+    """The fewest units whose side stays within the largest one, and then the smallest side, that meet
+    the noise target and the gain-error row."""
+    target = stage.noise["target_uv"] if target_uv is None else target_uv
+    sides = array_sides(stage, side_limits)
     best = None
     for units in UNIT_COUNTS:
         for side in sides:
-            capacitance = units * mim.capacitance(side, side, corner)
-            noise = stage_noise(stage, capacitance, capacitance, next_scale)
-            error = gain_error_3sigma_pct(mim, side, units, corner)
-            if noise.total_uv <= target and error <= stage.gain_error_limit_pct:
-                return Choice(units, side, mim.capacitance(side, side) * 1e15,
-                              units * mim.capacitance(side, side) * 1e12, capacitance * 1e12, noise, error)
-            best = noise
+            choice = _choice(stage, mim, units, side, next_scale)
+            if choice.noise.total_uv <= target and choice.gain_error_pct <= stage.gain_error_limit_pct:
+                return choice
+            best = choice.noise
     raise PlanError(f"no array of up to {UNIT_COUNTS[-1]} units of {sides[-1]} um meets the noise target "
                     f"of {target:g} uV; the largest gives {best.total_uv:.1f} uV")
 
 
 # PLAN
 
-def plan(stage, mim, side_limits):
-    optima = [optimum(configuration, stage.stages) for configuration in CONFIGURATIONS]
-    chosen = choose_configuration(optima)
-    scale = next_stage_scale(chosen.configuration, chosen.delta, stage.stages)
-    choice = choose_capacitors(stage, mim, scale, side_limits)
+def match_capacitance(stage, mim, target_pf, next_scale, side_limits):
+    """The fewest units whose side stays within the largest one, and then the smallest side, whose nominal
+    capacitance reaches the target."""
+    sides = array_sides(stage, side_limits)
+    for units in UNIT_COUNTS:
+        for side in sides:
+            if units * mim.capacitance(side, side) * 1e12 >= target_pf:
+                return _choice(stage, mim, units, side, next_scale)
+    raise PlanError(f"no array of up to {UNIT_COUNTS[-1]} units of {sides[-1]} um reaches {target_pf:.4f} pF")
+
+
+def _record(stage, mim, configurations, configuration, delta, scale, choice, first_stage=None):
     nominal = stage_noise(stage, choice.cs_pf * 1e-12, choice.cs_pf * 1e-12, scale)
     planning = stage.planning
-    return {
-        "specification": stage.path,
+    record = {"stage": stage.number, "specification": stage.path}
+    if first_stage is not None:
+        record["first_stage"] = first_stage
+    record.update({
         "limits": stage.limits,
         "kit": {
             "model": mim.source,
@@ -228,8 +259,8 @@ def plan(stage, mim, side_limits):
             "mim_mismatch_pct_um": mim.mismatch * 100,
         },
         "power": {
-            "configurations": [asdict(item) for item in optima],
-            "chosen": chosen.configuration,
+            "configurations": configurations,
+            "chosen": configuration,
         },
         "capacitors": {
             "cs_pf": choice.cs_pf,
@@ -251,8 +282,8 @@ def plan(stage, mim, side_limits):
             "nominal": asdict(nominal),
         },
         "next_stage": {
-            "configuration": chosen.configuration,
-            "delta": chosen.delta,
+            "configuration": configuration,
+            "delta": delta,
             "scale": scale,
             "cs_pf": scale * choice.cs_pf,
             "cf_pf": scale * choice.cs_pf,
@@ -262,4 +293,41 @@ def plan(stage, mim, side_limits):
             "load_pf": nominal.load_pf,
         },
         "caparray": {"unit_w": choice.side_um, "unit_l": choice.side_um, "units": choice.units},
-    }
+    })
+    return record
+
+
+def plan(stage, mim, side_limits):
+    if stage.number > 1:
+        return plan_later_stage(stage, mim, side_limits)
+    optima = [optimum(configuration, stage.stages) for configuration in CONFIGURATIONS]
+    chosen = choose_configuration(optima)
+    scale = next_stage_scale(chosen.configuration, chosen.delta, stage.stages)
+    choice = choose_capacitors(stage, mim, scale, side_limits)
+    return _record(stage, mim, [asdict(item) for item in optima], chosen.configuration, chosen.delta, scale, choice)
+
+
+def plan_later_stage(stage, mim, side_limits):
+    """A stage after the first, scaled from the plan of stage 1 and then held to its own noise target and row."""
+    first = plan(spec.load(stage.first_stage), mim, side_limits)
+    configuration, delta = first["power"]["chosen"], first["next_stage"]["delta"]
+    first_cs = first["capacitors"]["cs_pf"]
+    target = relative_capacitance(configuration, delta, stage.stages, stage.number) * first_cs
+    scale = next_stage_scale(configuration, delta, stage.stages, stage.number)
+    choice = match_capacitance(stage, mim, target, scale, side_limits)
+
+    noise = choice.noise
+    array = (f"{stage.path}: stage {stage.number} at Cs = Cf = {choice.cs_pf:.4f} pF "
+             f"({choice.units} units of {choice.side_um:g} um)")
+    if noise.total_uv > stage.noise["target_uv"]:
+        raise PlanError(f"{array} gives {noise.total_uv:.1f} uV at its input at {noise.temp_c:g} C and the "
+                        f"{stage.noise['mim_corner']} MIM corner (switches {noise.switches_uv:.1f} uV, "
+                        f"OTA phi1 sample {noise.ota_sample_uv:.1f} uV, OTA phi2 hold {noise.ota_hold_uv:.1f} uV), "
+                        f"above its target of {stage.noise['target_uv']:g} uV")
+    if choice.gain_error_pct > stage.gain_error_limit_pct:
+        raise PlanError(f"{array} has a 3-sigma gain error of {choice.gain_error_pct:.4f} %, above the "
+                        f"{stage.gain_error_limit_pct:g} % of its gain_error row")
+
+    first_stage = {"specification": first["specification"], "configuration": configuration, "delta": delta,
+                   "cs_pf": first_cs, "target_cs_pf": target}
+    return _record(stage, mim, first["power"]["configurations"], configuration, delta, scale, choice, first_stage)

@@ -11,6 +11,7 @@ from gomsa import cli, mim, planner, spec
 from gomsa.cells import caparray
 
 STAGE1 = Path(__file__).parents[1] / "specs" / "stage1.toml"
+STAGE2 = Path(__file__).parents[1] / "specs" / "stage2.toml"
 K = 1.380649e-23
 T85 = 358.15  # K
 PF = 1e-12
@@ -19,6 +20,11 @@ PF = 1e-12
 @pytest.fixture(scope="module")
 def stage():
     return spec.load(STAGE1)
+
+
+@pytest.fixture(scope="module")
+def stage2():
+    return spec.load(STAGE2)
 
 
 @pytest.fixture(scope="module")
@@ -101,6 +107,23 @@ def test_curve_without_an_inner_minimum_fails(monkeypatch):
 def test_next_stage_scale_follows_the_configuration():
     assert planner.next_stage_scale(1, 0.3, 8) == pytest.approx(0.3)
     assert planner.next_stage_scale(2, 0.3, 8) == pytest.approx(1.0)
+
+
+def test_later_stages_scale_by_hand():
+    # configuration 1 is [S/H, 1, delta, delta^2, ...] and configuration 2 is [S/H, 1, 1, delta^2, ...]
+    assert planner.relative_capacitance(1, 0.3, 8, 2) == pytest.approx(0.3)
+    assert planner.relative_capacitance(2, 0.3, 8, 2) == pytest.approx(1.0)
+    assert planner.relative_capacitance(1, 0.3, 8, 8) == pytest.approx(0.09)
+    assert planner.next_stage_scale(1, 0.3, 8, 2) == pytest.approx(0.3)
+    assert planner.next_stage_scale(2, 0.3, 8, 2) == pytest.approx(0.09)
+    assert planner.next_stage_scale(1, 0.3, 8, 7) == pytest.approx(1.0)
+
+
+def test_last_stage_has_no_next_stage_to_scale():
+    with pytest.raises(planner.PlanError, match="stage 8 is the last of 8 stages"):
+        planner.next_stage_scale(1, 0.3, 8, 8)
+    with pytest.raises(planner.PlanError, match="has no stage 9"):
+        planner.relative_capacitance(1, 0.3, 8, 9)
 
 
 # NOISE BY HAND
@@ -209,6 +232,110 @@ def test_plan_meets_its_target_and_feeds_the_array(stage, kit, side_limits):
     assert params.units * kit.capacitance(params.unit_w, params.unit_l) * 1e12 == pytest.approx(capacitors["cs_pf"])
 
 
+def test_stage1_plan_is_unchanged(stage, kit, side_limits):
+    record = planner.plan(stage, kit, side_limits)
+    assert record["stage"] == 1
+    assert "first_stage" not in record
+    capacitors = record["capacitors"]
+    assert (capacitors["units"], capacitors["unit_side_um"]) == (8, 8.05)
+    assert capacitors["cs_pf"] == pytest.approx(1.0758, abs=1e-4)
+    assert record["noise"]["at_corner"]["total_uv"] == pytest.approx(169.2, abs=0.05)
+    assert record["next_stage"]["delta"] == pytest.approx(0.2776, abs=1e-4)
+    assert record["next_stage"]["load_pf"] == pytest.approx(0.677, abs=1e-3)
+
+
+# LATER STAGES
+
+@pytest.fixture(scope="module")
+def plans(stage, stage2, kit, side_limits):
+    return planner.plan(stage, kit, side_limits), planner.plan(stage2, kit, side_limits)
+
+
+def test_stage2_reaches_delta_times_the_stage1_capacitors(stage2, kit, side_limits, plans):
+    first, second = plans
+    delta, first_cs = first["next_stage"]["delta"], first["capacitors"]["cs_pf"]
+    capacitors = second["capacitors"]
+    units, side = capacitors["units"], capacitors["unit_side_um"]
+    assert second["first_stage"]["target_cs_pf"] == pytest.approx(delta * first_cs)
+    assert capacitors["cs_pf"] >= delta * first_cs
+    assert units * kit.capacitance(side, side) * 1e12 == pytest.approx(capacitors["cs_pf"])
+
+    # one step less on the side, or four units fewer at the largest side, falls short of the target
+    step = stage2.array["unit_side_step_um"]
+    smaller = side - step
+    assert units * kit.capacitance(smaller, smaller) * 1e12 < delta * first_cs
+    assert capacitors["cs_pf"] - delta * first_cs < units * (kit.capacitance(side, side)
+                                                             - kit.capacitance(smaller, smaller)) * 1e12
+    if units > planner.UNIT_COUNTS[0]:
+        largest = planner.array_sides(stage2, side_limits)[-1]
+        assert (units - 4) * kit.capacitance(largest, largest) * 1e12 < delta * first_cs
+
+
+def test_stage2_next_stage_and_load_by_hand(plans):
+    first, second = plans
+    delta = first["next_stage"]["delta"]
+    cs = second["capacitors"]["cs_pf"]
+    next_stage = second["next_stage"]
+    # stage 3 samples on delta^2 of stage 1, which is delta of stage 2
+    assert next_stage["scale"] == pytest.approx(delta)
+    assert next_stage["cs_pf"] == pytest.approx(delta * cs)
+    # delta (Cs + Cf) + 2 x 15 fF + 50 fF per side
+    assert next_stage["load_pf"] == pytest.approx(delta * 2 * cs + 0.08)
+
+
+def test_stage2_meets_its_own_target_and_row(stage2, plans):
+    first, second = plans
+    noise = second["noise"]["at_corner"]
+    assert noise["total_uv"] <= stage2.noise["target_uv"] == second["noise"]["target_uv"]
+    assert second["noise"]["limit_uv"] == 400
+    assert second["capacitors"]["gain_error_3sigma_pct"] <= stage2.gain_error_limit_pct == 0.2
+    assert second["capacitors"]["cp_pf"] == stage2.planning["cp_pf"]
+    assert noise["temp_c"] == 85
+
+
+def test_stage2_record_keeps_the_keys_of_stage1(plans):
+    first, second = plans
+    assert (second["stage"], first["stage"]) == (2, 1)
+    assert set(second) == set(first) | {"first_stage"}
+    for key, value in first.items():
+        if isinstance(value, dict):
+            assert set(second[key]) == set(value), key
+    assert second["first_stage"] == {"specification": "specs/stage1.toml", "configuration": 1,
+                                     "delta": first["next_stage"]["delta"], "cs_pf": first["capacitors"]["cs_pf"],
+                                     "target_cs_pf": pytest.approx(first["next_stage"]["delta"]
+                                                                   * first["capacitors"]["cs_pf"])}
+
+
+def test_stage2_noise_target_just_below_its_noise_fails(stage2, kit, side_limits, plans):
+    total = plans[1]["noise"]["at_corner"]["total_uv"]
+    met = dataclasses.replace(stage2, noise=dict(stage2.noise, target_uv=total))
+    assert planner.plan(met, kit, side_limits)["noise"]["at_corner"]["total_uv"] == total
+    missed = dataclasses.replace(stage2, noise=dict(stage2.noise, target_uv=total * (1 - 1e-9)))
+    with pytest.raises(planner.PlanError, match=r"stage 2 at Cs = Cf = 0\.30\d\d pF .* above its target"):
+        planner.plan(missed, kit, side_limits)
+
+
+def test_stage2_gain_error_just_above_its_row_fails(stage2, kit, side_limits, plans):
+    error = plans[1]["capacitors"]["gain_error_3sigma_pct"]
+    tight = dataclasses.replace(stage2, gain_error_limit_pct=error * (1 - 1e-9))
+    with pytest.raises(planner.PlanError, match="above the .* % of its gain_error row"):
+        planner.plan(tight, kit, side_limits)
+
+
+def test_stage2_specification_with_a_target_below_its_noise_fails(tmp_path, capsys):
+    # 302.5 uV at the low MIM corner
+    path = tmp_path / "stage2.toml"
+    path.write_text(STAGE2.read_text().replace("target_uv = 340", "target_uv = 302.4", 1))
+    assert cli.main(["plan", str(path), "--out", str(tmp_path)]) == 1
+    assert "gives 302.5 uV at its input at 85 C and the low MIM corner" in capsys.readouterr().err
+    assert not (tmp_path / "stage2.json").exists()
+
+
+def test_last_stage_plan_fails(stage2, kit, side_limits):
+    with pytest.raises(planner.PlanError, match="stage 8 is the last of 8 stages"):
+        planner.plan(dataclasses.replace(stage2, number=8), kit, side_limits)
+
+
 def test_cli_writes_the_plan_and_the_chart(tmp_path, capsys):
     chart = tmp_path / "power.png"
     assert cli.main(["plan", str(STAGE1), "--out", str(tmp_path), "--chart", str(chart)]) == 0
@@ -217,6 +344,15 @@ def test_cli_writes_the_plan_and_the_chart(tmp_path, capsys):
     assert chart.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     printed = capsys.readouterr().out
     assert "switches" in printed and "OTA phi1 sample" in printed and "OTA phi2 hold" in printed
+
+
+def test_cli_plans_stage2_without_a_chart(tmp_path, capsys):
+    assert cli.main(["plan", str(STAGE2), "--out", str(tmp_path)]) == 0
+    record = json.loads((tmp_path / "stage2.json").read_text())
+    assert record["stage"] == 2 and record["first_stage"]["specification"] == "specs/stage1.toml"
+    assert [path.name for path in tmp_path.iterdir()] == ["stage2.json"]
+    printed = capsys.readouterr().out
+    assert "chart" not in printed and "next stage at 0.2776 of stage 2" in printed
 
 
 def test_cli_reports_a_bad_spec(tmp_path, capsys):
