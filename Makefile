@@ -5,6 +5,8 @@ SIZES := specs/placeholders.toml
 SPEC := specs/stage1.toml
 PLAN := build/plan/stage1.json
 SIZING := build/sizing/stage1.json
+SPEC2 := specs/stage2.toml
+PLAN2 := build/plan/stage2.json
 CELLS := pair caparray ota
 DRAWN := pair caparray
 
@@ -14,7 +16,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/cache/matplotlib
 
 .PHONY: all check test predict signoff png review2 table-study plan-study clean
 
-all: $(VENV)/.installed build/tables/.built $(PLAN) $(SIZING) build/netlist build/gds
+all: $(VENV)/.installed build/tables/.built $(PLAN) $(PLAN2) $(SIZING) build/netlist build/gds
 
 GOMSA := $(BIN)/python -m gomsa
 
@@ -33,6 +35,10 @@ build/tables/.built: $(VENV)/.installed signoff/mdac.limits.toml gomsa/corners.p
 # the plan and its P(delta) chart, which is committed
 $(PLAN): $(VENV)/.installed $(SPEC) signoff/mdac.limits.toml gomsa/cli.py gomsa/planner.py gomsa/plan_plot.py gomsa/mim.py gomsa/spec.py gomsa/corners.py gomsa/cells/caparray.py
 	$(GOMSA) plan $(SPEC) --out $(@D) --chart doc/planner_power.png
+
+# stage 2 scaled from the plan of stage 1, without a chart
+$(PLAN2): $(VENV)/.installed $(SPEC2) specs/stage2.limits.toml $(SPEC) signoff/mdac.limits.toml gomsa/cli.py gomsa/planner.py gomsa/mim.py gomsa/spec.py gomsa/corners.py gomsa/cells/caparray.py
+	$(GOMSA) plan $(SPEC2) --out $(@D)
 
 # the OTA by a fixed count of TPE trials on one core; designs/stage1/sizes.json is its committed copy
 $(SIZING): $(VENV)/.installed $(SPEC) $(PLAN) build/tables/.built signoff/mdac.limits.toml gomsa/cli.py gomsa/kit.py $(wildcard gomsa/sizing/*.py)
