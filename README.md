@@ -59,7 +59,7 @@ The charts of both devices are written by `make png` (`gomsa tables-plot`). Thre
 
 ## Planner
 
-`gomsa plan specs/stage1.toml` recomputes the power model of "A Low-Voltage Low-Power 10-Bit 200 MS/s Pipelined ADC in 90 nm CMOS" (Sec. 2.1, Eq. 1 to 3) for both configurations of its Fig. 1(b), finds the optimum scaling factor δ of each, and chooses stage-1 `Cs = Cf` from the noise target and the matching of the MIM units. The MIM density, corner spread and mismatch are read from the kit's model files. The plan goes to `build/plan/stage1.json` and the chart of P(δ) to `doc/planner_power.png`.
+`gomsa plan specs/stage1.toml` recomputes the power model of "A Low-Voltage Low-Power 10-Bit 200 MS/s Pipelined ADC in 90 nm CMOS" (Sec. 2.1, Eq. 1 to 3) for both configurations of its Fig. 1(b), finds the optimum scaling factor δ of each, and chooses stage-1 `Cs = Cf` from the noise target and the matching of the MIM units. The MIM density, corner spread and mismatch are read from the kit's model files. The plan goes to `build/plan/stage1.json`, and with `--chart doc/planner_power.png`, as `make` gives it, the chart of P(δ) goes to that file. `gomsa plan specs/stage2.toml` plans stage 2 from the stage-1 plan of the same converter into `build/plan/stage2.json`, and `make` runs it too.
 
 | figure | value |
 |---|---|

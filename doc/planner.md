@@ -1,6 +1,6 @@
 # Planner
 
-`gomsa plan specs/stage1.toml` turns the stage specification into the sampling and feedback capacitors of stage 1, the MIM array that builds them and the load that the benches put behind the stage. It writes `build/plan/stage1.json` and the chart below, and `make` runs it. Every figure in this note comes from `make` at commit d180923, with the kit's `sky130A` under `PDK_ROOT`, unless the note names another run.
+`gomsa plan specs/stage1.toml` turns the stage specification into the sampling and feedback capacitors of stage 1, the MIM array that builds them and the load that the benches put behind the stage. It writes `build/plan/stage1.json`, and `make` runs it with `--chart doc/planner_power.png` to draw the chart below. Every figure in this note comes from `make` at commit d180923, with the kit's `sky130A` under `PDK_ROOT`, unless the note names another run.
 
 ## Capacitor scaling
 
@@ -68,6 +68,38 @@ The benches load the stage with a switched copy of the next stage's sampling net
 | wiring | 50 fF |
 | load | 0.677 pF |
 
+## Later stages
+
+`gomsa plan specs/stage2.toml` plans stage 2 of the same converter, and `make` runs it beside stage 1 without a chart. The specification of a later stage names the stage-1 specification as `first_stage`, and its `[converter]` section must equal that one. The planner plans stage 1 from it exactly as above and takes the chosen configuration, δ and the nominal stage-1 `Cs`.
+
+The capacitors of stage k follow from the list of Eq. 1 for the chosen configuration, the S/H and then stages 1 to 8. Stage k aims at its entry over stage 1's entry times stage 1's `Cs`, and its next stage is scaled by the next entry over its own. In configuration 1 stage 2 aims at δ·`Cs1`, and stage 3 samples on δ² of stage 1, which is δ of stage 2. The last 1.5-bit stage has no entry after it, so the planner refuses to plan it.
+
+The array is the fewest units per capacitor whose side stays within 10 µm, and then the smallest side on the 0.05 µm step, whose nominal capacitance reaches the target. Scaling, not noise, sets a later stage. The three noise terms are then computed with the stage's own planning inputs, at the hottest corner of its own limits file and its own MIM corner, and referred to its own input. The total must stay within its own noise target, and the gain error within its own `gain_error` row, or the plan fails with the figures.
+
+Stage 2 is judged by `specs/stage2.limits.toml`. It is the project's own file, not a locked copy, with the rows of stage 1 written for the 9-bit back end that stage 2 and the stages after it resolve. The noise target of 340 µV keeps the same share of its 400 µV row as stage 1's 170 µV of 200 µV. Its `Cp` is 0.15 pF, because the input pair shrinks with the capacitors. The other planning inputs are stage 1's.
+
+The figures below come from `gomsa plan specs/stage2.toml`, run on branch stage2 at 0c8faa5 before the merge. The `build/plan/stage2.json` of `make` holds the same figures.
+
+| quantity | value |
+|---|---|
+| target, δ × 1.0758 pF | 0.2986 pF |
+| `Cs = Cf`, nominal | 0.3026 pF |
+| array | 4 units of 6.0 µm per capacitor, 75.65 fF each |
+| `Cs = Cf` at the low MIM corner | 0.2610 pF |
+| 3σ gain error from unit mismatch | 0.058 %, row 0.2 % |
+| next-stage scale | 0.2776 |
+| stage-3 `Cs`, `Cf` | 0.0840 pF each |
+| next-stage load per side, nominal | 0.248 pF |
+
+| term at 85 °C | low MIM (µV) | nominal MIM (µV) |
+|---|---|---|
+| switches, φ1 sample | 156.2 | 142.8 |
+| OTA, φ1 sample | 180.3 | 164.9 |
+| OTA, φ2 hold | 186.0 | 177.0 |
+| total | 302.5 | 280.9 |
+
+At the low MIM corner `β` is 0.3884 and `Ceff` is 0.635 pF. Four units of 6 µm leave 37.5 µV under the target. Referred to the converter input through stage 1's gain of 2, stage 2's total is 151 µV.
+
 ## Sensitivity
 
 `make plan-study` (`studies/planner/run.py`, run at d180923) repeats the choice over the planning inputs that the sizer will replace. Each cell gives the nominal `Cs = Cf` in pF, the array (units × side in µm) and the total noise at 85 °C and the low MIM corner, with the plan's hold factor of 6 kT.
@@ -89,5 +121,7 @@ The tests hold each figure of the planner against a second calculation:
 - kT/C at 1 pF and 358.15 K within 0.1 %, and each of the three terms at `Cs = Cf = 1 pF`, `Cp = 0.3 pF`, `n = 2` within 1 % of the hand figures 75.4 µV, 87.1 µV and 114.5 µV.
 - A noise target just met keeps the array, one just missed takes the next side. The same holds for the gain-error row.
 - A specification with a missing field, a negative capacitance, an unknown key or a noise target above the row fails with a message that names it (`tests/test_spec.py`), and so does a garbled kit model (`tests/test_mim.py`).
+- Stage 2's `Cs` reaches δ·`Cs1` while one step less on the side falls short, its next-stage scale and load match the hand figures, and a noise target just below its noise fails (`tests/test_planner.py`).
+- A later stage whose first stage is missing, is not stage 1 or has another `[converter]` fails, and so does a clock whose edges are out of order or past the period (`tests/test_spec.py`).
 
 What the planner leaves out: the φ2 noise of the switches and of the next stage's own sample, which belong to the margin under the row and to the next stage, and any capacitance of the wiring to the summing node beyond `Cp`. The `mdac_noise` bench will judge the row on the extracted netlist.
