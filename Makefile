@@ -7,6 +7,7 @@ PLAN := build/plan/stage1.json
 SIZING := build/sizing/stage1.json
 SPEC2 := specs/stage2.toml
 PLAN2 := build/plan/stage2.json
+SIZING2 := build/sizing/stage2.json
 CELLS := pair caparray ota
 DRAWN := pair caparray
 
@@ -16,7 +17,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/cache/matplotlib
 
 .PHONY: all check test predict signoff png review2 table-study plan-study clean
 
-all: $(VENV)/.installed build/tables/.built $(PLAN) $(PLAN2) $(SIZING) build/netlist build/gds
+all: $(VENV)/.installed build/tables/.built $(PLAN) $(PLAN2) $(SIZING) $(SIZING2) build/netlist build/gds
 
 GOMSA := $(BIN)/python -m gomsa
 
@@ -40,9 +41,12 @@ $(PLAN): $(VENV)/.installed $(SPEC) signoff/mdac.limits.toml gomsa/cli.py gomsa/
 $(PLAN2): $(VENV)/.installed $(SPEC2) specs/stage2.limits.toml $(SPEC) signoff/mdac.limits.toml gomsa/cli.py gomsa/planner.py gomsa/mim.py gomsa/spec.py gomsa/corners.py gomsa/cells/caparray.py
 	$(GOMSA) plan $(SPEC2) --out $(@D)
 
-# the OTA by a fixed count of TPE trials on one core; designs/stage1/sizes.json is its committed copy
+# the OTA by a fixed count of local-search runs on one core; designs/stage*/sizes.json are the committed copies
 $(SIZING): $(VENV)/.installed $(SPEC) $(PLAN) build/tables/.built signoff/mdac.limits.toml gomsa/cli.py gomsa/kit.py $(wildcard gomsa/sizing/*.py)
 	$(GOMSA) size $(SPEC) --out $(@D)
+
+$(SIZING2): $(VENV)/.installed $(SPEC2) $(PLAN2) build/tables/.built specs/stage2.limits.toml gomsa/cli.py gomsa/kit.py $(wildcard gomsa/sizing/*.py)
+	$(GOMSA) size $(SPEC2) --plan $(PLAN2) --out $(@D)
 
 build/netlist: $(VENV)/.installed $(SIZES) $(PLAN) $(SIZING) $(wildcard gomsa/*.py gomsa/cells/*.py gomsa/netlist/*.py gomsa/netlist/templates/*)
 	$(GOMSA) netlist --sizes $(SIZES) --plan $(PLAN) --sizing $(SIZING) --out $@ $(CELLS)

@@ -108,25 +108,41 @@ TABLE_FIGURES = (("dc_gain_db", "DC gain (dB)"), ("phase_margin_deg", "phase mar
 
 def cmd_size(args):
     from gomsa import spec
-    from gomsa.sizing import record, search
+    from gomsa.sizing import record, search, start
 
     stage = spec.load(args.spec)
     plan = search.load_plan(args.plan)
     search.check_tables(stage, args.tables)
-    evaluation = search.Evaluation(stage, search.loads_of(stage, plan), search.mismatch(), args.tables)
+    loads = search.loads_of(stage, plan)
+    mismatch = search.mismatch()
+    evaluation = search.Evaluation(stage, loads, mismatch, args.tables)
+    first, construction = start.construct(stage, loads, args.tables, mismatch)
     trials = args.trials if args.trials is not None else stage.sizing["trials"]
-    design, study = search.search(evaluation, trials, stage.sizing["seed"], report=lambda line: print(line, flush=True))
-    devices, results, _penalty = evaluation.run(design)
-    halved = search.halved_tail_gain(evaluation, devices)
-    verdicts = search.verdicts(evaluation.rules, results)
+    best, statistics = search.search(evaluation, first, trials, stage.sizing["seed"],
+                                     report=lambda line: print(line, flush=True))
+    counts = statistics.as_dict()
+    print(f"search: {counts['trials']} trials, {counts['sized']} sized, {counts['feasible']} feasible, "
+          f"{counts['accepted']} kept; dropped at " + ", ".join(f"{name} {count}" for name, count
+                                                            in counts["stopped_at"].items()))
     generator = f"gomsa size {args.spec}"
-    path = record.write(record.build(generator, stage, args.plan, design, devices, results, halved, verdicts, study),
-                        Path(args.out) / f"{Path(args.spec).stem}.json")
+    path = Path(args.out) / f"{Path(args.spec).stem}.json"
+    if best.rank[0] == search.UNSIZED or not best.complete:
+        record.write(record.build(generator, stage, args.plan, first, construction.steps, statistics.as_dict(), best,
+                                  {}, []), path)
+        print(f"sizing: {path}")
+        print(f"gomsa size: no trial of {statistics.trials} could be sized; the start fails with {best.error}",
+              file=sys.stderr)
+        return 1
 
-    names = [corner.name for corner, _figures in results]
+    halved = search.halved_tail_gain(evaluation, best.devices)
+    verdicts = search.verdicts(evaluation.rules, best.results)
+    record.write(record.build(generator, stage, args.plan, first, construction.steps, statistics.as_dict(), best,
+                              halved, verdicts), path)
+
+    names = [corner.name for corner, _figures in best.results]
     print("figure".ljust(22) + "".join(name.rjust(10) for name in names))
     for key, label in TABLE_FIGURES:
-        print(label.ljust(22) + "".join(f"{figures[key]:10.4g}" for _corner, figures in results))
+        print(label.ljust(22) + "".join(f"{figures[key]:10.4g}" for _corner, figures in best.results))
     print("halved booster tails".ljust(22) + "".join(f"{halved[name]:10.4g}" for name in names))
     print(f"sizing: {path}")
     missed = [(row, corner, value) for row, corner, value, met in verdicts if not met]
@@ -134,7 +150,16 @@ def cmd_size(args):
         bound = ">=" if row.sense == "min" else "<="
         print(f"gomsa size: row {row.name} missed: {row.figure} = {value:.4g} at {corner}, limit {bound} {row.limit:g}",
               file=sys.stderr)
-    return 1 if missed else 0
+    if best.rank[0] != search.FEASIBLE:
+        short = [(row, corner, value) for row, corner, value, met in verdicts
+                 if met and row.violation(value) > 0]
+        for row, corner, value in short:
+            bound = ">=" if row.sense == "min" else "<="
+            print(f"gomsa size: row {row.name} inside its search margin: {row.figure} = {value:.4g} at {corner}, "
+                  f"target {bound} {row.target():g}", file=sys.stderr)
+        print(f"gomsa size: no feasible trial of {statistics.trials}", file=sys.stderr)
+        return 1
+    return 0
 
 
 def cmd_predict(args):
@@ -205,7 +230,7 @@ def main(argv=None):
     sub.add_argument("--chart", help="path of the P(delta) chart, drawn only when given")
     sub.set_defaults(function=cmd_plan)
 
-    sub = commands.add_parser("size", help="the OTA by gm/ID and a TPE search")
+    sub = commands.add_parser("size", help="the OTA by gm/ID and a local search")
     sub.add_argument("spec", metavar="SPEC")
     sub.add_argument("--plan", default=PLAN)
     sub.add_argument("--tables", default="build/tables")

@@ -187,8 +187,8 @@ def test_table_missing_a_corner_fails(tmp_path, capsys):
     assert "no table of nfet_g5v0d10v5 at ss for corner ss_3v0" in capsys.readouterr().err
 
 
-def test_design_with_a_missing_variable_fails():
-    values = dict(search.START)
+def test_design_with_a_missing_variable_fails(sized):
+    values = dict(sized["design"])
     del values["l_in"]
     with pytest.raises(ValueError, match="design: missing key l_in"):
         Design.from_dict(values)

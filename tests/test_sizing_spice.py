@@ -8,8 +8,8 @@ import jinja2
 import pytest
 
 from conftest import run_ngspice
-from gomsa import corners
-from gomsa.sizing.performance import OUTPUT_WIRING_F, PHI1_SAMPLE_S, SUMMING_WIRING_F
+from gomsa import corners, spec
+from gomsa.sizing.performance import OUTPUT_WIRING_F, SUMMING_WIRING_F
 from gomsa.tables import sweep
 from gomsa.tables.grid import DRAIN_DIFFUSION_UM
 
@@ -19,6 +19,7 @@ SIZING = Path("build/sizing/stage1.json")
 PLAN = Path("build/plan/stage1.json")
 NETLIST = Path("build/netlist/ota.spice")
 CORNERS = {corner.name: corner for corner in corners.load()}
+PHI1_WINDOW = spec.load("specs/stage1.toml").phi1_window_s
 IBIAS = 10e-6
 VCM = 1.5
 SWING = 0.5  # V per side at full scale
@@ -129,7 +130,7 @@ def _phi1_sample(record, corner, tolerances, folder):
     folder.mkdir(parents=True, exist_ok=True)
     capacitors = json.loads(PLAN.read_text())["capacitors"]
     switches = record["switches"]
-    times = {"before": STEP - 1e-9, "sample": STEP + PHI1_SAMPLE_S, "settled": STEP + SETTLED}
+    times = {"before": STEP - 1e-9, "sample": STEP + PHI1_WINDOW, "settled": STEP + SETTLED}
     deck = _render("phi1.spice.j2", **_corner_args(corner), **tolerances,
                    high=VCM + SWING, low=VCM - SWING, step=f"{STEP:g}", step_end=f"{STEP + EDGE:g}",
                    cm_gain=CM_GAIN, cm_integral=f"{CM_INTEGRAL:g}",

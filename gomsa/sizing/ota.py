@@ -10,6 +10,7 @@ import math
 from dataclasses import dataclass
 
 from gomsa import tables
+from gomsa.tables import grid
 from gomsa.sizing.design import (CMFB_MIRROR, CMFB_PAIR, CMFB_SHARE, CMFB_SINK, CMFB_TAIL_UNITS, FINGER_MIN_UM,
                                  IBIAS, REFERENCE_UNITS, SWITCH_L_UM, fingers)
 
@@ -34,14 +35,15 @@ class Device:
     w: float  # um, total
     current: float  # A at every corner
     count: int = 1  # identical devices of this role
+    finger_count: int = 0  # set for copies of a unit device, which keep its finger width
 
     @property
     def fingers(self):
-        return fingers(self.w)[0]
+        return self.finger_count or fingers(self.w)[0]
 
     @property
     def finger_w(self):
-        return fingers(self.w)[1]
+        return self.w / self.fingers
 
 
 @dataclass(frozen=True)
@@ -103,16 +105,20 @@ def size(design, tables_folder, vcm, headroom):
     booster_branch = d.booster_branch_units * IBIAS
 
     # unit mirror devices, one IBIAS each, at a nominal bias
-    n_unit = width_at(n_tt, d.gm_id_nsrc, IBIAS, d.l_nsrc, 0.5, 0.0)
-    p_unit = width_at(p_tt, d.gm_id_psrc, IBIAS, d.l_psrc, 0.5, 0.0)
+    n_length, n_unit = mirror_unit(n_tt, d.gm_id_nsrc, d.l_nsrc)
+    p_length, p_unit = mirror_unit(p_tt, d.gm_id_psrc, d.l_psrc)
     pcas_density = width_at(p_tt, d.gm_id_pc, branch, d.l_pc, 0.7, 0.5) / branch  # um per A
     ncas_density = width_at(n_tt, d.gm_id_nc, branch, d.l_nc, 0.7, 0.5) / branch
     sink_density = width_at(n_tt, d.gm_id_ns, branch, d.l_ns, 0.5, 0.0) / branch
 
+    def copies(name, kind, length, unit, multiple, current, count=1):
+        """multiple copies of a unit device, on the unit's own fingers so that the ratio holds in silicon"""
+        return Device(name, kind, length, unit * multiple, current, count, fingers(unit)[0] * multiple)
+
     def mirror(name, kind, units, count=1):
         unit = n_unit if kind == NFET else p_unit
-        length = d.l_nsrc if kind == NFET else d.l_psrc
-        return Device(name, kind, length, unit * units, units * IBIAS, count)
+        length = n_length if kind == NFET else p_length
+        return copies(name, kind, length, unit, units, units * IBIAS, count)
 
     devices = [
         Device("in", NFET, d.l_in, width_at(n_tt, d.gm_id_in, tail / 2, d.l_in, 1.0, 0.5), tail / 2, 2),
@@ -157,37 +163,55 @@ def size(design, tables_folder, vcm, headroom):
         drive = 2 * controlled * IBIAS
         devices += [
             mirror(f"{booster}_sink", NFET, units - controlled, 2),
-            Device(f"{booster}_sinkc", NFET, CMFB_SINK["l"], fast_unit * controlled, controlled * IBIAS, 2),
+            copies(f"{booster}_sinkc", NFET, CMFB_SINK["l"], fast_unit, controlled, controlled * IBIAS, 2),
             Device(f"{booster}_cm_pair", NFET, CMFB_PAIR["l"], pair_w, pair_current, 4),
             mirror(f"{booster}_cm_tail", NFET, CMFB_TAIL_UNITS, 2),
-            Device(f"{booster}_cm_diode", PFET, CMFB_MIRROR["l"], diode_w, sense),
-            Device(f"{booster}_cm_load", PFET, CMFB_MIRROR["l"], diode_w, sense),
-            Device(f"{booster}_cm_mirror", PFET, CMFB_MIRROR["l"], diode_w * drive / sense, drive),
-            Device(f"{booster}_cm_ndiode", NFET, CMFB_SINK["l"], fast_unit * 2 * controlled, drive),
+            copies(f"{booster}_cm_diode", PFET, CMFB_MIRROR["l"], diode_w, 1, sense),
+            copies(f"{booster}_cm_load", PFET, CMFB_MIRROR["l"], diode_w, 1, sense),
+            copies(f"{booster}_cm_mirror", PFET, CMFB_MIRROR["l"], diode_w, controlled, drive),
+            copies(f"{booster}_cm_ndiode", NFET, CMFB_SINK["l"], fast_unit, 2 * controlled, drive),
         ]
 
-    # bias: the IBIAS diode, the PMOS mirror diode and three replica levels, each on its own leg
+    # bias: the IBIAS diode, the PMOS mirror diode and three replica levels, each on its own leg. The CMFB
+    # reference diode is a replica of the sinks on as many units as keep it a finger wide.
     reference = REFERENCE_UNITS * IBIAS
+    cm_units = max(REFERENCE_UNITS, math.ceil(FINGER_MIN_UM / (sink_density * IBIAS) - 1e-9))
     devices += [
         mirror("b_ref", NFET, 1),
         mirror("b_pleg", NFET, REFERENCE_UNITS),
         mirror("b_pdiode", PFET, REFERENCE_UNITS),
-        mirror("b_cmleg", PFET, REFERENCE_UNITS),
-        Device("b_cmref", NFET, d.l_ns, sink_density * reference, reference),
+        mirror("b_cmleg", PFET, cm_units),
+        Device("b_cmref", NFET, d.l_ns, sink_density * cm_units * IBIAS, cm_units * IBIAS),
     ]
     replicas = _replicas(design, {device.name: device for device in devices}, n_ss, p_ss, vcm, headroom)
     devices += replicas
     for replica, leg, kind in zip(replicas, ("b_gnleg", "b_gpleg"), (PFET, NFET)):
         devices.append(mirror(leg, kind, round(replica.current / IBIAS)))
 
+    # A device narrower than a finger is widened to one, and its inversion level follows. Mirrors,
+    # replicas and the CMFB reference were kept a finger wide above, so no ratio changes here.
+    devices = [Device(device.name, device.kind, device.l, max(device.w, FINGER_MIN_UM), device.current, device.count,
+                      device.finger_count) for device in devices]
+
     # fingers on a 10 nm step, which the layout grid holds
     devices = [Device(device.name, device.kind, device.l, device.fingers * round(device.finger_w, 2),
-                      device.current, device.count) for device in devices]
+                      device.current, device.count, device.finger_count) for device in devices]
     narrow = [f"{device.name} ({device.w:.3g} um)" for device in devices if device.finger_w < FINGER_MIN_UM - 1e-9]
     if narrow:
         raise SizingError(f"narrower than the {FINGER_MIN_UM:g} um finger that the width-scaled tables describe: "
                           + ", ".join(narrow))
     return {device.name: device for device in devices}
+
+
+def mirror_unit(table, gm_id, length):
+    """Length and width of a one-IBIAS mirror unit at gm_id. Where the searched length gives a unit
+    narrower than a finger, the shortest longer grid length that gives a whole finger is taken, and
+    at the longest length the unit is widened to a finger."""
+    for candidate in [value for value in grid.LENGTHS_UM if value >= length - 1e-9]:
+        width = width_at(table, gm_id, IBIAS, candidate, 0.5, 0.0)
+        if width >= FINGER_MIN_UM - 1e-9:
+            return candidate, width
+    return candidate, FINGER_MIN_UM
 
 
 def _replicas(design, devices, n_ss, p_ss, vcm, headroom):

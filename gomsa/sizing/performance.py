@@ -17,8 +17,6 @@ from gomsa.sizing.design import IBIAS, SC_CMFB_PF
 
 SUMMING_WIRING_F = 50e-15  # top-plate wiring of the array to the OTA input, per side, until extraction
 OUTPUT_WIRING_F = 20e-15  # OTA output to the feedback and CMFB capacitors, per side
-PHI1_SAMPLE_S = 46e-9  # phi1 rises at 0 ns, the unity-gain switches open at 46 ns
-PHI2_SETTLE_S = 47.5e-9  # phi2 rises at 49 ns, the residue is read at 96.5 ns
 FREQUENCIES = np.logspace(3, 11, 321)
 BANDWIDTH_EXCESS = 0.15  # extra noise bandwidth of a loop near 60 deg of margin
 
@@ -33,6 +31,8 @@ class Loads:
     vcm: float
     swing: float  # V per side at full scale
     lsb: float  # V, differential at the stage input
+    phi1_window: float  # s, from phi1's rise to the unity-gain switches opening
+    phi2_window: float  # s, from phi2's rise to the residue's read
 
 
 def parallel(*resistances):
@@ -160,7 +160,7 @@ def _ota_current(v_sum, gm, sink_limit, source_limit):
 
 
 def phi1_sample(gm, conductance, sink_limit, source_limit, c_out, r_unity, r_bottom, c_sum, c_array,
-                old, new):
+                old, new, window):
     """Top-plate charge error (C) of the phi1 sample when the input moves from old to new volts per side,
     and the largest output excursion from the common mode."""
     def derivative(_t, state):
@@ -171,7 +171,7 @@ def phi1_sample(gm, conductance, sink_limit, source_limit, c_out, r_unity, r_bot
         return [i_bottom / c_array, (i_unity + i_bottom) / c_sum, d_out]
 
     # settled on the old input, with the summing node and the output at the common mode
-    result = solve_ivp(derivative, (0, PHI1_SAMPLE_S), [old, 0.0, 0.0], method="LSODA",
+    result = solve_ivp(derivative, (0, window), [old, 0.0, 0.0], method="LSODA",
                        rtol=1e-8, atol=1e-12)
     if not result.success:
         raise ota.SizingError(f"phi1 transient failed: {result.message}")
@@ -183,7 +183,7 @@ def phi1_sample(gm, conductance, sink_limit, source_limit, c_out, r_unity, r_bot
 
 
 def phi2_settle(gm, conductance, sink_limit, source_limit, c_out, r_feedback, r_bottom, r_next,
-                cs, cf, cp, c_load, v_in, v_dac, v_load):
+                cs, cf, cp, c_load, v_in, v_dac, v_load, window):
     """Output at the read instant and its settled value, per side, from the common mode."""
     def derivative(_t, state):
         u_f, u_s, v_sum, v_out, v_z = state  # across Cf, across Cs, summing node, output, next stage
@@ -194,7 +194,7 @@ def phi2_settle(gm, conductance, sink_limit, source_limit, c_out, r_feedback, r_
         return [i_f / cf, i_s / cs, (i_f + i_s) / cp, d_out, i_n / c_load]
 
     # the array holds the sample, the output starts from the common mode, the next stage from v_load
-    result = solve_ivp(derivative, (0, PHI2_SETTLE_S), [v_in, v_in, 0.0, 0.0, v_load], method="LSODA",
+    result = solve_ivp(derivative, (0, window), [v_in, v_in, 0.0, 0.0, v_load], method="LSODA",
                        rtol=1e-8, atol=1e-12)
     if not result.success:
         raise ota.SizingError(f"phi2 transient failed: {result.message}")
@@ -339,11 +339,12 @@ def evaluate(devices, design, corner, loads, mismatch, tables_folder, noise_temp
     branch = devices["pcas"].current
     sink_limit, source_limit = min(tail / 2, branch), tail / 2
     error, excursion = phi1_sample(gm, conductance, sink_limit, source_limit, c_out1, r_unity, r_bottom, cp,
-                                   cs + cf, loads.swing, -loads.swing)
+                                   cs + cf, loads.swing, -loads.swing, loads.phi1_window)
     figures["phi1_sample_lsb"] = float(abs(error) / cf / loads.lsb)
     figures["phi1_excursion_v"] = excursion
     read, settled = phi2_settle(gm, conductance, sink_limit, source_limit, c_out2, r_feedback, r_bottom, r_next,
-                                cs, cf, cp, loads.next_stage, loads.swing, loads.swing, -loads.swing)
+                                cs, cf, cp, loads.next_stage, loads.swing, loads.swing, -loads.swing,
+                                loads.phi2_window)
     ideal = ((cs + cf) * loads.swing - cs * loads.swing) / cf
     figures["phi2_static_lsb"] = abs(ideal - settled) / loads.lsb
     figures["phi2_settling_lsb"] = abs(read - settled) / loads.lsb

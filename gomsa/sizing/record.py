@@ -4,7 +4,7 @@ import json
 from pathlib import Path
 
 from gomsa.files import read_json, rounded
-from gomsa.sizing.design import IBIAS, SC_CMFB_PF, SWITCH_L_UM, fingers
+from gomsa.sizing.design import IBIAS, SC_CMFB_PF, SWITCH_L_UM
 
 SWITCHES = ("unity", "bottom", "feedback")
 BOOSTERS = ("bp", "bn")
@@ -18,8 +18,7 @@ class RecordError(ValueError):
 
 
 def device_entry(device):
-    count, finger_w = fingers(device.w)
-    return {"kind": device.kind, "l": device.l, "w": device.w, "fingers": count, "finger_w": finger_w,
+    return {"kind": device.kind, "l": device.l, "w": device.w, "fingers": device.fingers, "finger_w": device.finger_w,
             "current_ua": device.current * 1e6, "ibias_ratio": device.current / IBIAS, "count": device.count}
 
 
@@ -29,24 +28,32 @@ def point_entry(point):
             "gm_us": point.gm * 1e6, "gds_us": point.gds * 1e6, "cgg_ff": point.cgg * 1e15}
 
 
-def build(generator, stage, plan_path, design, devices, results, halved, rows, study):
-    feasible = sum(1 for trial in study.trials if trial.user_attrs.get("feasible"))
+def build(generator, stage, plan_path, start, construction, statistics, best, halved, rows):
+    """The record of the best outcome of the search. An outcome that could not be sized has no devices."""
     corners = {}
-    for corner, figures in results:
+    for corner, figures in best.results:
         figures = dict(figures)
         nodes = figures.pop("nodes")
         points = figures.pop("points")
         corners[corner.name] = {"figures": figures, "nodes": nodes,
                                 "devices": {name: point_entry(point) for name, point in points.items()}}
+    design = best.design
     record = {
         "generator": f"{generator}; generated, not edited",
         "specification": stage.path,
         "plan": str(plan_path),
-        "search": {"sampler": "optuna TPE", "trials": len(study.trials), "seed": stage.sizing["seed"],
-                   "feasible_trials": feasible},
+        "feasible": best.rank[0] == 0,
+        "search": {"method": "seeded local search from the constructed start", "seed": stage.sizing["seed"],
+                   **statistics},
+        "start": {"design": start.as_dict(), "construction": construction},
         "design": design.as_dict(),
         "ibias_ua": IBIAS * 1e6,
-        "devices": {name: device_entry(device) for name, device in devices.items()},
+    }
+    if best.devices is None or not best.results:
+        record["error"] = best.error
+        return rounded(record)
+    record.update({
+        "devices": {name: device_entry(device) for name, device in best.devices.items()},
         "switches": {name: {"w_n": getattr(design, f"w_{name}_um"), "w_p": getattr(design, f"w_{name}_um"),
                             "l": SWITCH_L_UM} for name in SWITCHES},
         "cmfb": {"cc_pf": SC_CMFB_PF["cc"], "cr_pf": SC_CMFB_PF["cr"], "switch_w": CMFB_SWITCH_UM,
@@ -56,7 +63,9 @@ def build(generator, stage, plan_path, design, devices, results, halved, rows, s
                  for row, corner, value, met in rows],
         "halved_booster_tail_dc_gain_db": halved,
         "corners": corners,
-    }
+    })
+    if best.error:
+        record["error"] = best.error
     return rounded(record)
 
 

@@ -1,35 +1,23 @@
-"""Optuna search of lengths, inversion levels and currents for the least supply current."""
+"""Seeded local search of lengths, inversion levels, currents and switches for the least supply current."""
 
+import math
+import random
 import time
+from dataclasses import dataclass, field, fields
 
-import optuna
+import numpy as np
 
 from gomsa import kit, tables
 from gomsa.files import read_json
-from gomsa.sizing import ota, performance, rows as row_rules
+from gomsa.sizing import ota, performance, rows as row_rules, space
 from gomsa.sizing.design import Design
-from gomsa.tables import grid
 
 PLAN_FIELDS = {"capacitors": ("cs_pf", "cf_pf"), "next_stage": ("load_pf", "scale")}
-# the corners whose rows fail most often go first, so that a hopeless trial stops early
-ORDER = ("ss_3v0", "ff_3v6", "tt_3v0", "ss_3v6", "ff_3v0", "tt_3v6")
-PROGRESS_EVERY = 25
-
-# search space
-LENGTH_NAMES = ("l_in", "l_nsrc", "l_psrc", "l_pc", "l_nc", "l_ns", "l_bi")
-GM_ID = {"gm_id_in": (6.0, 18.0), "gm_id_nsrc": (4.0, 12.0), "gm_id_psrc": (4.0, 12.0), "gm_id_pc": (6.0, 16.0),
-         "gm_id_nc": (6.0, 16.0), "gm_id_ns": (4.0, 12.0), "gm_id_bi": (6.0, 16.0)}
-UNITS = {"tail_units": (10, 40, 2), "branch_units": (4, 30, 1), "booster_tail_units": (2, 10, 2),
-         "booster_branch_units": (2, 6, 1)}
-SWITCH_UM = (5.0, 60.0)
-MARGIN_V = (0.0, 0.15)
-# A feasible design of an earlier search, so that the search starts inside the rows
-START = {"l_in": 1.0, "gm_id_in": 16.0, "l_nsrc": 1.0, "gm_id_nsrc": 10.5, "l_psrc": 1.5, "gm_id_psrc": 5.5,
-         "l_pc": 0.8, "gm_id_pc": 15.0, "l_nc": 1.5, "gm_id_nc": 12.0, "l_ns": 1.5, "gm_id_ns": 9.0,
-         "l_bi": 0.8, "gm_id_bi": 9.5, "tail_units": 20, "branch_units": 11, "booster_tail_units": 8,
-         "booster_branch_units": 2, "margin_v": 0.04, "w_unity_um": 35.0, "w_bottom_um": 41.0,
-         "w_feedback_um": 20.0}
-MISS = 1e3  # objective of a trial that cannot be evaluated
+ORDER = ("ss_3v0", "ff_3v6", "tt_3v0", "ss_3v6", "ff_3v0", "tt_3v6")  # first order, before any rejection
+PROGRESS_EVERY = 50
+FIRST_STEP = 2  # index steps of a variable's first move
+PAIR_DRAWS = 4000  # draws of pair moves before single steps are tried again
+FAILURES = (ValueError, ArithmeticError, np.linalg.LinAlgError)
 
 
 class SearchError(ValueError):
@@ -51,7 +39,8 @@ def loads_of(stage, plan):
     return performance.Loads(
         cs=plan["capacitors"]["cs_pf"] * 1e-12, cf=plan["capacitors"]["cf_pf"] * 1e-12,
         next_stage=plan["next_stage"]["load_pf"] * 1e-12, next_scale=plan["next_stage"]["scale"],
-        vcm=converter["vcm_v"], swing=converter["vref_v"] / 2, lsb=stage.lsb_v)
+        vcm=converter["vcm_v"], swing=converter["vref_v"] / 2, lsb=stage.lsb_v,
+        phi1_window=stage.phi1_window_s, phi2_window=stage.phi2_window_s)
 
 
 def rule_list(stage):
@@ -86,6 +75,28 @@ def check_tables(stage, folder):
             tables.for_corner(device, corner, folder)
 
 
+# RANKING
+# A sized design that meets every row ranks by its supply current, one that misses ranks by its
+# summed row violation, and one that cannot be sized ranks below both.
+
+FEASIBLE, INFEASIBLE, UNSIZED = 0, 1, 2
+
+
+@dataclass
+class Outcome:
+    design: Design
+    rank: tuple  # (class, current in mA or penalty)
+    devices: dict = None
+    results: list = field(default_factory=list)  # [(corner, figures)] of the corners run
+    corner_penalty: dict = field(default_factory=dict)
+    stopped: str = None  # corner at which the run was dropped, None when every corner ran
+    error: str = None
+
+    @property
+    def complete(self):
+        return self.stopped is None and self.error is None
+
+
 class Evaluation:
     """Sizes and predicted figures of one design at every corner."""
 
@@ -95,82 +106,170 @@ class Evaluation:
         order = {name: index for index, name in enumerate(ORDER)}
         self.corners = sorted(stage.corners, key=lambda corner: order.get(corner.name, len(ORDER)))
 
-    def run(self, design, stop_early=False):
-        """(devices, [(corner, figures)], penalty). With stop_early, corners after the first one that misses
-        a row are left out."""
-        devices = ota.size(design, self.folder, self.loads.vcm, self.stage.sizing["headroom_v"])
-        results, penalty = [], 0.0
-        for corner in self.corners:
-            figures, bias = performance.evaluate(devices, design, corner, self.loads, self.mismatch, self.folder)
+    def run(self, design, beat=None, corners=None):
+        """Outcome of design over every corner. With beat, the rank of the incumbent, the run is dropped
+        at the first corner after which the design can no longer rank above it: its penalty so far, or
+        its current so far when it meets every row, can only grow with more corners."""
+        try:
+            devices = ota.size(design, self.folder, self.loads.vcm, self.stage.sizing["headroom_v"])
+        except FAILURES as error:
+            return Outcome(design, (UNSIZED, 0.0), error=f"sizes: {error}")
+        outcome = Outcome(design, None, devices)
+        penalty, current = 0.0, 0.0
+        for corner in corners or self.corners:
+            try:
+                figures, bias = performance.evaluate(devices, design, corner, self.loads, self.mismatch, self.folder)
+            except FAILURES as error:
+                outcome.rank, outcome.error = (UNSIZED, 0.0), f"{corner.name}: {error}"
+                return outcome
             figures["nodes"] = bias.nodes
             figures["points"] = bias.points
-            results.append((corner, figures))
-            corner_penalty = sum(rule.violation(figures[rule.figure]) for rule in self.rules if rule.applies(corner))
-            penalty += corner_penalty
-            if stop_early and corner_penalty > 0:
+            outcome.results.append((corner, figures))
+            missed = sum(rule.violation(figures[rule.figure]) for rule in self.rules if rule.applies(corner))
+            outcome.corner_penalty[corner.name] = missed
+            penalty += missed
+            current = max(current, figures["supply_ma"])
+            if beat is not None and _cannot_beat(penalty, current, beat):
+                outcome.rank, outcome.stopped = _rank(penalty, current), corner.name
+                return outcome
+        outcome.rank = _rank(penalty, current)
+        order = {corner.name: index for index, corner in enumerate(self.stage.corners)}
+        outcome.results.sort(key=lambda item: order[item[0].name])
+        return outcome
+
+
+def _rank(penalty, current):
+    return (FEASIBLE, current) if penalty == 0 else (INFEASIBLE, penalty)
+
+
+def _cannot_beat(penalty, current, beat):
+    kind, value = beat
+    if kind == UNSIZED:
+        return False
+    if penalty > 0:
+        return kind == FEASIBLE or penalty >= value
+    return kind == FEASIBLE and current >= value
+
+
+# SEARCH
+
+@dataclass
+class Statistics:
+    trials: int = 0
+    sized: int = 0
+    unsized: int = 0
+    feasible: int = 0  # ran every corner and met every row
+    accepted: int = 0
+    stopped: dict = field(default_factory=dict)  # corner -> runs dropped there
+    errors: dict = field(default_factory=dict)  # first words of the error -> count
+
+    def add(self, outcome, accepted):
+        self.trials += 1
+        self.accepted += accepted
+        if outcome.rank[0] == UNSIZED:
+            self.unsized += 1
+            reason = outcome.error.split(":")[0] if outcome.error else "unknown"
+            self.errors[reason] = self.errors.get(reason, 0) + 1
+            return
+        self.sized += 1
+        if outcome.complete and outcome.rank[0] == FEASIBLE:
+            self.feasible += 1
+        if outcome.stopped:
+            self.stopped[outcome.stopped] = self.stopped.get(outcome.stopped, 0) + 1
+
+    def as_dict(self):
+        return {"trials": self.trials, "sized": self.sized, "unsized": self.unsized, "feasible": self.feasible,
+                "accepted": self.accepted, "stopped_at": dict(sorted(self.stopped.items())),
+                "unsized_at": dict(sorted(self.errors.items()))}
+
+
+def _design(indices):
+    return Design(**{name: space.VALUES[name][index] for name, index in indices.items()})
+
+
+def search(evaluation, start, trials, seed, report=print):
+    """The best outcome of a fixed number of runs of a seeded local search from start.
+
+    Each variable moves by whole steps of its allowed values, first two at a time and then one,
+    in an order drawn from the seed. When no single step improves, pairs of variables move one
+    step each, every pair at most once, until one improves. A move is kept only when it ranks
+    above the incumbent over every corner.
+    """
+    rng = random.Random(seed)
+    names = [item.name for item in fields(Design)]
+    indices = {name: space.index_of(name, getattr(start, name)) for name in names}
+    steps = {name: FIRST_STEP for name in names}
+    statistics = Statistics()
+    began = time.monotonic()
+    rejections = {corner.name: 0 for corner in evaluation.corners}
+
+    best = evaluation.run(start)
+    statistics.add(best, True)
+
+    def corner_order():
+        # the corners that dropped most runs go first
+        return sorted(evaluation.corners, key=lambda corner: -rejections[corner.name])
+
+    def attempt(candidate):
+        nonlocal best
+        outcome = evaluation.run(_design(candidate), beat=best.rank, corners=corner_order())
+        better = outcome.rank < best.rank and outcome.complete
+        if outcome.stopped:
+            rejections[outcome.stopped] += 1
+        statistics.add(outcome, better)
+        if better:
+            best = outcome
+            indices.update(candidate)
+        if statistics.trials % PROGRESS_EVERY == 0 or statistics.trials == trials:
+            report(f"size: trial {statistics.trials}/{trials}, {statistics.feasible} feasible, best "
+                   f"{_describe(best.rank)}, {time.monotonic() - began:.0f} s")
+        return better
+
+    def moved(changes):
+        candidate = dict(indices)
+        for name, delta in changes:
+            candidate[name] = min(max(candidate[name] + delta, 0), len(space.VALUES[name]) - 1)
+        return None if candidate == indices else candidate
+
+    tried = set()
+    while statistics.trials < trials:
+        improved = False
+        for name in rng.sample(names, len(names)):
+            for direction in rng.sample((1, -1), 2):
+                if statistics.trials >= trials:
+                    break
+                candidate = moved([(name, direction * steps[name])])
+                if candidate is not None and attempt(candidate):
+                    improved = True
+                    break
+            else:
+                steps[name] = max(1, steps[name] // 2)
+        if improved or any(step > 1 for step in steps.values()):
+            continue
+
+        # no single step helps: pairs of variables, one step each, each pair once, until one helps
+        for _ in range(PAIR_DRAWS):
+            if statistics.trials >= trials:
                 break
-        return devices, results, penalty
+            first, second = rng.sample(names, 2)
+            candidate = moved([(first, rng.choice((1, -1))), (second, rng.choice((1, -1)))])
+            key = None if candidate is None else tuple(sorted(candidate.items()))
+            if key is None or key in tried:
+                continue
+            tried.add(key)
+            if attempt(candidate):
+                steps.update({first: FIRST_STEP, second: FIRST_STEP})
+                break
+    return best, statistics
 
 
-def _suggest(trial):
-    values = {name: trial.suggest_categorical(name, list(grid.LENGTHS_UM)) for name in LENGTH_NAMES}
-    values.update({name: trial.suggest_float(name, low, high, step=0.5) for name, (low, high) in GM_ID.items()})
-    values.update({name: trial.suggest_int(name, low, high, step=step) for name, (low, high, step) in UNITS.items()})
-    values["margin_v"] = trial.suggest_float("margin_v", *MARGIN_V, step=0.01)
-    for name in ("w_unity_um", "w_bottom_um", "w_feedback_um"):
-        values[name] = trial.suggest_float(name, *SWITCH_UM, step=1.0)
-    return Design(**values)
-
-
-def search(evaluation, trials, seed, report=print):
-    """The best design of a fixed number of TPE trials: feasible and of least supply current, or else of
-    least penalty. Each trial's row violations go to the sampler as a constraint."""
-    optuna.logging.set_verbosity(optuna.logging.WARNING)
-    sampler = optuna.samplers.TPESampler(seed=seed, multivariate=True, n_startup_trials=min(40, trials))
-    study = optuna.create_study(direction="minimize", sampler=sampler)
-    study.enqueue_trial(START)
-    start = time.monotonic()
-    state = {"feasible": 0}
-
-    def objective(trial):
-        design = _suggest(trial)
-        try:
-            _devices, results, penalty = evaluation.run(design, stop_early=True)
-        except (ValueError, tables.OutOfGrid) as error:
-            trial.set_user_attr("error", str(error))
-            trial.set_constraint("rows", MISS)
-            trial.set_user_attr("penalty", MISS)
-            trial.set_user_attr("feasible", False)
-            return MISS
-        current = max(figures["supply_ma"] for _corner, figures in results)
-        # corners left out by the early stop are taken to miss as the evaluated ones do
-        evaluated = len(results)
-        feasible = evaluated == len(evaluation.corners) and penalty == 0
-        penalty *= len(evaluation.corners) / evaluated
-        trial.set_constraint("rows", penalty)
-        trial.set_user_attr("penalty", penalty)
-        trial.set_user_attr("feasible", feasible)
-        state["feasible"] += feasible
-        return current
-
-    def progress(_study, trial):
-        if (trial.number + 1) % PROGRESS_EVERY == 0 or trial.number + 1 == trials:
-            text = f"{_best(_study).value:.3f} mA" if state["feasible"] else \
-                f"none feasible, least penalty {_best(_study).user_attrs['penalty']:.2f}"
-            report(f"size: trial {trial.number + 1}/{trials}, {state['feasible']} feasible, best {text}, "
-                   f"{time.monotonic() - start:.0f} s")
-
-    study.optimize(objective, n_trials=trials, callbacks=[progress], gc_after_trial=False)
-    return Design(**_best(study).params), study
-
-
-def _best(study):
-    """The feasible trial of least current, or the trial of least penalty, the first of equals."""
-    done = [trial for trial in study.trials if trial.value is not None]
-    feasible = [trial for trial in done if trial.user_attrs.get("feasible")]
-    if feasible:
-        return min(feasible, key=lambda trial: (trial.value, trial.number))
-    return min(done, key=lambda trial: (trial.user_attrs["penalty"], trial.number))
+def _describe(rank):
+    kind, value = rank
+    if kind == FEASIBLE:
+        return f"{value:.3f} mA"
+    if kind == INFEASIBLE:
+        return f"none feasible, least penalty {value:.3f}"
+    return "none sized"
 
 
 def halved_tail_gain(evaluation, devices):
@@ -190,3 +289,7 @@ def verdicts(rules, results):
         if worst is not None:
             found.append((rule, worst[0], worst[1], rule.violation(worst[1], with_margin=False) == 0))
     return found
+
+
+def penalty_of(outcome):
+    return sum(outcome.corner_penalty.values()) if outcome.corner_penalty else math.inf

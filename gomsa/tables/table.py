@@ -1,11 +1,11 @@
 """gm/ID tables: CSV files, direct lookups and design lookups at a target gm/ID."""
 
+import bisect
 import math
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import RegularGridInterpolator
 
 AXES = ("l", "vsb", "vds", "vgs")
 AXIS_COLUMNS = ("l_um", "vsb_v", "vds_v", "vgs_v")
@@ -218,9 +218,10 @@ class Table:
         self.source = source
         self.width = float(self.metadata["w_um"])
         self._space = _to_interpolated(self.values)
-        self._interpolator = RegularGridInterpolator(
-            (np.log(self.axes["l"]), self.axes["vsb"], self.axes["vds"], self.axes["vgs"]),
-            self._space, method="linear", bounds_error=True)
+        self._positions = {name: [math.log(value) if name == "l" else float(value) for value in self.axes[name]]
+                           for name in AXES}
+        self._starts = {}
+        self._extremes = {}
 
     @property
     def device(self):
@@ -246,11 +247,19 @@ class Table:
         l = self._check("l", float(l))
         vds = self._check("vds", float(vds))
         vsb = self._check("vsb", float(vsb))
-        gates = np.atleast_1d(np.asarray(vgs, dtype=float))
-        gates = np.array([self._check("vgs", gate) for gate in gates])
-        points = np.column_stack([np.full(len(gates), math.log(l)), np.full(len(gates), vsb),
-                                  np.full(len(gates), vds), gates])
-        return self._interpolator(points)
+        # multilinear, L on a log axis
+        slices = [(length, bulk, drain, length_weight * bulk_weight * drain_weight)
+                  for length, length_weight in self._bracket("l", l)
+                  for bulk, bulk_weight in self._bracket("vsb", vsb)
+                  for drain, drain_weight in self._bracket("vds", vds)]
+        rows = []
+        for gate in np.atleast_1d(np.asarray(vgs, dtype=float)):
+            total = np.zeros(self._space.shape[-1])
+            for spot, gate_weight in self._bracket("vgs", gate):
+                for length, bulk, drain, weight in slices:
+                    total += (weight * gate_weight) * self._space[length, bulk, drain, spot]
+            rows.append(total)
+        return np.array(rows)
 
     def lookup(self, l, vgs, vds, vsb):
         """Every figure at one bias point of the W = w_um device, as a dict."""
@@ -292,10 +301,11 @@ class Table:
         value = self._check(name, float(value))
         if len(axis) == 1:
             return [(0, 1.0)]
-        scale = np.log if name == "l" else (lambda values: values)
-        positions = scale(axis)
-        index = int(min(max(np.searchsorted(axis, value, side="right") - 1, 0), len(axis) - 2))
-        fraction = (scale(value) - positions[index]) / (positions[index + 1] - positions[index])
+        positions = self._positions[name]
+        index = min(max(bisect.bisect_right(positions, math.log(value) if name == "l" else value) - 1, 0),
+                    len(axis) - 2)
+        position = math.log(value) if name == "l" else value
+        fraction = (position - positions[index]) / (positions[index + 1] - positions[index])
         fraction = min(max(float(fraction), 0.0), 1.0)
         return [(spot, weight) for spot, weight in ((index, 1 - fraction), (index + 1, fraction)) if weight > 0]
 
@@ -310,8 +320,11 @@ class Table:
             for bulk_index, bulk_weight in self._bracket("vsb", vsb):
                 for drain_index, drain_weight in self._bracket("vds", vds):
                     rows = self._space[length_index, bulk_index, drain_index]
-                    usable = np.flatnonzero(rows[:, current] < floor)
-                    start = int(usable[-1]) + 1 if len(usable) else 0
+                    start = self._starts.get((length_index, bulk_index, drain_index))
+                    if start is None:
+                        usable = np.flatnonzero(rows[:, current] < floor)
+                        start = int(usable[-1]) + 1 if len(usable) else 0
+                        self._starts[length_index, bulk_index, drain_index] = start
                     if start > len(gates) - 2:
                         raise TableError(f"{self.device} {self.process}: no gate voltage reaches "
                                          f"{DENSITY_FLOOR:g} A/um")
@@ -319,7 +332,10 @@ class Table:
                     curve = rows[:, column]
                     where = (f"{self.device} {self.process} at l {self.axes['l'][length_index]:g} um, "
                              f"vds {self.axes['vds'][drain_index]:g} V, vsb {self.axes['vsb'][bulk_index]:g} V")
-                    greatest, least = int(np.argmax(curve)), int(np.argmin(curve))
+                    key = (length_index, bulk_index, drain_index, column)
+                    if key not in self._extremes:
+                        self._extremes[key] = int(np.argmax(curve)), int(np.argmin(curve))
+                    greatest, least = self._extremes[key]
                     if target > curve[greatest] + EDGE:
                         raise TableError(f"{where}: {describe(target)} is above the largest, "
                                          f"{describe(curve[greatest])} at vgs {gates[start + greatest]:g} V")

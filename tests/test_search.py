@@ -1,0 +1,229 @@
+import dataclasses
+import json
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from gomsa import cli, spec
+from gomsa.sizing import ota, search, space, start
+from gomsa.sizing.design import FINGER_MIN_UM, Design
+
+ROOT = Path(__file__).parents[1]
+STAGE1 = ROOT / "specs" / "stage1.toml"
+STAGE2 = ROOT / "specs" / "stage2.toml"
+TWELVE_BIT = ROOT / "tests" / "cases" / "sizing" / "twelve_bit.toml"
+RECORD = ROOT / "build" / "sizing" / "stage1.json"
+RECORD2 = ROOT / "build" / "sizing" / "stage2.json"
+PLAN = ROOT / "build" / "plan" / "stage1.json"
+TABLES = ROOT / "build" / "tables"
+SEED_SPREAD = 0.15
+TWELVE_BIT_TRIALS = 150  # its trials cost about three times stage 1's
+
+
+@pytest.fixture(scope="module")
+def sized():
+    return json.loads(RECORD.read_text())
+
+
+@pytest.fixture(scope="module")
+def stage():
+    return spec.load(STAGE1)
+
+
+@pytest.fixture(scope="module")
+def evaluation(stage):
+    return search.Evaluation(stage, search.loads_of(stage, search.load_plan(PLAN)), search.mismatch(), TABLES)
+
+
+# RANKING AND THE EARLY DROP
+
+def test_unsized_ranks_below_every_sized_and_infeasible_below_feasible():
+    ranks = [(search.UNSIZED, 0.0), (search.INFEASIBLE, 1e9), (search.FEASIBLE, 1e3), (search.INFEASIBLE, 0.01)]
+    assert sorted(ranks) == [(search.FEASIBLE, 1e3), (search.INFEASIBLE, 0.01), (search.INFEASIBLE, 1e9),
+                             (search.UNSIZED, 0.0)]
+
+
+@pytest.mark.parametrize("penalty, current, beat, dropped", [
+    (0.0, 0.80, (search.FEASIBLE, 0.80), True),  # as much current as the incumbent
+    (0.0, 0.7999, (search.FEASIBLE, 0.80), False),
+    (1e-6, 0.5, (search.FEASIBLE, 0.80), True),  # misses a row
+    (2.0, 0.5, (search.INFEASIBLE, 2.0), True),
+    (1.999, 0.5, (search.INFEASIBLE, 2.0), False),
+    (0.0, 9.0, (search.INFEASIBLE, 2.0), False),  # meets every row so far
+    (5.0, 9.0, (search.UNSIZED, 0.0), False),
+])
+def test_a_run_is_dropped_only_when_it_can_no_longer_rank_above(penalty, current, beat, dropped):
+    assert search._cannot_beat(penalty, current, beat) is dropped
+
+
+def test_the_drop_agrees_with_a_run_of_every_corner(evaluation, sized):
+    design = Design.from_dict(dict(sized["design"], tail_units=sized["design"]["tail_units"] - 6))
+    whole = evaluation.run(design)
+    dropped = evaluation.run(design, beat=(search.FEASIBLE, sized["corners"]["ss_3v0"]["figures"]["supply_ma"]))
+    assert whole.rank[0] == search.INFEASIBLE and dropped.stopped is not None
+    assert dropped.rank <= whole.rank  # what was run is a part of the whole
+
+
+def test_the_sized_design_ranks_as_the_record_says(evaluation, sized):
+    outcome = evaluation.run(Design.from_dict(sized["design"]))
+    assert outcome.complete and outcome.rank[0] == search.FEASIBLE
+    assert [corner.name for corner, _figures in outcome.results] == [corner.name for corner in evaluation.stage.corners]
+    assert outcome.rank[1] == pytest.approx(max(data["figures"]["supply_ma"] for data in sized["corners"].values()))
+
+
+# EVERY POINT CAN BE SIZED
+
+def test_a_one_unit_leg_too_narrow_for_a_finger_takes_a_longer_length(sized, stage):
+    design = Design.from_dict(dict(sized["design"], l_nsrc=0.5, gm_id_nsrc=4.0, l_psrc=0.5, gm_id_psrc=4.0))
+    narrow = ota.width_at(ota.tables.load(ota.NFET, "tt", TABLES), 4.0, 10e-6, 0.5, 0.5, 0.0)
+    assert narrow < FINGER_MIN_UM  # the case is one that the old sizer refused
+    devices = ota.size(design, TABLES, stage.converter["vcm_v"], stage.sizing["headroom_v"])
+    assert all(device.finger_w >= FINGER_MIN_UM - 1e-9 for device in devices.values())
+    assert devices["b_ref"].l > 0.5 and devices["tail"].l == devices["b_ref"].l
+    assert devices["tail"].w == pytest.approx(devices["b_ref"].w * design.tail_units, rel=1e-3)
+
+
+def test_every_corner_of_the_space_can_be_sized(stage):
+    for pick in (0, -1):
+        values = {name: allowed[pick] for name, allowed in space.VALUES.items()}
+        values["booster_tail_units"] = space.VALUES["booster_tail_units"][pick]
+        devices = ota.size(Design(**values), TABLES, stage.converter["vcm_v"], stage.sizing["headroom_v"])
+        assert all(device.finger_w >= FINGER_MIN_UM - 1e-9 for device in devices.values())
+
+
+def test_a_value_off_the_space_fails():
+    with pytest.raises(ValueError, match="not a value of the search space"):
+        space.index_of("gm_id_in", 14.25)
+    with pytest.raises(ValueError, match="not a number"):
+        space.snap("tail_units", float("nan"))
+    assert space.snap("tail_units", 1e6, up=True) == space.VALUES["tail_units"][-1]
+    assert space.snap("tail_units", 21, up=True) == 22
+
+
+def test_a_design_that_cannot_be_sized_still_writes_a_record_and_exits_1(tmp_path, monkeypatch, capsys):
+    def refuse(*_args, **_kwargs):
+        raise ota.SizingError("planted refusal")
+
+    monkeypatch.setattr(ota, "size", refuse)
+    assert cli.main(["size", str(STAGE1), "--trials", "3", "--out", str(tmp_path)]) == 1
+    record = json.loads((tmp_path / "stage1.json").read_text())
+    assert record["feasible"] is False and "planted refusal" in record["error"]
+    assert record["search"]["unsized"] == 3 and record["search"]["sized"] == 0
+    assert "no trial of 3 could be sized" in capsys.readouterr().err
+
+
+def test_an_infeasible_search_exits_1_and_its_record_says_so(tmp_path, capsys):
+    limits = tmp_path / "limits.toml"
+    limits.write_text((ROOT / "signoff" / "mdac.limits.toml").read_text().replace("max = 2.5", "max = 0.01", 1))
+    stage_path = tmp_path / "stage.toml"
+    stage_path.write_text(STAGE1.read_text().replace('"signoff/mdac.limits.toml"', f'"{limits}"'))
+    assert cli.main(["size", str(stage_path), "--trials", "4", "--out", str(tmp_path)]) == 1
+    record = json.loads((tmp_path / "stage.json").read_text())
+    assert record["feasible"] is False and record["search"]["feasible"] == 0
+    assert any(row["name"] == "supply_current" and not row["met"] for row in record["rows"])
+    assert "no feasible trial of 4" in capsys.readouterr().err
+
+
+# THE START
+
+def test_the_start_is_built_from_the_specification(stage):
+    plan = search.load_plan(PLAN)
+    loads = search.loads_of(stage, plan)
+    design, notes = start.construct(stage, loads, TABLES, search.mismatch())
+    names = [step["name"] for step in notes.steps]
+    assert {"tau_phi1_ns", "gm1_ms", "tail_units", "l_in", "booster_tail_units", "w_unity_um"} <= set(names)
+    assert all(space.index_of(name, value) >= 0 for name, value in design.as_dict().items())
+
+    # half the rate: twice the windows, so less gm and no more tail
+    slow = dataclasses.replace(stage, converter=dict(stage.converter, sample_rate_hz=5e6))
+    slow_loads = search.loads_of(slow, plan)
+    assert slow_loads.phi1_window == pytest.approx(2 * loads.phi1_window)
+    assert slow_loads.phi2_window == pytest.approx(2 * loads.phi2_window)
+    slow_design, slow_notes = start.construct(slow, slow_loads, TABLES, search.mismatch())
+    gm = {step["name"]: step["value"] for step in notes.steps}["gm1_ms"]
+    slow_gm = {step["name"]: step["value"] for step in slow_notes.steps}["gm1_ms"]
+    assert slow_gm < 0.6 * gm and slow_design.tail_units <= design.tail_units
+
+
+def test_the_record_keeps_the_start_and_how_it_was_built(sized):
+    assert sized["feasible"] is True
+    assert sized["start"]["construction"][0]["name"] == "corner"
+    assert set(sized["start"]["design"]) == set(sized["design"])
+    counts = sized["search"]
+    assert counts["trials"] == counts["sized"] + counts["unsized"] and counts["feasible"] >= 1
+
+
+def test_phi2_settles_further_at_half_the_rate(evaluation, sized, stage):
+    design = Design.from_dict(sized["design"])
+    slow = dataclasses.replace(stage, converter=dict(stage.converter, sample_rate_hz=5e6))
+    slow_evaluation = search.Evaluation(slow, search.loads_of(slow, search.load_plan(PLAN)), search.mismatch(),
+                                        TABLES)
+    corner = [corner for corner in stage.corners if corner.name == "ss_3v0"]
+    fast = evaluation.run(design, corners=corner).results[0][1]
+    half = slow_evaluation.run(design, corners=corner).results[0][1]
+    assert half["phi2_settling_lsb"] < fast["phi2_settling_lsb"]
+    assert half["phi1_sample_lsb"] < fast["phi1_sample_lsb"]
+
+
+# WHOLE SEARCHES
+
+def _size(spec_path, out, plan=None, trials=None):
+    command = [sys.executable, "-m", "gomsa", "size", str(spec_path), "--out", str(out)]
+    if plan is not None:
+        command += ["--plan", str(plan)]
+    if trials is not None:
+        command += ["--trials", str(trials)]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+
+
+@pytest.fixture(scope="module")
+def searches(tmp_path_factory):
+    """Seeds 2 and 3 of stage 1 and the 12-bit case, run side by side."""
+    folder = tmp_path_factory.mktemp("searches")
+    jobs = {}
+    for seed in (2, 3):
+        path = folder / f"stage1_seed{seed}.toml"
+        path.write_text(STAGE1.read_text().replace("seed = 1\n", f"seed = {seed}\n"))
+        jobs[f"seed{seed}"] = (path, folder / f"seed{seed}", None, None)
+    planned = subprocess.run([sys.executable, "-m", "gomsa", "plan", str(TWELVE_BIT), "--out", str(folder)],
+                             cwd=ROOT, capture_output=True, text=True)
+    assert planned.returncode == 0, planned.stderr
+    jobs["twelve_bit"] = (TWELVE_BIT, folder / "twelve_bit", folder / "twelve_bit.json", TWELVE_BIT_TRIALS)
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = {name: pool.submit(_size, *job) for name, job in jobs.items()}
+        done = {name: future.result() for name, future in futures.items()}
+    return {name: (done[name], jobs[name][1] / f"{Path(jobs[name][0]).stem}.json") for name in jobs}
+
+
+def test_seeds_1_2_and_3_each_size_stage_1_within_15_percent(searches, sized):
+    currents = {1: max(data["figures"]["supply_ma"] for data in sized["corners"].values())}
+    for seed in (2, 3):
+        result, path = searches[f"seed{seed}"]
+        assert result.returncode == 0, result.stderr
+        record = json.loads(path.read_text())
+        assert record["feasible"] is True
+        currents[seed] = max(data["figures"]["supply_ma"] for data in record["corners"].values())
+    assert max(currents.values()) <= (1 + SEED_SPREAD) * min(currents.values()), currents
+
+
+def test_stage_2_sizes_feasibly():
+    record = json.loads(RECORD2.read_text())
+    assert record["feasible"] is True and all(row["met"] for row in record["rows"])
+    assert record["specification"] == "specs/stage2.toml"
+
+
+def test_a_12_bit_specification_sizes_or_exits_1_with_its_misses(searches):
+    result, path = searches["twelve_bit"]
+    assert "Traceback" not in result.stderr
+    record = json.loads(path.read_text())
+    if result.returncode == 0:
+        assert record["feasible"] is True
+    else:
+        assert result.returncode == 1 and record["feasible"] is False
+        assert "no feasible trial" in result.stderr or "could be sized" in result.stderr
+        for row in record.get("rows", []):
+            if not row["met"]:
+                assert f"row {row['name']} missed" in result.stderr
