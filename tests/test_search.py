@@ -86,6 +86,19 @@ def test_a_one_unit_leg_too_narrow_for_a_finger_takes_a_longer_length(sized, sta
     assert devices["tail"].w == pytest.approx(devices["b_ref"].w * design.tail_units, rel=1e-3)
 
 
+NMOS_MIRRORS = ("tail", "b_pleg", "b_gpleg", "bp_tail", "bp_sink", "bn_sink", "bp_cm_tail", "bn_cm_tail")
+PMOS_MIRRORS = ("src", "bp_src", "bn_src", "bn_tail", "b_cmleg", "b_gnleg")
+
+
+def test_every_mirror_copy_keeps_its_unit_finger(sized):
+    devices = sized["devices"]
+    for unit, copies in (("b_ref", NMOS_MIRRORS), ("b_pdiode", PMOS_MIRRORS)):
+        for name in copies:
+            assert isinstance(devices[name]["fingers"], int), name
+            assert devices[name]["finger_w"] == pytest.approx(devices[unit]["finger_w"], abs=0.006), name
+            assert devices[name]["w"] / devices[unit]["w"] == pytest.approx(devices[name]["ibias_ratio"], rel=2e-3)
+
+
 def test_every_corner_of_the_space_can_be_sized(stage):
     for pick in (0, -1):
         values = {name: allowed[pick] for name, allowed in space.VALUES.items()}

@@ -113,7 +113,7 @@ def size(design, tables_folder, vcm, headroom):
 
     def copies(name, kind, length, unit, multiple, current, count=1):
         """multiple copies of a unit device, on the unit's own fingers so that the ratio holds in silicon"""
-        return Device(name, kind, length, unit * multiple, current, count, fingers(unit)[0] * multiple)
+        return Device(name, kind, length, unit * multiple, current, count, round(fingers(unit)[0] * multiple))
 
     def mirror(name, kind, units, count=1):
         unit = n_unit if kind == NFET else p_unit
