@@ -76,18 +76,18 @@ The figures are from `make` at commit d180923. `doc/planner.md` gives the model,
 
 ## Sizer
 
-`gomsa size specs/stage1.toml` sizes the gain-boosted folded cascode with its two boosters, their common-mode loops, the bias and the switched-capacitor CMFB, and the `mdac_sc` switches in the OTA's loops, by the gm/ID method. It solves the bias chain and predicts every figure at all six corners from the tables, and an Optuna TPE search (seed 1, 600 trials, one process, about 2 minutes) looks for the least supply current that meets every row with margin. It writes `build/sizing/stage1.json`, which `gomsa netlist ota` renders into `build/netlist/ota.spice`, and exits 1 naming each missed row when no trial meets them all. `designs/stage1/sizes.json` is the committed copy, held to the built one by signoff's `rebuilt` check.
+`gomsa size specs/stage1.toml` sizes the gain-boosted folded cascode with its two boosters, their common-mode loops, the bias and the switched-capacitor CMFB, and the `mdac_sc` switches in the OTA's loops, by the gm/ID method. It builds a first design from the specification, the plan and the tables, solves the bias chain and predicts every figure at all six corners, and a seeded local search (seed 1, 600 runs, one process, about 2.5 minutes) looks for the least supply current that meets every row with margin. The phase windows follow from the sample rate and the clock edges of the specification. It writes `build/sizing/stage1.json`, which `gomsa netlist ota` renders into `build/netlist/ota.spice`. When no design meets every row it still writes the record of the best one, names each missed row with its figure, corner and limit, and exits 1. `gomsa size specs/stage2.toml --plan build/plan/stage2.json` sizes stage 2 the same way, against the project's own rows for a 9-bit back end in `specs/stage2.limits.toml`. `designs/stage1/sizes.json` and `designs/stage2/sizes.json` are the committed copies, held to the built ones by signoff's `rebuilt` check.
 
-| figure, worst corner | predicted | row |
-|---|---|---|
-| DC gain, least over ±1 V | 138.2 dB | ≥ 72.25 dB |
-| phase margin, lesser of the φ1 and φ2 loops | 84.6° | ≥ 60° |
-| residue error (φ1 sample, φ2 static, φ2 settling) | 0.027 LSB | ≤ 0.5 LSB |
-| input noise at 85 °C | 145.4 µV | ≤ 200 µV |
-| offset σ | 1.45 mV | 1.5 mV (6 mV 3σ) |
-| supply current | 0.90 mA | ≤ 2.5 mA |
+| figure, worst corner | stage 1 | row | stage 2 | its own row |
+|---|---|---|---|---|
+| DC gain, least over ±1 V | 124.0 dB | ≥ 72.25 dB | 112.0 dB | ≥ 66.23 dB |
+| phase margin, lesser of the φ1 and φ2 loops | 84.3° | ≥ 60° | 81.7° | ≥ 60° |
+| residue error (φ1 sample, φ2 static, φ2 settling) | 0.056 LSB | ≤ 0.5 LSB | 0.173 LSB | ≤ 0.5 LSB of 9 bits |
+| input noise at 85 °C | 157.3 µV | ≤ 200 µV | 309.4 µV | ≤ 400 µV |
+| offset σ | 1.32 mV | 1.5 mV (6 mV 3σ) | 2.90 mV | 3 mV (12 mV 3σ) |
+| supply current | 0.804 mA | ≤ 2.5 mA | 0.418 mA | ≤ 2.5 mA |
 
-The figures are from `make` at commit cbc2035. `doc/sizing.md` gives every figure at every corner, the devices, the rules of the search and the checks of the netlist in ngspice.
+The figures are from `make` at commit 1a296e4. `doc/sizing.md` gives every figure at every corner, how the start is built, the search and its statistics for three seeds, the devices and the checks of the netlist in ngspice.
 
 `gomsa predict` (`make predict`, which `make check` runs before `signoff run`) recomputes the predictions from the sizing record and the tables as they stand, runs the `ota` netlist in ngspice at all six corners in its φ2 network, and compares the gm of every transistor (±20 %), the gain at 10 Hz (±3 dB) and the GBW (±20 %). It exits 1 naming each figure outside its tolerance. Two planted faults, `ss_read_as_ff` and `booster_tail_halved_predict`, are patches in `tests/faults/` that signoff applies to a copy, and each must make it fail.
 
@@ -112,9 +112,8 @@ The project's sign-off is the machine's `signoff` command, run on `signoff/mdac.
 |---|---|
 | `signoff` | sign-off: KLayout and Magic DRC, Magic and netgen LVS, extraction, benches |
 | Python 3.11 | the `gomsa` package, in `.venv` |
-| NumPy, SciPy | table interpolation (`scipy.interpolate.RegularGridInterpolator`), the planner's bracketed minimiser (`scipy.optimize.minimize_scalar`) |
+| NumPy, SciPy | table interpolation, the planner's bracketed minimiser (`scipy.optimize.minimize_scalar`), the sizer's transients (`scipy.integrate.solve_ivp`) and closed-loop poles (`scipy.linalg.eigvals`) |
 | SymPy | the tests' own evaluation of Eq. 2 and Eq. 3 |
-| Optuna | the sizer's TPE search |
 | laygo2 | placement and routing grids, templates and placement of the layout generators |
 | klayout (Python module and program) | GDS writing, layout read-back in tests, PNG views |
 | ngspice | the gm/ID sweeps of `gomsa tables`, the tests' checks of the tables and of the MIM model, and the benches run by `signoff` |

@@ -78,7 +78,7 @@ The array is the fewest units per capacitor whose side stays within 10 µm, and 
 
 Stage 2 is judged by `specs/stage2.limits.toml`. It is the project's own file, not a locked copy, with the rows of stage 1 written for the 9-bit back end that stage 2 and the stages after it resolve. The noise target of 340 µV keeps the same share of its 400 µV row as stage 1's 170 µV of 200 µV. Its `Cp` is 0.15 pF, because the input pair shrinks with the capacitors. The other planning inputs are stage 1's.
 
-The figures below come from `gomsa plan specs/stage2.toml`, run on branch stage2 at 0c8faa5 before the merge. The `build/plan/stage2.json` of `make` holds the same figures.
+The figures below come from `gomsa plan specs/stage2.toml` at commit 0c8faa5. The `build/plan/stage2.json` that `make` writes at 1a296e4 holds the same figures.
 
 | quantity | value |
 |---|---|
