@@ -74,6 +74,13 @@ def test_the_sized_design_ranks_as_the_record_says(evaluation, sized):
     assert outcome.rank[1] == pytest.approx(max(data["figures"]["supply_ma"] for data in sized["corners"].values()))
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_current_of_a_run_is_its_greatest_in_either_corner_order(evaluation, sized, order):
+    outcome = evaluation.run(Design.from_dict(sized["design"]), corners=evaluation.corners[::order])
+    currents = [figures["supply_ma"] for _corner, figures in outcome.results]
+    assert len(set(currents)) > 1 and outcome.rank == (search.FEASIBLE, max(currents))
+
+
 # EVERY POINT CAN BE SIZED
 
 def test_a_one_unit_leg_too_narrow_for_a_finger_takes_a_longer_length(sized, stage):
@@ -179,6 +186,18 @@ def test_phi2_settles_further_at_half_the_rate(evaluation, sized, stage):
     half = slow_evaluation.run(design, corners=corner).results[0][1]
     assert half["phi2_settling_lsb"] < fast["phi2_settling_lsb"]
     assert half["phi1_sample_lsb"] < fast["phi1_sample_lsb"]
+
+
+@pytest.mark.parametrize("shift, expected", [(0.0, 6.0), (-1e-6, 6.5)])
+def test_the_least_gm_id_whose_vdsat_fits_is_taken(shift, expected):
+    table = ota.tables.load(ota.NFET, "ss", TABLES)
+    room = table.at_gm_id(6.0, 1.0, 0.5, 0.0).vdsat + shift
+    assert start._least_gm_id(table, 1.0, room, 0.5, 0.0, 6.0, 12.0) == expected
+
+
+@pytest.mark.parametrize("shift, expected", [(0.0, 0.8), (1e-6, 1.0)])
+def test_the_shortest_length_that_holds_a_bound_is_taken(shift, expected):
+    assert start._shortest(lambda length: length >= 0.8 + shift) == expected
 
 
 # WHOLE SEARCHES

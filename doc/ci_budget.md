@@ -4,23 +4,23 @@ CI must end within 60 minutes on 2 cores, and the whole of it is budgeted at 100
 
 ## CI steps
 
-Both runs are `.ci/run` on a clean clone of commit 35ddbbc with an empty `HOME`, on 2026-12-20. The first had all 8 cores of the machine, and the second was pinned to two with `taskset -c 0,1`. Times are the step lines that `.ci/run` prints, the pytest summary line and the per-check times that `signoff run` prints. The time of `make predict` is what the check step leaves after the others.
+Both runs are `.ci/run` on a clean clone with an empty `HOME`, on 2026-12-21: commit 1a296e4 with all 8 cores of the machine, and commit 76a6b7b, which changes only documents, pinned to two cores with `taskset -c 0,1`. Times are the step lines that `.ci/run` prints, the pytest summary line and the per-check times that `signoff run` prints. The time of `make predict` is what the check step leaves after the others.
 
 | step | 8 cores (s) | 2 cores (s) |
 |---|---|---|
-| set-up: venv and pip install | 43 | 44 |
-| build: gm/ID tables, plan, sizing, netlists, layouts of `pair` and `caparray` | 181 | 241 |
-| check: unit tests (pytest, with their own ngspice runs) | 142 | 177 |
-| check: `make predict` | about 22 | about 36 |
-| check: signoff drc | 8 | 9 |
-| check: signoff lvs | 1 | 2 |
-| check: signoff pex | 1 | 2 |
-| check: signoff faults (two copies, each running `make predict`) | 60 | 103 |
+| set-up: venv and pip install | 69 | 59 |
+| build: gm/ID tables, both plans, both sizings, netlists, layouts of `pair` and `caparray` | 463 | 427 |
+| check: unit tests (pytest, with their own ngspice runs and three whole searches) | 513 | 555 |
+| check: `make predict` | about 50 | about 63 |
+| check: signoff drc | 17 | 13 |
+| check: signoff lvs | 3 | 2 |
+| check: signoff pex | 3 | 2 |
+| check: signoff faults (two copies, each running `make predict`) | 121 | 114 |
 | check: signoff spec, lef, lock, rebuilt | 0 | 0 |
-| check, whole step | 234 | 329 |
-| whole `.ci/run` (wall clock) | 458 | 614 |
+| check, whole step | 704 | 749 |
+| whole `.ci/run` (wall clock) | 1235 | 1235 |
 
-The sizer's search runs on one core whatever the machine, so it adds about 2 minutes to the build step on both.
+The two sizer runs and the searches of the tests each run on one core whatever the machine, so most of CI is as long on two cores as on eight. The 8-core run shared the machine with other runs of ours, which is why its build step was the longer one.
 
 `gomsa plan` takes under 2 s. The tests of the planner add three ngspice runs of the MIM model (`tests/test_mim.py`), about 6 s together.
 

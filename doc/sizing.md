@@ -223,6 +223,8 @@ At commit 1a296e4 every figure is inside its tolerance at every corner:
 | gain at 10 Hz | 1.47 dB above the prediction (125.55 dB against 124.08 dB) | tt_3v0 |
 | GBW | 1.008 (86.9 MHz against 86.2 MHz) | ss_3v6 |
 
+`make predict` judges stage 1 only. We ran `gomsa predict` once outside CI on the stage-2 record of 1a296e4, with its own netlist rendered by `gomsa netlist --sizing build/sizing/stage2.json`, and every figure was inside its tolerance too: the worst gm ratio 0.950 (`bp_cm_ndiode`, ff_3v0), the gain 1.65 dB above the prediction at tt_3v0 and the GBW ratio 0.969 at ff_3v0.
+
 Two planted faults check it, each a patch in `tests/faults/` that signoff applies to a copy. `ss_read_as_ff` makes the lookup read the ss table for ff (design review, finding 7). `booster_tail_halved_predict` halves each booster's tail in the one function that turns the sizing record into booster sizes, which the netlist renders again (finding 6). Under the first the predicted NMOS gm at ff moves by 1.36 to 1.53 times and falls outside its tolerance. Under the second the boosters lose their common mode and the operating-point guard fails first, with the output common mode at 0.52 V.
 
 ## What the model leaves out
