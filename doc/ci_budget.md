@@ -4,23 +4,23 @@ CI must end within 60 minutes on 2 cores, and the whole of it is budgeted at 100
 
 ## CI steps
 
-Both runs are `.ci/run` on a clean clone with an empty `HOME`, on 2026-12-21: commit 1a296e4 with all 8 cores of the machine, and commit 76a6b7b, which changes only documents, pinned to two cores with `taskset -c 0,1`. Times are the step lines that `.ci/run` prints, the pytest summary line and the per-check times that `signoff run` prints. The time of `make predict` is what the check step leaves after the others.
+Both runs are `.ci/run` on a clean clone with an empty `HOME`, on 2026-12-21: commit 024be4b with all 8 cores of an otherwise idle machine, and commit 76a6b7b, which lacks only three short tests and some documents, pinned to two cores with `taskset -c 0,1`. Times are the step lines that `.ci/run` prints, the pytest summary line and the per-check times that `signoff run` prints. The time of `make predict` is what the check step leaves after the others.
 
 | step | 8 cores (s) | 2 cores (s) |
 |---|---|---|
-| set-up: venv and pip install | 69 | 59 |
-| build: gm/ID tables, both plans, both sizings, netlists, layouts of `pair` and `caparray` | 463 | 427 |
-| check: unit tests (pytest, with their own ngspice runs and three whole searches) | 513 | 555 |
-| check: `make predict` | about 50 | about 63 |
-| check: signoff drc | 17 | 13 |
-| check: signoff lvs | 3 | 2 |
-| check: signoff pex | 3 | 2 |
-| check: signoff faults (two copies, each running `make predict`) | 121 | 114 |
+| set-up: venv and pip install | 66 | 59 |
+| build: gm/ID tables, both plans, both sizings, netlists, layouts of `pair` and `caparray` | 316 | 427 |
+| check: unit tests (pytest, with their own ngspice runs and three whole searches) | 380 | 555 |
+| check: `make predict` | about 33 | about 63 |
+| check: signoff drc | 13 | 13 |
+| check: signoff lvs | 2 | 2 |
+| check: signoff pex | 2 | 2 |
+| check: signoff faults (two copies, each running `make predict`) | 88 | 114 |
 | check: signoff spec, lef, lock, rebuilt | 0 | 0 |
-| check, whole step | 704 | 749 |
-| whole `.ci/run` (wall clock) | 1235 | 1235 |
+| check, whole step | 516 | 749 |
+| whole `.ci/run` (wall clock) | 898 | 1235 |
 
-The two sizer runs and the searches of the tests each run on one core whatever the machine, so most of CI is as long on two cores as on eight. The 8-core run shared the machine with other runs of ours, which is why its build step was the longer one.
+The two sizer runs and the searches of the tests each run on one core whatever the machine, so two cores take only 38 % longer than eight. A run of 1a296e4 on 8 cores that shared the machine with other runs of ours took 1235 s.
 
 `gomsa plan` takes under 2 s. The tests of the planner add three ngspice runs of the MIM model (`tests/test_mim.py`), about 6 s together.
 
