@@ -106,6 +106,10 @@ TABLE_FIGURES = (("dc_gain_db", "DC gain (dB)"), ("phase_margin_deg", "phase mar
                  ("source_margin_v", "source headroom (V)"))
 
 
+def _bound(row):
+    return ">=" if row.sense == "min" else "<="
+
+
 def cmd_size(args):
     from gomsa import spec
     from gomsa.sizing import record, search, start
@@ -127,8 +131,8 @@ def cmd_size(args):
     generator = f"gomsa size {args.spec}"
     path = Path(args.out) / f"{Path(args.spec).stem}.json"
     if best.rank[0] == search.UNSIZED or not best.complete:
-        record.write(record.build(generator, stage, args.plan, first, construction.steps, statistics.as_dict(), best,
-                                  {}, []), path)
+        record.write(record.build(generator, stage, args.plan, first, construction.steps, counts, best, {}, []),
+                     path)
         print(f"sizing: {path}")
         print(f"gomsa size: no trial of {statistics.trials} could be sized; the start fails with {best.error}",
               file=sys.stderr)
@@ -136,8 +140,8 @@ def cmd_size(args):
 
     halved = search.halved_tail_gain(evaluation, best.devices)
     verdicts = search.verdicts(evaluation.rules, best.results)
-    record.write(record.build(generator, stage, args.plan, first, construction.steps, statistics.as_dict(), best,
-                              halved, verdicts), path)
+    record.write(record.build(generator, stage, args.plan, first, construction.steps, counts, best, halved,
+                              verdicts), path)
 
     names = [corner.name for corner, _figures in best.results]
     print("figure".ljust(22) + "".join(name.rjust(10) for name in names))
@@ -147,16 +151,14 @@ def cmd_size(args):
     print(f"sizing: {path}")
     missed = [(row, corner, value) for row, corner, value, met in verdicts if not met]
     for row, corner, value in missed:
-        bound = ">=" if row.sense == "min" else "<="
-        print(f"gomsa size: row {row.name} missed: {row.figure} = {value:.4g} at {corner}, limit {bound} {row.limit:g}",
-              file=sys.stderr)
+        print(f"gomsa size: row {row.name} missed: {row.figure} = {value:.4g} at {corner}, limit {_bound(row)} "
+              f"{row.limit:g}", file=sys.stderr)
     if best.rank[0] != search.FEASIBLE:
         short = [(row, corner, value) for row, corner, value, met in verdicts
                  if met and row.violation(value) > 0]
         for row, corner, value in short:
-            bound = ">=" if row.sense == "min" else "<="
             print(f"gomsa size: row {row.name} inside its search margin: {row.figure} = {value:.4g} at {corner}, "
-                  f"target {bound} {row.target():g}", file=sys.stderr)
+                  f"target {_bound(row)} {row.target():g}", file=sys.stderr)
         print(f"gomsa size: no feasible trial of {statistics.trials}", file=sys.stderr)
         return 1
     return 0

@@ -174,7 +174,6 @@ def size(design, tables_folder, vcm, headroom):
 
     # bias: the IBIAS diode, the PMOS mirror diode and three replica levels, each on its own leg. The CMFB
     # reference diode is a replica of the sinks on as many units as keep it a finger wide.
-    reference = REFERENCE_UNITS * IBIAS
     cm_units = max(REFERENCE_UNITS, math.ceil(FINGER_MIN_UM / (sink_density * IBIAS) - 1e-9))
     devices += [
         mirror("b_ref", NFET, 1),

@@ -5,6 +5,7 @@ from pathlib import Path
 
 from gomsa.files import read_json, rounded
 from gomsa.sizing.design import IBIAS, SC_CMFB_PF, SWITCH_L_UM
+from gomsa.sizing.search import FEASIBLE
 
 SWITCHES = ("unity", "bottom", "feedback")
 BOOSTERS = ("bp", "bn")
@@ -42,7 +43,7 @@ def build(generator, stage, plan_path, start, construction, statistics, best, ha
         "generator": f"{generator}; generated, not edited",
         "specification": stage.path,
         "plan": str(plan_path),
-        "feasible": best.rank[0] == 0,
+        "feasible": best.rank[0] == FEASIBLE,
         "search": {"method": "seeded local search from the constructed start", "seed": stage.sizing["seed"],
                    **statistics},
         "start": {"design": start.as_dict(), "construction": construction},

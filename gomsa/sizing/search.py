@@ -1,6 +1,5 @@
 """Seeded local search of lengths, inversion levels, currents and switches for the least supply current."""
 
-import math
 import random
 import time
 from dataclasses import dataclass, field, fields
@@ -290,6 +289,3 @@ def verdicts(rules, results):
             found.append((rule, worst[0], worst[1], rule.violation(worst[1], with_margin=False) == 0))
     return found
 
-
-def penalty_of(outcome):
-    return sum(outcome.corner_penalty.values()) if outcome.corner_penalty else math.inf

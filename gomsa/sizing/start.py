@@ -45,7 +45,7 @@ def _slow(stage):
 
 
 def _least_gm_id(table, length, vdsat, vds, vsb, low, high):
-    """The lowest gm/ID on the search step whose vdsat stays within vdsat."""
+    """The lowest gm/ID on the search step whose vdsat stays within vdsat, or the highest when none does."""
     value = low
     while value <= high + 1e-9:
         if table.at_gm_id(value, length, vds, vsb).vdsat <= vdsat:

@@ -302,9 +302,8 @@ class Table:
         if len(axis) == 1:
             return [(0, 1.0)]
         positions = self._positions[name]
-        index = min(max(bisect.bisect_right(positions, math.log(value) if name == "l" else value) - 1, 0),
-                    len(axis) - 2)
         position = math.log(value) if name == "l" else value
+        index = min(max(bisect.bisect_right(positions, position) - 1, 0), len(axis) - 2)
         fraction = (position - positions[index]) / (positions[index + 1] - positions[index])
         fraction = min(max(float(fraction), 0.0), 1.0)
         return [(spot, weight) for spot, weight in ((index, 1 - fraction), (index + 1, fraction)) if weight > 0]
