@@ -28,7 +28,7 @@ No bench exists yet, so the spec check ran no simulation, and the table of bench
 
 ## Sizer
 
-`gomsa size` runs 600 runs of its local search in one process for each stage, and CI runs it for stage 1 and stage 2 on every landing through `make`, one after the other. In `make` at commit 1a296e4, with nothing else running on the machine, the search itself took 148 s for stage 1 and 150 s for stage 2, about 2.5 core-minutes each against the 5 core-minutes each is allowed. Reading the tables and building the start add a few seconds. A run that can no longer rank above the incumbent is dropped at that corner, so most runs cost one or two corners of the 0.7 s that a full six-corner evaluation takes.
+`gomsa size` runs 600 runs of its local search in one process for each stage, and CI runs it for stage 1 and stage 2 on every landing through `make`, one after the other. In `make` at commit 1a296e4, with nothing else running on the machine, the search itself took 148 s for stage 1 and 150 s for stage 2, about 2.5 core-minutes each against the 5 core-minutes each is allowed. Reading the tables and building the start add a few seconds. A run that can no longer rank above the incumbent is dropped at that corner, so most runs cost one or two corners of the full six-corner evaluation. That took 0.98 s on one pinned core for the committed stage-1 design, timed once outside CI at commit 55d1a78 while `make` ran on other cores.
 
 The tests of the sizer add about 10 ngspice runs (`tests/test_sizing_spice.py`: six operating points, three booster-offset points and one 2.2 µs transient of about 40 s) and three short searches of 2 to 6 trials (`tests/test_sizing.py`). `tests/test_search.py` runs three whole searches side by side, stage 1 with seeds 2 and 3 and the 12-bit case with 150 runs, about 4 minutes of wall clock and 8 core-minutes, and four short ones.
 

@@ -54,7 +54,7 @@ The search starts from a design that `gomsa/sizing/start.py` builds from the spe
 | boosters | the least tail whose input pairs at gm/ID 10 put both boosters 1.4 times above the faster loop crossing, with 1.3 times the cascode gate as their load; each branch a quarter of the tail |
 | switches | unity-gain and bottom-plate switches 20 % of τ1 each, the feedback switch 25 % of τ2 |
 
-For stage 1 this gives τ1 = 3.48 ns, τ2 = 5.28 ns, `gm1` = 1.69 mS (φ1 binds), a 280 µA tail with the pair at gm/ID 14.5 and 0.8 µm, branches of 140 µA, 0.5 µm cascodes and boosters, sources and sinks at gm/ID 4 and 2 µm, booster tails of 60 µA and switches of 38, 60 and 23 µm. This start misses only the common-mode margin of booster BN (52° against the 63° that the search keeps) and the bias headroom at ss_3v0, where one bias device sits 3 mV short of its saturation voltage. It draws 0.98 mA.
+For stage 1 this gives τ1 = 3.48 ns, τ2 = 5.28 ns, `gm1` = 1.69 mS (φ1 binds), a 280 µA tail with the pair at gm/ID 14.5 and 0.8 µm, branches of 140 µA, 0.5 µm cascodes and boosters, sources and sinks at gm/ID 4 and 2 µm, booster tails of 60 µA and switches of 38, 60 and 23 µm. These are the `start.construction` figures of the record. Evaluated once outside CI at commit 55d1a78 (`search.Evaluation.run` on the record's start design), this start misses only the common-mode margin of booster BN (52° against the 63° that the search keeps) and the bias headroom at ss_3v0, where one bias device sits 3 mV short of its saturation voltage. It draws 0.97 mA to 0.99 mA over the corners.
 
 ### The search
 
