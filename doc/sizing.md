@@ -193,7 +193,7 @@ Earlier sizings failed these runs, and each failure changed the circuit or the s
 | S2 | after the sign change the outputs oscillated differentially near 40 MHz and never settled | the booster loops (booster, cascode, folding node) were underdamped; the folding-node pole of long, wide PMOS sources sat at 160 MHz | the sizer finds the closed-loop poles of the half circuit with both boosters and holds their damping to 0.5 |
 | S3 | the φ1 sample was 38 LSB off at 46 ns against 0.04 predicted | the sources carried less than the tail, so a folding node collapsed by 1.8 V while the pair slewed and the booster railed | the sources carry at least the whole tail |
 | S4 | S sat 40 mV to 65 mV above its prediction, and F up to 50 mV below at 3.6 V | the sizer took mirrored currents as exact; the booster CMFBs took up the mirrors' errors at their own drain voltages with an offset of their pairs | the CMFB sets half of the sinks' current and its pairs drain into like diodes; the sizer solves each mirror from its gate voltage at its own drain voltage, and each booster's CMFB offset from the current its controlled sinks must carry |
-| S5 | on the first design of the search from a constructed start, `make predict` found the controlled sinks of booster BP 24 % below their predicted gm at tt_3v0 (5.1 µA against 7.2 µA) | the PMOS mirror diode sat on two 5.3 µm fingers and the sources on 9.6 µm fingers, and the models' narrow-width behaviour put the sources 4.5 % below the table's copy; the controlled sinks carry what the branch leaves, so they took the whole error | every copy of a mirror unit keeps the unit's finger width |
+| S5 | on the first design of the search from a constructed start (0.823 mA, run before commit 0a8e76e and not committed), `make predict` and an ngspice operating point found the controlled sinks of booster BP 24 % below their predicted gm at tt_3v0 (5.1 µA against 7.2 µA) | the PMOS mirror diode sat on two 5.3 µm fingers and the sources on 9.6 µm fingers, and the models' narrow-width behaviour put the sources 4.5 % below the table's copy; the controlled sinks carry what the branch leaves, so they took the whole error | every copy of a mirror unit keeps the unit's finger width |
 
 The half circuit of the damping rule also counted the output devices' and the input device's own capacitances twice, once as stamped devices and once in the lumped node capacitances. That was mended with S4.
 
