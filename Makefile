@@ -15,7 +15,7 @@ DRAWN := pair caparray
 export PIP_CACHE_DIR := $(CURDIR)/build/cache/pip
 export MPLCONFIGDIR := $(CURDIR)/build/cache/matplotlib
 
-.PHONY: all check test predict signoff png review2 table-study plan-study clean
+.PHONY: all check test predict signoff png review2 table-study plan-study sampler-study clean
 
 all: $(VENV)/.installed build/tables/.built $(PLAN) $(PLAN2) $(SIZING) $(SIZING2) build/netlist build/gds
 
@@ -41,9 +41,10 @@ $(PLAN): $(VENV)/.installed $(SPEC) signoff/mdac.limits.toml gomsa/cli.py gomsa/
 $(PLAN2): $(VENV)/.installed $(SPEC2) specs/stage2.limits.toml $(SPEC) signoff/mdac.limits.toml gomsa/cli.py gomsa/planner.py gomsa/mim.py gomsa/spec.py gomsa/corners.py gomsa/cells/caparray.py
 	$(GOMSA) plan $(SPEC2) --out $(@D)
 
-# the OTA by a fixed count of local-search runs on one core; designs/stage*/sizes.json are the committed copies
+# the OTA by an Optuna study of a fixed trial count on one core, stored in build/sizing/*.db, with its
+# optimization-history chart, which is committed; designs/stage*/sizes.json are the committed copies
 $(SIZING): $(VENV)/.installed $(SPEC) $(PLAN) build/tables/.built signoff/mdac.limits.toml gomsa/cli.py gomsa/kit.py $(wildcard gomsa/sizing/*.py)
-	$(GOMSA) size $(SPEC) --out $(@D)
+	$(GOMSA) size $(SPEC) --out $(@D) --chart doc/sizing_history.png
 
 $(SIZING2): $(VENV)/.installed $(SPEC2) $(PLAN2) build/tables/.built specs/stage2.limits.toml gomsa/cli.py gomsa/kit.py $(wildcard gomsa/sizing/*.py)
 	$(GOMSA) size $(SPEC2) --plan $(PLAN2) --out $(@D)
@@ -88,6 +89,10 @@ table-study: build/tables/.built
 # outside CI: the stage-1 capacitors against Cp, n and the hold-noise factor
 plan-study: $(VENV)/.installed
 	$(BIN)/python studies/planner/run.py
+
+# outside CI: the local-search sampler against Optuna's TPE and CMA-ES at the same trial count
+sampler-study: $(PLAN) $(PLAN2) build/tables/.built
+	$(BIN)/python studies/samplers/run.py
 
 clean:
 	rm -rf build

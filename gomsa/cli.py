@@ -112,43 +112,69 @@ def _bound(row):
 
 def cmd_size(args):
     from gomsa import spec
-    from gomsa.sizing import record, search, start
+    from gomsa.sizing import record, search, space, start, study as studies
 
     stage = spec.load(args.spec)
     plan = search.load_plan(args.plan)
     search.check_tables(stage, args.tables)
     loads = search.loads_of(stage, plan)
     mismatch = search.mismatch()
+    box = space.build(stage, loads, args.tables)
     evaluation = search.Evaluation(stage, loads, mismatch, args.tables)
-    first, construction = start.construct(stage, loads, args.tables, mismatch)
+    first, construction = start.construct(stage, loads, args.tables, mismatch, box)
     trials = args.trials if args.trials is not None else stage.sizing["trials"]
-    best, statistics = search.search(evaluation, first, trials, stage.sizing["seed"],
-                                     report=lambda line: print(line, flush=True))
-    counts = statistics.as_dict()
+    seed = args.seed if args.seed is not None else stage.sizing["seed"]
+    if trials < 1:
+        raise studies.StudyError(f"the trial count must be 1 or more, not {trials}")
+
+    stem = Path(args.spec).stem
+    path = Path(args.out) / f"{stem}.db"
+    identity = {"specification": studies.fingerprint(stage.path, stage.limits), "plan": studies.fingerprint(args.plan),
+                "box": box.fingerprint(), "sampler": args.sampler, "seed": seed}
+    study = studies.open_study(path, stem, identity, studies.make_sampler(args.sampler, box, first, seed),
+                               studies.IncumbentPruner(), args.resume)
+    try:
+        studies.run(study, evaluation, box, first, trials, report=lambda line: print(line, flush=True))
+    except KeyboardInterrupt:
+        print(f"gomsa size: stopped; gomsa size --resume continues the study in {path}", file=sys.stderr)
+        return 130
+    counts = studies.statistics(study)
+    method = {"method": "Optuna study", "sampler": args.sampler, "seed": seed, "study": path.name}
     print(f"search: {counts['trials']} trials, {counts['sized']} sized, {counts['feasible']} feasible, "
           f"{counts['accepted']} kept; dropped at " + ", ".join(f"{name} {count}" for name, count
                                                             in counts["stopped_at"].items()))
+    if args.chart:
+        from gomsa.sizing import chart
+
+        print(f"chart: {chart.history(study, args.chart, f'gomsa size {args.spec} --chart')}")
+
     generator = f"gomsa size {args.spec}"
-    path = Path(args.out) / f"{Path(args.spec).stem}.json"
-    if best.rank[0] == search.UNSIZED or not best.complete:
-        record.write(record.build(generator, stage, args.plan, first, construction.steps, counts, best, {}, []),
-                     path)
-        print(f"sizing: {path}")
-        print(f"gomsa size: no trial of {statistics.trials} could be sized; the start fails with {best.error}",
+    record_path = Path(args.out) / f"{stem}.json"
+    design, _feasible = studies.best_design(study, box)
+    best = evaluation.run(design) if design is not None else None
+    if best is None or best.rank[0] == search.UNSIZED or not best.complete:
+        reason = best.error if best is not None else studies.first_error(study)
+        unsized = search.Outcome(first, (search.UNSIZED, 0.0), error=reason)
+        record.write(record.build(generator, stage, args.plan, first, construction.steps, method, counts, box, unsized,
+                                  {}, []), record_path)
+        print(f"sizing: {record_path}")
+        print(f"gomsa size: no trial of {counts['trials']} could be sized; the start fails with {reason}",
               file=sys.stderr)
         return 1
 
     halved = search.halved_tail_gain(evaluation, best.devices)
     verdicts = search.verdicts(evaluation.rules, best.results)
-    record.write(record.build(generator, stage, args.plan, first, construction.steps, counts, best, halved,
-                              verdicts), path)
+    record.write(record.build(generator, stage, args.plan, first, construction.steps, method, counts, box, best,
+                              halved, verdicts), record_path)
 
     names = [corner.name for corner, _figures in best.results]
     print("figure".ljust(22) + "".join(name.rjust(10) for name in names))
     for key, label in TABLE_FIGURES:
         print(label.ljust(22) + "".join(f"{figures[key]:10.4g}" for _corner, figures in best.results))
     print("halved booster tails".ljust(22) + "".join(f"{halved[name]:10.4g}" for name in names))
-    print(f"sizing: {path}")
+    for name, side, value, reason in box.edges(best.design):
+        print(f"edge: {name} = {value:g} at its {side} edge, {reason}")
+    print(f"sizing: {record_path}")
     missed = [(row, corner, value) for row, corner, value, met in verdicts if not met]
     for row, corner, value in missed:
         print(f"gomsa size: row {row.name} missed: {row.figure} = {value:.4g} at {corner}, limit {_bound(row)} "
@@ -159,7 +185,7 @@ def cmd_size(args):
         for row, corner, value in short:
             print(f"gomsa size: row {row.name} inside its search margin: {row.figure} = {value:.4g} at {corner}, "
                   f"target {_bound(row)} {row.target():g}", file=sys.stderr)
-        print(f"gomsa size: no feasible trial of {statistics.trials}", file=sys.stderr)
+        print(f"gomsa size: no feasible trial of {counts['trials']}", file=sys.stderr)
         return 1
     return 0
 
@@ -232,12 +258,17 @@ def main(argv=None):
     sub.add_argument("--chart", help="path of the P(delta) chart, drawn only when given")
     sub.set_defaults(function=cmd_plan)
 
-    sub = commands.add_parser("size", help="the OTA by gm/ID and a local search")
+    sub = commands.add_parser("size", help="the OTA by gm/ID and an Optuna study")
     sub.add_argument("spec", metavar="SPEC")
     sub.add_argument("--plan", default=PLAN)
     sub.add_argument("--tables", default="build/tables")
-    sub.add_argument("--out", default="build/sizing")
+    sub.add_argument("--out", default="build/sizing", help="the record and the study file (SQLite) go here")
     sub.add_argument("--trials", type=int, default=None, help="the specification's count by default")
+    sub.add_argument("--seed", type=int, default=None, help="the specification's seed by default")
+    sub.add_argument("--sampler", default="local", choices=("local", "tpe", "cmaes"),
+                     help="the local search (default), Optuna's TPE or its CMA-ES from the start")
+    sub.add_argument("--resume", action="store_true", help="continue the stored study of the same specification")
+    sub.add_argument("--chart", help="path of the optimization-history chart, drawn only when given")
     sub.set_defaults(function=cmd_size)
 
     sub = commands.add_parser("predict", help="the sizer's gm, gain and GBW against ngspice at every corner")

@@ -34,8 +34,18 @@ def stage():
 
 
 @pytest.fixture(scope="module")
-def evaluation(stage):
-    return search.Evaluation(stage, search.loads_of(stage, search.load_plan(PLAN)), search.mismatch(), TABLES)
+def loads(stage):
+    return search.loads_of(stage, search.load_plan(PLAN))
+
+
+@pytest.fixture(scope="module")
+def box(stage, loads):
+    return space.build(stage, loads, TABLES)
+
+
+@pytest.fixture(scope="module")
+def evaluation(stage, loads):
+    return search.Evaluation(stage, loads, search.mismatch(), TABLES)
 
 
 # RANKING AND THE EARLY DROP
@@ -54,15 +64,18 @@ def test_unsized_ranks_below_every_sized_and_infeasible_below_feasible():
     (1.999, 0.5, (search.INFEASIBLE, 2.0), False),
     (0.0, 9.0, (search.INFEASIBLE, 2.0), False),  # meets every row so far
     (5.0, 9.0, (search.UNSIZED, 0.0), False),
+    (5.0, 9.0, None, False),  # nothing complete yet
 ])
 def test_a_run_is_dropped_only_when_it_can_no_longer_rank_above(penalty, current, beat, dropped):
-    assert search._cannot_beat(penalty, current, beat) is dropped
+    assert search.cannot_beat(penalty, current, beat) is dropped
 
 
 def test_the_drop_agrees_with_a_run_of_every_corner(evaluation, sized):
     design = Design.from_dict(dict(sized["design"], tail_units=sized["design"]["tail_units"] - 6))
     whole = evaluation.run(design)
-    dropped = evaluation.run(design, beat=(search.FEASIBLE, sized["corners"]["ss_3v0"]["figures"]["supply_ma"]))
+    beat = (search.FEASIBLE, sized["corners"]["ss_3v0"]["figures"]["supply_ma"])
+    dropped = evaluation.run(design, after_corner=lambda _corner, penalty, current: search.cannot_beat(
+        penalty, current, beat))
     assert whole.rank[0] == search.INFEASIBLE and dropped.stopped is not None
     assert dropped.rank <= whole.rank  # what was run is a part of the whole
 
@@ -106,21 +119,20 @@ def test_every_mirror_copy_keeps_its_unit_finger(sized):
             assert devices[name]["w"] / devices[unit]["w"] == pytest.approx(devices[name]["ibias_ratio"], rel=2e-3)
 
 
-def test_every_corner_of_the_space_can_be_sized(stage):
+def test_every_corner_of_the_box_can_be_sized(stage, box):
     for pick in (0, -1):
-        values = {name: allowed[pick] for name, allowed in space.VALUES.items()}
-        values["booster_tail_units"] = space.VALUES["booster_tail_units"][pick]
+        values = {name: box.values(name)[pick] for name in box.names}
         devices = ota.size(Design(**values), TABLES, stage.converter["vcm_v"], stage.sizing["headroom_v"])
         assert all(device.finger_w >= FINGER_MIN_UM - 1e-9 for device in devices.values())
 
 
-def test_a_value_off_the_space_fails():
-    with pytest.raises(ValueError, match="not a value of the search space"):
-        space.index_of("gm_id_in", 14.25)
+def test_a_value_off_the_box_fails(box):
+    with pytest.raises(ValueError, match="not a value of the search box"):
+        box.index_of("gm_id_in", 14.25)
     with pytest.raises(ValueError, match="not a number"):
-        space.snap("tail_units", float("nan"))
-    assert space.snap("tail_units", 1e6, up=True) == space.VALUES["tail_units"][-1]
-    assert space.snap("tail_units", 21, up=True) == 22
+        box.snap("tail_units", float("nan"))
+    assert box.snap("tail_units", 1e6, up=True) == box.values("tail_units")[-1]
+    assert box.snap("tail_units", 21, up=True) == 22
 
 
 def test_a_design_that_cannot_be_sized_still_writes_a_record_and_exits_1(tmp_path, monkeypatch, capsys):
@@ -137,7 +149,7 @@ def test_a_design_that_cannot_be_sized_still_writes_a_record_and_exits_1(tmp_pat
 
 def test_an_infeasible_search_exits_1_and_its_record_says_so(tmp_path, capsys):
     limits = tmp_path / "limits.toml"
-    limits.write_text((ROOT / "signoff" / "mdac.limits.toml").read_text().replace("max = 2.5", "max = 0.01", 1))
+    limits.write_text((ROOT / "signoff" / "mdac.limits.toml").read_text().replace("max = 2.5", "max = 0.1", 1))
     stage_path = tmp_path / "stage.toml"
     stage_path.write_text(STAGE1.read_text().replace('"signoff/mdac.limits.toml"', f'"{limits}"'))
     assert cli.main(["size", str(stage_path), "--trials", "4", "--out", str(tmp_path)]) == 1
@@ -149,20 +161,20 @@ def test_an_infeasible_search_exits_1_and_its_record_says_so(tmp_path, capsys):
 
 # THE START
 
-def test_the_start_is_built_from_the_specification(stage):
+def test_the_start_is_built_from_the_specification(stage, box):
     plan = search.load_plan(PLAN)
     loads = search.loads_of(stage, plan)
-    design, notes = start.construct(stage, loads, TABLES, search.mismatch())
+    design, notes = start.construct(stage, loads, TABLES, search.mismatch(), box)
     names = [step["name"] for step in notes.steps]
     assert {"tau_phi1_ns", "gm1_ms", "tail_units", "l_in", "booster_tail_units", "w_unity_um"} <= set(names)
-    assert all(space.index_of(name, value) >= 0 for name, value in design.as_dict().items())
+    assert all(box.index_of(name, value) >= 0 for name, value in design.as_dict().items())
 
     # half the rate: twice the windows, so less gm and no more tail
     slow = dataclasses.replace(stage, converter=dict(stage.converter, sample_rate_hz=5e6))
     slow_loads = search.loads_of(slow, plan)
     assert slow_loads.phi1_window == pytest.approx(2 * loads.phi1_window)
     assert slow_loads.phi2_window == pytest.approx(2 * loads.phi2_window)
-    slow_design, slow_notes = start.construct(slow, slow_loads, TABLES, search.mismatch())
+    slow_design, slow_notes = start.construct(slow, slow_loads, TABLES, search.mismatch(), box)
     gm = {step["name"]: step["value"] for step in notes.steps}["gm1_ms"]
     slow_gm = {step["name"]: step["value"] for step in slow_notes.steps}["gm1_ms"]
     assert slow_gm < 0.6 * gm and slow_design.tail_units <= design.tail_units

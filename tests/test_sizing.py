@@ -108,10 +108,16 @@ def test_offset_just_inside_is_kept_and_just_past_is_rejected(sized, factor, met
 
 
 def test_impossible_supply_current_fails_and_names_the_row(tmp_path, capsys):
-    stage = _spec_with_limits(tmp_path, "max = 2.5", "max = 0.01")
+    stage = _spec_with_limits(tmp_path, "max = 2.5", "max = 0.1")
     assert cli.main(["size", str(stage), "--trials", "2", "--out", str(tmp_path)]) == 1
     error = capsys.readouterr().err
-    assert "row supply_current missed: supply_ma" in error and "limit <= 0.01" in error
+    assert "row supply_current missed: supply_ma" in error and "limit <= 0.1" in error
+
+
+def test_a_supply_row_that_leaves_no_whole_tail_fails_and_names_it(tmp_path, capsys):
+    stage = _spec_with_limits(tmp_path, "max = 2.5", "max = 0.01")
+    assert cli.main(["size", str(stage), "--trials", "2", "--out", str(tmp_path)]) == 1
+    assert "the supply row of 0.01 mA leaves less than" in capsys.readouterr().err
 
 
 # HAND CALCULATION AT ss_3v0

@@ -22,6 +22,11 @@ DESIGN_VDD = 3.0  # replica levels are set at ss, 85 C and the low supply
 REPLICA_L_UM = 4.0
 LOST = 1e-3 * IBIAS  # the least current a controlled sink is evaluated at
 
+# the kinds, VDS and VSB at which each inversion level sets its devices' widths
+NOMINAL_BIAS = {"gm_id_in": ((NFET,), 1.0, 0.5), "gm_id_nsrc": ((NFET,), 0.5, 0.0), "gm_id_psrc": ((PFET,), 0.5, 0.0),
+                "gm_id_pc": ((PFET,), 0.7, 0.5), "gm_id_nc": ((NFET,), 0.7, 0.5), "gm_id_ns": ((NFET,), 0.5, 0.0),
+                "gm_id_bi": ((NFET, PFET), 0.8, 1.5)}
+
 
 class SizingError(ValueError):
     pass
@@ -105,11 +110,11 @@ def size(design, tables_folder, vcm, headroom):
     booster_branch = d.booster_branch_units * IBIAS
 
     # unit mirror devices, one IBIAS each, at a nominal bias
-    n_length, n_unit = mirror_unit(n_tt, d.gm_id_nsrc, d.l_nsrc)
-    p_length, p_unit = mirror_unit(p_tt, d.gm_id_psrc, d.l_psrc)
-    pcas_density = width_at(p_tt, d.gm_id_pc, branch, d.l_pc, 0.7, 0.5) / branch  # um per A
-    ncas_density = width_at(n_tt, d.gm_id_nc, branch, d.l_nc, 0.7, 0.5) / branch
-    sink_density = width_at(n_tt, d.gm_id_ns, branch, d.l_ns, 0.5, 0.0) / branch
+    n_length, n_unit = mirror_unit(n_tt, d.gm_id_nsrc, d.l_nsrc, _bias("gm_id_nsrc"))
+    p_length, p_unit = mirror_unit(p_tt, d.gm_id_psrc, d.l_psrc, _bias("gm_id_psrc"))
+    pcas_density = width_at(p_tt, d.gm_id_pc, branch, d.l_pc, *_bias("gm_id_pc")) / branch  # um per A
+    ncas_density = width_at(n_tt, d.gm_id_nc, branch, d.l_nc, *_bias("gm_id_nc")) / branch
+    sink_density = width_at(n_tt, d.gm_id_ns, branch, d.l_ns, *_bias("gm_id_ns")) / branch
 
     def copies(name, kind, length, unit, multiple, current, count=1):
         """multiple copies of a unit device, on the unit's own fingers so that the ratio holds in silicon"""
@@ -121,7 +126,7 @@ def size(design, tables_folder, vcm, headroom):
         return copies(name, kind, length, unit, units, units * IBIAS, count)
 
     devices = [
-        Device("in", NFET, d.l_in, width_at(n_tt, d.gm_id_in, tail / 2, d.l_in, 1.0, 0.5), tail / 2, 2),
+        Device("in", NFET, d.l_in, width_at(n_tt, d.gm_id_in, tail / 2, d.l_in, *_bias("gm_id_in")), tail / 2, 2),
         mirror("tail", NFET, d.tail_units),
         mirror("src", PFET, d.tail_units / 2 + d.branch_units, 2),
         Device("pcas", PFET, d.l_pc, pcas_density * branch, branch, 2),
@@ -132,12 +137,12 @@ def size(design, tables_folder, vcm, headroom):
     # boosters: BP (NMOS inputs) holds F, BN (PMOS inputs) holds S
     half = booster_tail / 2
     devices += [
-        Device("bp_in", NFET, d.l_bi, width_at(n_tt, d.gm_id_bi, half, d.l_bi, 0.8, 1.5), half, 2),
+        Device("bp_in", NFET, d.l_bi, width_at(n_tt, d.gm_id_bi, half, d.l_bi, *_bias("gm_id_bi")), half, 2),
         mirror("bp_tail", NFET, d.booster_tail_units),
         mirror("bp_src", PFET, d.booster_tail_units / 2 + d.booster_branch_units, 2),
         Device("bp_pcas", PFET, d.l_pc, pcas_density * booster_branch, booster_branch, 2),
         Device("bp_ncas", NFET, d.l_nc, ncas_density * booster_branch, booster_branch, 2),
-        Device("bn_in", PFET, d.l_bi, width_at(p_tt, d.gm_id_bi, half, d.l_bi, 0.8, 1.5), half, 2),
+        Device("bn_in", PFET, d.l_bi, width_at(p_tt, d.gm_id_bi, half, d.l_bi, *_bias("gm_id_bi")), half, 2),
         mirror("bn_tail", PFET, d.booster_tail_units),
         Device("bn_ncas", NFET, d.l_nc, ncas_density * booster_branch, booster_branch, 2),
         Device("bn_pcas", PFET, d.l_pc, pcas_density * booster_branch, booster_branch, 2),
@@ -202,12 +207,16 @@ def size(design, tables_folder, vcm, headroom):
     return {device.name: device for device in devices}
 
 
-def mirror_unit(table, gm_id, length):
+def _bias(name):
+    return NOMINAL_BIAS[name][1:]
+
+
+def mirror_unit(table, gm_id, length, bias):
     """Length and width of a one-IBIAS mirror unit at gm_id. Where the searched length gives a unit
     narrower than a finger, the shortest longer grid length that gives a whole finger is taken, and
     at the longest length the unit is widened to a finger."""
     for candidate in [value for value in grid.LENGTHS_UM if value >= length - 1e-9]:
-        width = width_at(table, gm_id, IBIAS, candidate, 0.5, 0.0)
+        width = width_at(table, gm_id, IBIAS, candidate, *bias)
         if width >= FINGER_MIN_UM - 1e-9:
             return candidate, width
     return candidate, FINGER_MIN_UM

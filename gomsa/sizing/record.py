@@ -29,8 +29,8 @@ def point_entry(point):
             "gm_us": point.gm * 1e6, "gds_us": point.gds * 1e6, "cgg_ff": point.cgg * 1e15}
 
 
-def build(generator, stage, plan_path, start, construction, statistics, best, halved, rows):
-    """The record of the best outcome of the search. An outcome that could not be sized has no devices."""
+def build(generator, stage, plan_path, start, construction, method, statistics, box, best, halved, rows):
+    """The record of the best outcome of the study. An outcome that could not be sized has no devices."""
     corners = {}
     for corner, figures in best.results:
         figures = dict(figures)
@@ -44,10 +44,12 @@ def build(generator, stage, plan_path, start, construction, statistics, best, ha
         "specification": stage.path,
         "plan": str(plan_path),
         "feasible": best.rank[0] == FEASIBLE,
-        "search": {"method": "seeded local search from the constructed start", "seed": stage.sizing["seed"],
-                   **statistics},
+        "search": {**method, **statistics},
+        "box": box.as_dict(),
         "start": {"design": start.as_dict(), "construction": construction},
         "design": design.as_dict(),
+        "edges": [{"variable": name, "side": side, "value": value, "reason": reason}
+                  for name, side, value, reason in box.edges(design)],
         "ibias_ua": IBIAS * 1e6,
     }
     if best.devices is None or not best.results:

@@ -1,21 +1,16 @@
-"""Seeded local search of lengths, inversion levels, currents and switches for the least supply current."""
+"""Predicted figures of a design at every corner, and how designs rank."""
 
-import random
-import time
-from dataclasses import dataclass, field, fields
+from dataclasses import dataclass, field
 
 import numpy as np
 
 from gomsa import kit, tables
 from gomsa.files import read_json
-from gomsa.sizing import ota, performance, rows as row_rules, space
+from gomsa.sizing import ota, performance, rows as row_rules
 from gomsa.sizing.design import Design
 
 PLAN_FIELDS = {"capacitors": ("cs_pf", "cf_pf"), "next_stage": ("load_pf", "scale")}
 ORDER = ("ss_3v0", "ff_3v6", "tt_3v0", "ss_3v6", "ff_3v0", "tt_3v6")  # first order, before any rejection
-PROGRESS_EVERY = 50
-FIRST_STEP = 2  # index steps of a variable's first move
-PAIR_DRAWS = 4000  # draws of pair moves before single steps are tried again
 FAILURES = (ValueError, ArithmeticError, np.linalg.LinAlgError)
 
 
@@ -105,10 +100,10 @@ class Evaluation:
         order = {name: index for index, name in enumerate(ORDER)}
         self.corners = sorted(stage.corners, key=lambda corner: order.get(corner.name, len(ORDER)))
 
-    def run(self, design, beat=None, corners=None):
-        """Outcome of design over every corner. With beat, the rank of the incumbent, the run is dropped
-        at the first corner after which the design can no longer rank above it: its penalty so far, or
-        its current so far when it meets every row, can only grow with more corners."""
+    def run(self, design, corners=None, after_corner=None):
+        """Outcome of design over the corners. after_corner(corner, penalty, current) is called with the
+        summed violation and the greatest current so far after each corner, and a true answer drops the
+        run there."""
         try:
             devices = ota.size(design, self.folder, self.loads.vcm, self.stage.sizing["headroom_v"])
         except FAILURES as error:
@@ -128,142 +123,32 @@ class Evaluation:
             outcome.corner_penalty[corner.name] = missed
             penalty += missed
             current = max(current, figures["supply_ma"])
-            if beat is not None and _cannot_beat(penalty, current, beat):
-                outcome.rank, outcome.stopped = _rank(penalty, current), corner.name
+            if after_corner is not None and after_corner(corner, penalty, current):
+                outcome.rank, outcome.stopped = rank(penalty, current), corner.name
                 return outcome
-        outcome.rank = _rank(penalty, current)
+        outcome.rank = rank(penalty, current)
         order = {corner.name: index for index, corner in enumerate(self.stage.corners)}
         outcome.results.sort(key=lambda item: order[item[0].name])
         return outcome
 
 
-def _rank(penalty, current):
+def rank(penalty, current):
     return (FEASIBLE, current) if penalty == 0 else (INFEASIBLE, penalty)
 
 
-def _cannot_beat(penalty, current, beat):
-    kind, value = beat
-    if kind == UNSIZED:
+def cannot_beat(penalty, current, beat):
+    """Whether a run with this summed violation and greatest current so far can no longer rank above
+    beat, the incumbent's rank: both can only grow with more corners."""
+    if beat is None or beat[0] == UNSIZED:
         return False
+    kind, value = beat
     if penalty > 0:
         return kind == FEASIBLE or penalty >= value
     return kind == FEASIBLE and current >= value
 
 
-# SEARCH
-
-@dataclass
-class Statistics:
-    trials: int = 0
-    sized: int = 0
-    unsized: int = 0
-    feasible: int = 0  # ran every corner and met every row
-    accepted: int = 0
-    stopped: dict = field(default_factory=dict)  # corner -> runs dropped there
-    errors: dict = field(default_factory=dict)  # first words of the error -> count
-
-    def add(self, outcome, accepted):
-        self.trials += 1
-        self.accepted += accepted
-        if outcome.rank[0] == UNSIZED:
-            self.unsized += 1
-            reason = outcome.error.split(":")[0] if outcome.error else "unknown"
-            self.errors[reason] = self.errors.get(reason, 0) + 1
-            return
-        self.sized += 1
-        if outcome.complete and outcome.rank[0] == FEASIBLE:
-            self.feasible += 1
-        if outcome.stopped:
-            self.stopped[outcome.stopped] = self.stopped.get(outcome.stopped, 0) + 1
-
-    def as_dict(self):
-        return {"trials": self.trials, "sized": self.sized, "unsized": self.unsized, "feasible": self.feasible,
-                "accepted": self.accepted, "stopped_at": dict(sorted(self.stopped.items())),
-                "unsized_at": dict(sorted(self.errors.items()))}
-
-
-def _design(indices):
-    return Design(**{name: space.VALUES[name][index] for name, index in indices.items()})
-
-
-def search(evaluation, start, trials, seed, report=print):
-    """The best outcome of a fixed number of runs of a seeded local search from start.
-
-    Each variable moves by whole steps of its allowed values, first two at a time and then one,
-    in an order drawn from the seed. When no single step improves, pairs of variables move one
-    step each, every pair at most once, until one improves. A move is kept only when it ranks
-    above the incumbent over every corner.
-    """
-    rng = random.Random(seed)
-    names = [item.name for item in fields(Design)]
-    indices = {name: space.index_of(name, getattr(start, name)) for name in names}
-    steps = {name: FIRST_STEP for name in names}
-    statistics = Statistics()
-    began = time.monotonic()
-    rejections = {corner.name: 0 for corner in evaluation.corners}
-
-    best = evaluation.run(start)
-    statistics.add(best, True)
-
-    def corner_order():
-        # the corners that dropped most runs go first
-        return sorted(evaluation.corners, key=lambda corner: -rejections[corner.name])
-
-    def attempt(candidate):
-        nonlocal best
-        outcome = evaluation.run(_design(candidate), beat=best.rank, corners=corner_order())
-        better = outcome.rank < best.rank and outcome.complete
-        if outcome.stopped:
-            rejections[outcome.stopped] += 1
-        statistics.add(outcome, better)
-        if better:
-            best = outcome
-            indices.update(candidate)
-        if statistics.trials % PROGRESS_EVERY == 0 or statistics.trials == trials:
-            report(f"size: trial {statistics.trials}/{trials}, {statistics.feasible} feasible, best "
-                   f"{_describe(best.rank)}, {time.monotonic() - began:.0f} s")
-        return better
-
-    def moved(changes):
-        candidate = dict(indices)
-        for name, delta in changes:
-            candidate[name] = min(max(candidate[name] + delta, 0), len(space.VALUES[name]) - 1)
-        return None if candidate == indices else candidate
-
-    tried = set()
-    while statistics.trials < trials:
-        improved = False
-        for name in rng.sample(names, len(names)):
-            for direction in rng.sample((1, -1), 2):
-                if statistics.trials >= trials:
-                    break
-                candidate = moved([(name, direction * steps[name])])
-                if candidate is not None and attempt(candidate):
-                    improved = True
-                    break
-            else:
-                steps[name] = max(1, steps[name] // 2)
-        if improved or any(step > 1 for step in steps.values()):
-            continue
-
-        # no single step helps: pairs of variables, one step each, each pair once, until one helps
-        for _ in range(PAIR_DRAWS):
-            if statistics.trials >= trials:
-                break
-            first, second = rng.sample(names, 2)
-            candidate = moved([(first, rng.choice((1, -1))), (second, rng.choice((1, -1)))])
-            key = None if candidate is None else tuple(sorted(candidate.items()))
-            if key is None or key in tried:
-                continue
-            tried.add(key)
-            if attempt(candidate):
-                steps.update({first: FIRST_STEP, second: FIRST_STEP})
-                break
-    return best, statistics
-
-
-def _describe(rank):
-    kind, value = rank
+def describe(ranked):
+    kind, value = ranked
     if kind == FEASIBLE:
         return f"{value:.3f} mA"
     if kind == INFEASIBLE:

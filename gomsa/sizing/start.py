@@ -5,7 +5,7 @@ import math
 from gomsa import tables
 from gomsa.sizing import ota
 from gomsa.sizing.design import IBIAS, SC_CMFB_PF, Design
-from gomsa.sizing.space import GM_ID, LENGTHS, VALUES, snap
+from gomsa.sizing.space import LENGTHS
 
 SLEW_SHARE = 0.25  # of each window, kept for slewing
 PHI1_OTA_SHARE = 0.6  # of the phi1 time constant, the rest split between the two switches
@@ -54,6 +54,10 @@ def _least_gm_id(table, length, vdsat, vds, vsb, low, high):
     return high
 
 
+def _range(box, name):
+    return box.values(name)[0], box.values(name)[-1]
+
+
 def _shortest(predicate):
     for length in LENGTHS:
         if predicate(length):
@@ -68,23 +72,23 @@ def _slow_gm(slow, typical, gm_id, current, length, vds, vsb):
     return point.gm_w * width, width, point
 
 
-def _pair(slow, typical, gm1, tail_units, mismatch, sizing):
+def _pair(slow, typical, gm1, tail_units, mismatch, sizing, box):
     """gm/ID, length and tail of the input pair: the least gm/ID that gives gm1 at the slow corner, with
     more tail where none up to GM_ID_PAIR_MAX does, and the shortest length that holds the pair's offset."""
     sigma = math.sqrt(OFFSET_SHARES["pair"]) * sizing["offset_sigma_mv"] * 1e-3
     area = 2 * (mismatch[ota.NFET] / sigma) ** 2
     while True:
         half = tail_units * IBIAS / 2
-        for gm_id in [value for value in VALUES["gm_id_in"] if value <= GM_ID_PAIR_MAX]:
+        for gm_id in [value for value in box.values("gm_id_in") if value <= GM_ID_PAIR_MAX]:
             length = _shortest(lambda value: _slow_gm(slow, typical, gm_id, half, value, 1.0, 0.5)[1] * value >= area)
             if _slow_gm(slow, typical, gm_id, half, length, 1.0, 0.5)[0] >= gm1:
                 return gm_id, length, tail_units
-        if tail_units >= VALUES["tail_units"][-1]:
+        if tail_units >= box.values("tail_units")[-1]:
             return gm_id, length, tail_units
-        tail_units = snap("tail_units", tail_units + 2, up=True)
+        tail_units = box.snap("tail_units", tail_units + 2, up=True)
 
 
-def construct(stage, loads, folder, mismatch):
+def construct(stage, loads, folder, mismatch, box):
     """(Design, Construction) of the start."""
     notes = Construction()
     slow = _slow(stage)
@@ -118,8 +122,8 @@ def construct(stage, loads, folder, mismatch):
         gm1 = GM_MARGIN * max(gm_phi1, gm_phi2)
         charge = (c_out + cf * (1 - beta)) * swing + load * 2 * swing
         slew = charge / (SLEW_SHARE * loads.phi2_window)
-        tail_units = snap("tail_units", 2 * slew / IBIAS, up=True)
-        gm_id_in, l_in, tail_units = _pair(n, n_tt, gm1, tail_units, mismatch, sizing)
+        tail_units = box.snap("tail_units", 2 * slew / IBIAS, up=True)
+        gm_id_in, l_in, tail_units = _pair(n, n_tt, gm1, tail_units, mismatch, sizing, box)
         half = tail_units * IBIAS / 2
         gm_in, width, pair = _slow_gm(n, n_tt, gm_id_in, half, l_in, 1.0, 0.5)
         cp = pair.cgg_w * width + (planning["cp_pf"] * 1e-12) / 2
@@ -134,7 +138,7 @@ def construct(stage, loads, folder, mismatch):
                f"({gm_in * 1e3:.3f} mS)")
     notes.note("l_in", l_in, "um", f"shortest length whose pair holds its {OFFSET_SHARES['pair']:g} share of the "
                "offset variance")
-    branch_units = snap("branch_units", tail_units / 2, up=True)
+    branch_units = box.snap("branch_units", tail_units / 2, up=True)
     notes.note("branch_units", branch_units, "IBIAS", "half the tail, so that the sources carry the whole tail "
                "and either side can sink its share while slewing")
 
@@ -146,14 +150,14 @@ def construct(stage, loads, folder, mismatch):
         intrinsic = {name: table.at_gm_id(gm_id, length, NOMINAL_VDS, vsb).gm_gds
                      for name, table, gm_id, vsb in (("pcas", p, GM_ID_CASCODE, 0.5), ("ncas", n, GM_ID_CASCODE, 0.5),
                                                      ("bp", n, GM_ID_BOOSTER, 1.5), ("bn", p, GM_ID_BOOSTER, 1.5),
-                                                     ("src", p, GM_ID["gm_id_psrc"][0], 0.0),
-                                                     ("sink", n, GM_ID["gm_id_ns"][0], 0.0))}
+                                                     ("src", p, box.values("gm_id_psrc")[0], 0.0),
+                                                     ("sink", n, box.values("gm_id_ns")[0], 0.0))}
         branch = branch_units * IBIAS
         source = branch + tail_units * IBIAS / 2
         upper = intrinsic["pcas"] * (1 + 0.5 * intrinsic["bp"] * intrinsic["pcas"]) \
-            * intrinsic["src"] / (GM_ID["gm_id_psrc"][0] * source)
+            * intrinsic["src"] / (box.values("gm_id_psrc")[0] * source)
         lower = intrinsic["ncas"] * (1 + 0.5 * intrinsic["bn"] * intrinsic["ncas"]) \
-            * intrinsic["sink"] / (GM_ID["gm_id_ns"][0] * branch)
+            * intrinsic["sink"] / (box.values("gm_id_ns")[0] * branch)
         return 20 * math.log10(gm_in * upper * lower / (upper + lower))
 
     length = _shortest(lambda value: gain_db(value) >= target)
@@ -181,9 +185,9 @@ def construct(stage, loads, folder, mismatch):
     source = (tail_units / 2 + branch_units) * IBIAS
     l_psrc = l_ns = 1.0
     for _ in range(ITERATIONS):
-        gm_id_psrc = _least_gm_id(p, l_psrc, top - SLACK_V, 0.5, 0.0, *GM_ID["gm_id_psrc"])
+        gm_id_psrc = _least_gm_id(p, l_psrc, top - SLACK_V, 0.5, 0.0, *_range(box, "gm_id_psrc"))
         l_psrc = source_length(p_tt, gm_id_psrc, source, ota.PFET, OFFSET_SHARES["sources"])
-        gm_id_ns = _least_gm_id(n, l_ns, bottom - SLACK_V, 0.5, 0.0, *GM_ID["gm_id_ns"])
+        gm_id_ns = _least_gm_id(n, l_ns, bottom - SLACK_V, 0.5, 0.0, *_range(box, "gm_id_ns"))
         l_ns = source_length(n_tt, gm_id_ns, branch_units * IBIAS, ota.NFET, OFFSET_SHARES["sinks"])
     notes.note("gm_id_psrc", gm_id_psrc, "S/A", f"lowest gm/ID whose vdsat is {SLACK_V:g} V inside the sources' room")
     notes.note("l_psrc", l_psrc, "um", f"shortest length for the sources' {OFFSET_SHARES['sources']:g} share "
@@ -194,7 +198,7 @@ def construct(stage, loads, folder, mismatch):
 
     # NMOS mirrors: the tail, the booster sinks and tails and the bias legs
     l_nsrc = l_ns
-    gm_id_nsrc = _least_gm_id(n, l_nsrc, MIRROR_VDSAT_V, 0.5, 0.0, *GM_ID["gm_id_nsrc"])
+    gm_id_nsrc = _least_gm_id(n, l_nsrc, MIRROR_VDSAT_V, 0.5, 0.0, *_range(box, "gm_id_nsrc"))
     notes.note("gm_id_nsrc", gm_id_nsrc, "S/A", f"lowest gm/ID whose vdsat stays within {MIRROR_VDSAT_V:g} V, "
                "the room of the booster CMFB tails, at the sinks' length")
 
@@ -208,12 +212,12 @@ def construct(stage, loads, folder, mismatch):
         gate = table.at_current_density(branch / width, length, NOMINAL_VDS, 0.5).cgg_w * width
         needed[booster] = 2 * math.pi * BOOSTER_PLACE * crossing * BOOSTER_LOAD * gate
     inputs = {"bp": (n, n_tt), "bn": (p, p_tt)}
-    for booster_tail_units in VALUES["booster_tail_units"]:
+    for booster_tail_units in box.values("booster_tail_units"):
         half = booster_tail_units * IBIAS / 2
         if all(_slow_gm(*inputs[booster], GM_ID_BOOSTER, half, l_bi, 0.8, 1.5)[0] >= needed[booster]
                for booster in inputs):
             break
-    booster_branch_units = snap("booster_branch_units", booster_tail_units / 4, up=True)
+    booster_branch_units = box.snap("booster_branch_units", booster_tail_units / 4, up=True)
     notes.note("loop_crossing_mhz", crossing / 1e6, "MHz", "the faster of the phi1 and phi2 loops, one pole each")
     notes.note("booster_tail_units", booster_tail_units, "IBIAS",
                f"least tail whose input pairs at gm/ID {GM_ID_BOOSTER:g} put both boosters {BOOSTER_PLACE:g} times "
@@ -225,7 +229,7 @@ def construct(stage, loads, folder, mismatch):
 
     def switch_width(name, resistance, nodes):
         per_um = min(ota.switch(n, p, 1.0, node, vdd)[0] for node in nodes)
-        return snap(name, 1 / (resistance * per_um), up=True)
+        return box.snap(name, 1 / (resistance * per_um), up=True)
 
     swing_nodes = (loads.vcm - swing, loads.vcm + swing)
     w_unity = switch_width("w_unity_um", share * tau1 / (cs + cf + cp), (loads.vcm,))
@@ -237,8 +241,8 @@ def construct(stage, loads, folder, mismatch):
 
     design = Design(
         l_in=l_in, gm_id_in=gm_id_in, l_nsrc=l_nsrc, gm_id_nsrc=gm_id_nsrc, l_psrc=l_psrc, gm_id_psrc=gm_id_psrc,
-        l_pc=l_pc, gm_id_pc=snap("gm_id_pc", GM_ID_CASCODE), l_nc=l_nc, gm_id_nc=snap("gm_id_nc", GM_ID_CASCODE),
-        l_ns=l_ns, gm_id_ns=gm_id_ns, l_bi=l_bi, gm_id_bi=snap("gm_id_bi", GM_ID_BOOSTER), tail_units=tail_units,
+        l_pc=l_pc, gm_id_pc=box.snap("gm_id_pc", GM_ID_CASCODE), l_nc=l_nc, gm_id_nc=box.snap("gm_id_nc", GM_ID_CASCODE),
+        l_ns=l_ns, gm_id_ns=gm_id_ns, l_bi=l_bi, gm_id_bi=box.snap("gm_id_bi", GM_ID_BOOSTER), tail_units=tail_units,
         branch_units=branch_units, booster_tail_units=booster_tail_units, booster_branch_units=booster_branch_units,
-        margin_v=snap("margin_v", START_MARGIN_V), w_unity_um=w_unity, w_bottom_um=w_bottom, w_feedback_um=w_feedback)
+        margin_v=box.snap("margin_v", START_MARGIN_V), w_unity_um=w_unity, w_bottom_um=w_bottom, w_feedback_um=w_feedback)
     return design, notes
