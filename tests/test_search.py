@@ -15,6 +15,8 @@ ROOT = Path(__file__).parents[1]
 STAGE1 = ROOT / "specs" / "stage1.toml"
 STAGE2 = ROOT / "specs" / "stage2.toml"
 TWELVE_BIT = ROOT / "tests" / "cases" / "sizing" / "twelve_bit.toml"
+TWENTY_MSPS = ROOT / "tests" / "cases" / "sizing" / "twenty_msps.toml"
+FIXED_CEILING_FEASIBLE = 2  # runs of 600 that met every row at 20 MS/s with the fixed 100 um switch ceiling (b7bb951)
 RECORD = ROOT / "build" / "sizing" / "stage1.json"
 RECORD2 = ROOT / "build" / "sizing" / "stage2.json"
 PLAN = ROOT / "build" / "plan" / "stage1.json"
@@ -225,17 +227,18 @@ def _size(spec_path, out, plan=None, trials=None):
 
 @pytest.fixture(scope="module")
 def searches(tmp_path_factory):
-    """Seeds 2 and 3 of stage 1 and the 12-bit case, run side by side."""
+    """Seeds 2 and 3 of stage 1, the 12-bit case and stage 1 at 20 MS/s, run side by side."""
     folder = tmp_path_factory.mktemp("searches")
     jobs = {}
     for seed in (2, 3):
         path = folder / f"stage1_seed{seed}.toml"
         path.write_text(STAGE1.read_text().replace("seed = 1\n", f"seed = {seed}\n"))
         jobs[f"seed{seed}"] = (path, folder / f"seed{seed}", None, None)
-    planned = subprocess.run([sys.executable, "-m", "gomsa", "plan", str(TWELVE_BIT), "--out", str(folder)],
-                             cwd=ROOT, capture_output=True, text=True)
-    assert planned.returncode == 0, planned.stderr
-    jobs["twelve_bit"] = (TWELVE_BIT, folder / "twelve_bit", folder / "twelve_bit.json", TWELVE_BIT_TRIALS)
+    for name, path, trials in (("twelve_bit", TWELVE_BIT, TWELVE_BIT_TRIALS), ("twenty_msps", TWENTY_MSPS, None)):
+        planned = subprocess.run([sys.executable, "-m", "gomsa", "plan", str(path), "--out", str(folder)],
+                                 cwd=ROOT, capture_output=True, text=True)
+        assert planned.returncode == 0, planned.stderr
+        jobs[name] = (path, folder / name, folder / f"{name}.json", trials)
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         futures = {name: pool.submit(_size, *job) for name, job in jobs.items()}
         done = {name: future.result() for name, future in futures.items()}
@@ -271,3 +274,22 @@ def test_a_12_bit_specification_sizes_or_exits_1_with_its_misses(searches):
         for row in record.get("rows", []):
             if not row["met"]:
                 assert f"row {row['name']} missed" in result.stderr
+
+
+def test_a_20_msps_specification_moves_the_ceiling_and_not_the_verdict(searches):
+    result, path = searches["twenty_msps"]
+    assert "Traceback" not in result.stderr
+    record = json.loads(path.read_text())
+    assert record["search"]["trials"] == 600
+    assert record["search"]["feasible"] > FIXED_CEILING_FEASIBLE
+    assert record["box"]["w_bottom_um"]["high"] > 100
+    assert not [edge for edge in record["edges"] if edge["variable"].startswith("w_") and edge["side"] == "high"]
+
+
+def test_every_edge_of_the_kept_design_is_an_edge_of_its_box(sized, box):
+    assert sized["box"] == box.as_dict()
+    for edge in sized["edges"]:
+        limits = sized["box"][edge["variable"]]
+        assert edge["value"] == limits[edge["side"]] and edge["reason"] == limits[f"{edge['side']}_edge"]
+    inside = [name for name in box.names if name not in {edge["variable"] for edge in sized["edges"]}]
+    assert all(box.values(name)[0] < sized["design"][name] < box.values(name)[-1] for name in inside)

@@ -75,11 +75,14 @@ def output_resistance(points, pcas, ncas, lost=()):
 
 
 def cascodes_at(devices, bias, corner, tables_folder, vout):
+    """Both output cascodes at an output level. Where the output leaves a cascode less than the tables'
+    least VDS, it is read at that VDS, so that a design whose output runs into its cascodes still has
+    figures, and its output margin shows how far it is off."""
     n = tables.for_corner(ota.NFET, corner, tables_folder)
     p = tables.for_corner(ota.PFET, corner, tables_folder)
     f, s, vdd = bias.nodes["f"], bias.nodes["s"], bias.vdd
-    return (ota.operating(p, devices["pcas"], f - vout, vdd - f),
-            ota.operating(n, devices["ncas"], vout - s, s))
+    return (ota.operating(p, devices["pcas"], max(f - vout, ota.VDS_FLOOR), vdd - f),
+            ota.operating(n, devices["ncas"], max(vout - s, ota.VDS_FLOOR), s))
 
 
 def least_gain(devices, bias, corner, tables_folder, loads):
@@ -391,7 +394,7 @@ def evaluate(devices, design, corner, loads, mismatch, tables_folder, noise_temp
     low = min(vcm - loads.swing, vcm - excursion)
     top, bottom = cascodes_at(devices, bias, corner, tables_folder, high)[0], \
         cascodes_at(devices, bias, corner, tables_folder, low)[1]
-    figures["output_margin_v"] = min(top.vds - top.vdsat, bottom.vds - bottom.vdsat)
+    figures["output_margin_v"] = min(nodes["f"] - high - top.vdsat, low - nodes["s"] - bottom.vdsat)
     figures["swing_vpp"] = 2 * ((nodes["f"] - points["pcas"].vdsat) - (nodes["s"] + points["ncas"].vdsat))
 
     figures["supply_ma"] = (supply_current(devices, points) + IBIAS) * 1e3
