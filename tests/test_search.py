@@ -293,3 +293,20 @@ def test_every_edge_of_the_kept_design_is_an_edge_of_its_box(sized, box):
         assert edge["value"] == limits[edge["side"]] and edge["reason"] == limits[f"{edge['side']}_edge"]
     inside = [name for name in box.names if name not in {edge["variable"] for edge in sized["edges"]}]
     assert all(box.values(name)[0] < sized["design"][name] < box.values(name)[-1] for name in inside)
+
+
+def test_a_design_whose_output_runs_into_its_cascodes_has_figures_and_misses_the_row(tmp_path):
+    # the start of the 12-bit case, whose tail of 1.22 mA puts S above the low end of the phi1 excursion
+    planned = subprocess.run([sys.executable, "-m", "gomsa", "plan", str(TWELVE_BIT), "--out", str(tmp_path)],
+                             cwd=ROOT, capture_output=True, text=True)
+    assert planned.returncode == 0, planned.stderr
+    stage = spec.load(TWELVE_BIT)
+    loads = search.loads_of(stage, search.load_plan(tmp_path / "twelve_bit.json"))
+    design, _notes = start.construct(stage, loads, TABLES, search.mismatch(), space.build(stage, loads, TABLES))
+    evaluation = search.Evaluation(stage, loads, search.mismatch(), TABLES)
+    outcome = evaluation.run(design, corners=[corner for corner in evaluation.corners if corner.name == "ss_3v6"])
+    assert outcome.error is None and outcome.rank[0] == search.INFEASIBLE
+    figures = outcome.results[0][1]
+    low = loads.vcm - max(loads.swing, figures["phi1_excursion_v"])
+    assert low - figures["nodes"]["s"] < 0.05  # below the tables' least VDS
+    assert figures["output_margin_v"] < low - figures["nodes"]["s"]

@@ -14,7 +14,7 @@ def history(study, path, generator):
     with warnings.catch_warnings():
         warnings.simplefilter("ignore", optuna.exceptions.ExperimentalWarning)
         axes = optuna.visualization.matplotlib.plot_optimization_history(study, target_name="supply current (mA)")
-    axes.set_title(f"{study.study_name}: supply current of the complete trials")
+    axes.set_title(f"{study.study_name}: complete trials, grey where a row is missed", fontsize=10)
     figure = axes.get_figure()
     figure.set_size_inches(6.4, 4.2)
     path = Path(path)

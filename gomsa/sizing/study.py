@@ -122,9 +122,10 @@ def local_moves(box, start, seed):
     candidate is one or two variables moved from the incumbent, and send(True) after a candidate makes it
     the incumbent.
 
-    Each variable moves by whole steps of its allowed values, first two at a time and then one, in an
-    order drawn from the seed. When no single step improves, pairs of variables move one step each,
-    every pair at most once, until one improves."""
+    Each variable moves by whole steps of its allowed values, in an order drawn from the seed. Its step
+    starts at two, doubles after a move that improves and halves after a sweep in which neither direction
+    did. When no single step improves, pairs of variables move one step each, every pair at most once,
+    until one improves."""
     rng = random.Random(seed)
     names = box.names
     indices = box.indices(start)
@@ -146,6 +147,7 @@ def local_moves(box, start, seed):
                 if candidate is not None and (yield candidate):
                     indices.update(candidate)
                     improved = True
+                    steps[name] *= 2
                     break
             else:
                 steps[name] = max(1, steps[name] // 2)
