@@ -216,12 +216,11 @@ def test_the_shortest_length_that_holds_a_bound_is_taken(shift, expected):
 
 # WHOLE SEARCHES
 
-def _size(spec_path, out, plan=None, trials=None):
+def _size(spec_path, out, plan=None, trials=None, seed=None):
     command = [sys.executable, "-m", "gomsa", "size", str(spec_path), "--out", str(out)]
-    if plan is not None:
-        command += ["--plan", str(plan)]
-    if trials is not None:
-        command += ["--trials", str(trials)]
+    for option, value in (("--plan", plan), ("--trials", trials), ("--seed", seed)):
+        if value is not None:
+            command += [option, str(value)]
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
 
@@ -231,9 +230,7 @@ def searches(tmp_path_factory):
     folder = tmp_path_factory.mktemp("searches")
     jobs = {}
     for seed in (2, 3):
-        path = folder / f"stage1_seed{seed}.toml"
-        path.write_text(STAGE1.read_text().replace("seed = 1\n", f"seed = {seed}\n"))
-        jobs[f"seed{seed}"] = (path, folder / f"seed{seed}", None, None)
+        jobs[f"seed{seed}"] = (STAGE1, folder / f"seed{seed}", None, None, seed)
     for name, path, trials in (("twelve_bit", TWELVE_BIT, TWELVE_BIT_TRIALS), ("twenty_msps", TWENTY_MSPS, None)):
         planned = subprocess.run([sys.executable, "-m", "gomsa", "plan", str(path), "--out", str(folder)],
                                  cwd=ROOT, capture_output=True, text=True)
@@ -251,7 +248,7 @@ def test_seeds_1_2_and_3_each_size_stage_1_within_15_percent(searches, sized):
         result, path = searches[f"seed{seed}"]
         assert result.returncode == 0, result.stderr
         record = json.loads(path.read_text())
-        assert record["feasible"] is True
+        assert record["feasible"] is True and record["search"]["seed"] == seed
         currents[seed] = max(data["figures"]["supply_ma"] for data in record["corners"].values())
     assert max(currents.values()) <= (1 + SEED_SPREAD) * min(currents.values()), currents
 

@@ -1,7 +1,7 @@
 """Samplers of the sizing study at the same trial count: stage 1 at seeds 1 to 3 and stage 2 at seed 1.
 
-Arguments name the stages to run again (stage1, stage2); without any, every study runs. The table is
-printed from every record found.
+Arguments name the stages to run again (stage1, stage2), and --table runs none; without any, every study
+runs. The table is printed from the records and studies of every job.
 """
 
 import json
@@ -10,6 +10,8 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import optuna
 
 ROOT = Path(__file__).resolve().parents[2]
 OUT = ROOT / "build" / "studies" / "samplers"
@@ -39,27 +41,32 @@ def row(stage, spec, _plan, seed, sampler):
     search = record["search"]
     current = (max(data["figures"]["supply_ma"] for data in record["corners"].values())
                if record.get("feasible") else None)
+    study = optuna.load_study(study_name=Path(spec).stem, storage=f"sqlite:///{folder / Path(spec).stem}.db")
+    violations = [trial.constraints["rows"] for trial in study.get_trials(states=(optuna.trial.TrialState.COMPLETE,))]
     return {"stage": stage, "seed": seed, "sampler": sampler, "exit": int((folder / "exit").read_text()),
             "trials": search["trials"], "first_feasible": search["first_feasible"], "feasible": search["feasible"],
-            "unsized": search["unsized"], "current_ma": current}
+            "unsized": search["unsized"], "current_ma": current, "least_violation": min(violations)}
 
 
 def main(stages):
-    unknown = set(stages) - {stage for stage, *_rest in CASES}
+    if stages == ["--table"]:
+        stages = None
+    unknown = set(stages or ()) - {stage for stage, *_rest in CASES}
     if unknown:
         sys.exit(f"run.py: unknown stage {', '.join(sorted(unknown))}")
-    jobs = [job for job in JOBS if not stages or job[0] in stages]
+    jobs = [] if stages is None else [job for job in JOBS if not stages or job[0] in stages]
     with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
         list(pool.map(lambda job: size(*job), jobs))
     rows = [row(*job) for job in JOBS]
     (OUT / "table.json").write_text(json.dumps(rows, indent=1) + "\n")
-    print("| stage | seed | sampler | trials | first feasible | feasible | unsized | supply current (mA) |")
-    print("|---|---|---|---|---|---|---|---|")
+    print("| stage | seed | sampler | trials | first feasible | feasible | unsized | least violation | "
+          "supply current (mA) |")
+    print("|---|---|---|---|---|---|---|---|---|")
     for item in rows:
         current = f"{item['current_ma']:.3f}" if item["current_ma"] is not None else "none feasible"
         first = item["first_feasible"] if item["first_feasible"] is not None else "none"
         print(f"| {item['stage']} | {item['seed']} | {item['sampler']} | {item['trials']} | {first} | "
-              f"{item['feasible']} | {item['unsized']} | {current} |")
+              f"{item['feasible']} | {item['unsized']} | {item['least_violation']:.3f} | {current} |")
 
 
 if __name__ == "__main__":

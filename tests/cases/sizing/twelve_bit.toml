@@ -44,7 +44,7 @@ loop_damping = 0.5          # about 52 deg of margin for a pair of poles
 phi1_sample_lsb = 0.05
 phi2_static_lsb = 0.15
 phi2_settling_lsb = 0.30
-trials = 600                # runs of the local search, about 2.5 minutes on one core
+trials = 600                # trials of the study, each a design, about 2 minutes on one core
 seed = 1
 
 # Clock edges as fractions of the sampling period (46, 49 and 96.5 ns at 10 MS/s)
