@@ -122,7 +122,7 @@ Review of the offset-storage change
 Sizer
 -----
 
-The first sizings of the OTA were run in ngspice by ``tests/test_sizing_spice.py``. Each row is a failure of those runs and what we changed (``doc/sizing.md``).
+The first sizings of the OTA were run in ngspice by ``tests/test_sizing_spice.py``. Rows S1 to S4 are failures of those runs, and S6 and S7 failures of the search at other specifications, each with what we changed (``doc/sizing.md``).
 
 .. list-table::
    :header-rows: 1
@@ -148,6 +148,14 @@ The first sizings of the OTA were run in ngspice by ``tests/test_sizing_spice.py
      - S sat 40 mV to 65 mV above its prediction and F up to 50 mV below at 3.6 V. The sizer took mirrored currents as exact, and the booster CMFBs took up the mirrors' errors at their own drain voltages with an offset of their pairs.
      - The CMFB sets half of the sinks' current and its pairs drain into like diodes. The sizer solves each mirror from its diode's gate voltage at its own drain voltage, and each booster's CMFB offset from the current its controlled sinks must carry.
      - ``test_node_matches_ngspice``: S, tail, VGP and VGN within 4.7 mV and F within 38 mV at all six corners (commit cbc2035).
+   * - S6
+     - Tried as a new user would at commit b7bb951, 11 bits at 10 MS/s and 12 bits at 5 MS/s kept designs with the tail at its fixed 80-unit ceiling and the bottom-plate switch at its fixed 100 µm ceiling, and at 20 MS/s only 2 of 600 runs met every row with that switch on its ceiling.
+     - The search box follows from the specification, the plan and the tables: lengths on the table grid, gm/ID within the tables' saturated reach at every process, currents up to the supply row, extra headroom up to the supply and switches from the finger rule up to the width whose own capacitance equals ``Cs + Cf``. The record names every edge that its design touches. The local search doubles a variable's step after a move that improves.
+     - ``test_a_20_msps_specification_moves_the_ceiling_and_not_the_verdict`` (more than 2 of 600 trials meet every row, and no switch sits on its ceiling), ``test_every_edge_of_the_kept_design_is_an_edge_of_its_box``, and the box tests of ``tests/test_study.py``. The 11-bit and 12-bit cases were run once outside CI at commit 936f5d0: both met every row, with tails of 70 and 94 units and bottom-plate switches of 216 µm and 325 µm.
+   * - S7
+     - With the ceilings gone, the start of the 12-bit case asked for a 1.22 mA tail, and at ss_3v6 its output at the low end of the φ1 excursion left the NMOS cascode 29 mV of VDS, below the tables' 50 mV. The evaluation raised, so the start could not be sized and no neighbouring design either.
+     - The output cascodes are read at the tables' least VDS where the output runs into them, so such a design keeps its figures and misses the output-headroom row by as much as it is short.
+     - ``test_a_design_whose_output_runs_into_its_cascodes_has_figures_and_misses_the_row`` on the 12-bit start, which fails without the change.
 
 gm/ID tables
 ------------

@@ -10,7 +10,8 @@ import jinja2
 import numpy as np
 import pytest
 
-from gomsa import corners, spice, tables
+from gomsa import corners, spec, spice, tables
+from gomsa.sizing import search, space
 from gomsa.tables import grid, sweep
 
 CASES = Path(__file__).parent / "cases"
@@ -162,3 +163,20 @@ def check_runs(processes):
     with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
         results = list(pool.map(lambda item: _run_check(*item), work))
     return {(device.name, process): result for (device, process, _), result in zip(work, results)}
+
+
+# STAGE 1 AND ITS SEARCH BOX
+
+@pytest.fixture(scope="session")
+def stage():
+    return spec.load("specs/stage1.toml")
+
+
+@pytest.fixture(scope="session")
+def loads(stage):
+    return search.loads_of(stage, search.load_plan("build/plan/stage1.json"))
+
+
+@pytest.fixture(scope="session")
+def box(stage, loads):
+    return space.build(stage, loads, "build/tables")

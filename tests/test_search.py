@@ -31,21 +31,6 @@ def sized():
 
 
 @pytest.fixture(scope="module")
-def stage():
-    return spec.load(STAGE1)
-
-
-@pytest.fixture(scope="module")
-def loads(stage):
-    return search.loads_of(stage, search.load_plan(PLAN))
-
-
-@pytest.fixture(scope="module")
-def box(stage, loads):
-    return space.build(stage, loads, TABLES)
-
-
-@pytest.fixture(scope="module")
 def evaluation(stage, loads):
     return search.Evaluation(stage, loads, search.mismatch(), TABLES)
 

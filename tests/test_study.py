@@ -7,7 +7,7 @@ import optuna
 import pytest
 from optuna.distributions import FloatDistribution
 
-from gomsa import cli, spec
+from gomsa import cli
 from gomsa.sizing import search, space, study as studies
 from gomsa.sizing.design import Design
 
@@ -18,21 +18,6 @@ TABLES = ROOT / "build" / "tables"
 RECORD = ROOT / "build" / "sizing" / "stage1.json"
 SHORT = 40  # trials of the resume cases; stage 1 meets every row from about trial 36 on
 STOP_AT = 17  # trial of SHORT at which a run is stopped
-
-
-@pytest.fixture(scope="module")
-def stage():
-    return spec.load(STAGE1)
-
-
-@pytest.fixture(scope="module")
-def loads(stage):
-    return search.loads_of(stage, search.load_plan(PLAN))
-
-
-@pytest.fixture(scope="module")
-def box(stage, loads):
-    return space.build(stage, loads, TABLES)
 
 
 @pytest.fixture(scope="module")
@@ -68,16 +53,22 @@ def test_a_supply_row_below_the_least_current_fails(stage, loads):
 
 
 def test_the_gm_id_edges_come_from_the_tables(box):
-    table = space.tables.load(space.ota.NFET, "tt", TABLES)
-    low = box.ranges["gm_id_ns"].low.value
-    assert all(table.at_gm_id(low, length, 0.5, 0.0).vdsat < 0.5 for length in space.LENGTHS)
-    assert any(table.at_gm_id(low - space.GM_ID_STEP, length, 0.5, 0.0).vdsat >= 0.5 for length in space.LENGTHS)
-    high = box.ranges["gm_id_ns"].high.value
-    for length in space.LENGTHS:
-        table.at_gm_id(high, length, 0.5, 0.0)
-    with pytest.raises(ValueError):
-        for length in space.LENGTHS:
-            table.at_gm_id(high + space.GM_ID_STEP, length, 0.5, 0.0)
+    def vdsat(process, gm_id, length):
+        return space.tables.load(space.ota.NFET, process, TABLES).at_gm_id(gm_id, length, 0.5, 0.0).vdsat
+
+    def reached(process, gm_id, length):
+        try:
+            vdsat(process, gm_id, length)
+        except ValueError:
+            return False
+        return True
+
+    processes, step = ("tt", "ss", "ff"), space.GM_ID_STEP
+    low, high = box.ranges["gm_id_ns"].low.value, box.ranges["gm_id_ns"].high.value
+    assert all(vdsat(process, low, length) < 0.5 for process in processes for length in space.LENGTHS)
+    assert any(vdsat(process, low - step, length) >= 0.5 for process in processes for length in space.LENGTHS)
+    assert all(reached(process, high, length) for process in processes for length in space.LENGTHS)
+    assert not all(reached(process, high + step, length) for process in processes for length in space.LENGTHS)
 
 
 @pytest.mark.parametrize("pick, side", [(0, "low"), (-1, "high")])
@@ -274,8 +265,12 @@ def test_a_trial_count_below_one_fails(tmp_path, capsys, count):
     assert (tmp_path / "stage1.db").read_text() == "kept"  # a refused count leaves the study alone
 
 
-def test_the_cli_offers_every_sampler():
-    parser_choices = ("local", "tpe", "cmaes")
-    assert studies.SAMPLERS == parser_choices
+def test_the_cli_offers_every_sampler_and_no_other(tmp_path, capsys):
+    for name in studies.SAMPLERS:
+        # accepted by the parser, then refused for the missing specification
+        assert cli.main(["size", str(tmp_path / "none.toml"), "--sampler", name]) == 1
+    with pytest.raises(SystemExit):
+        cli.main(["size", str(STAGE1), "--sampler", "nokit"])
+    assert "invalid choice: 'nokit'" in capsys.readouterr().err
     with pytest.raises(studies.StudyError, match="unknown sampler"):
         studies.make_sampler("nokit", None, None, 1)

@@ -22,7 +22,6 @@ FIRST_STEP = 2  # index steps of a variable's first move
 PAIR_DRAWS = 4000  # draws of pair moves before single steps are tried again
 PROGRESS_EVERY = 50
 SAMPLERS = ("local", "tpe", "cmaes")
-DEFAULT_SAMPLER = "local"
 CMAES_SIGMA = 0.1  # of each variable's range, which Optuna maps onto 0 to 1
 
 

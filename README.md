@@ -76,18 +76,20 @@ The figures are from `make` at commit d180923. `doc/planner.md` gives the model,
 
 ## Sizer
 
-`gomsa size specs/stage1.toml` sizes the gain-boosted folded cascode with its two boosters, their common-mode loops, the bias and the switched-capacitor CMFB, and the `mdac_sc` switches in the OTA's loops, by the gm/ID method. It builds a first design from the specification, the plan and the tables, solves the bias chain and predicts every figure at all six corners, and a seeded local search (seed 1, 600 runs, one process, about 2.5 minutes) looks for the least supply current that meets every row with margin. The phase windows follow from the sample rate and the clock edges of the specification. It writes `build/sizing/stage1.json`, which `gomsa netlist ota` renders into `build/netlist/ota.spice`. When no design meets every row it still writes the record of the best one, names each missed row with its figure, corner and limit, and exits 1. `gomsa size specs/stage2.toml --plan build/plan/stage2.json` sizes stage 2 the same way, against the project's own rows for a 9-bit back end in `specs/stage2.limits.toml`. `designs/stage1/sizes.json` and `designs/stage2/sizes.json` are the committed copies, held to the built ones by signoff's `rebuilt` check.
+`gomsa size specs/stage1.toml` sizes the gain-boosted folded cascode with its two boosters, their common-mode loops, the bias and the switched-capacitor CMFB, and the `mdac_sc` switches in the OTA's loops, by the gm/ID method. It builds a first design from the specification, the plan and the tables, solves the bias chain and predicts every figure at all six corners. An Optuna study then looks for the least supply current that meets every row with margin (seed 1, 600 trials, one process, about 2 minutes). The constructed start is its first trial, a seeded local search is its sampler, and a pruner drops a trial at the first corner after which it can no longer beat the best one. The summed row violation is the study's constraint, so Optuna's best trial is the design of the record. The search box follows from the specification, the plan and the tables (the table grid, the supply row, the supply, the finger rule and the capacitors that a switch drives), and the record names every edge of the box that its design touches. The phase windows follow from the sample rate and the clock edges of the specification. It writes `build/sizing/stage1.json`, which `gomsa netlist ota` renders into `build/netlist/ota.spice`, and keeps the study in `build/sizing/stage1.db` (SQLite). `gomsa size --resume` continues a stopped study to the same record that an uninterrupted one reaches, and refuses a study file of another specification, plan, seed or sampler. `--chart PATH` draws Optuna's optimization history, and `make` draws the stage-1 chart into `doc/sizing_history.png`. `--sampler tpe` and `--sampler cmaes` run Optuna's TPE and CMA-ES samplers instead, for comparison. When no design meets every row it still writes the record of the best one, names each missed row with its figure, corner and limit, and exits 1. `gomsa size specs/stage2.toml --plan build/plan/stage2.json` sizes stage 2 the same way, against the project's own rows for a 9-bit back end in `specs/stage2.limits.toml`. `designs/stage1/sizes.json` and `designs/stage2/sizes.json` are the committed copies, held to the built ones by signoff's `rebuilt` check.
 
 | figure, worst corner | stage 1 | row | stage 2 | its own row |
 |---|---|---|---|---|
-| DC gain, least over ±1 V | 124.0 dB | ≥ 72.25 dB | 112.0 dB | ≥ 66.23 dB |
-| phase margin, lesser of the φ1 and φ2 loops | 84.3° | ≥ 60° | 81.7° | ≥ 60° |
-| residue error (φ1 sample, φ2 static, φ2 settling) | 0.056 LSB | ≤ 0.5 LSB | 0.173 LSB | ≤ 0.5 LSB of 9 bits |
-| input noise at 85 °C | 157.3 µV | ≤ 200 µV | 309.4 µV | ≤ 400 µV |
-| offset σ | 1.32 mV | 1.5 mV (6 mV 3σ) | 2.90 mV | 3 mV (12 mV 3σ) |
-| supply current | 0.804 mA | ≤ 2.5 mA | 0.418 mA | ≤ 2.5 mA |
+| DC gain, least over ±1 V | 128.8 dB | ≥ 72.25 dB | 111.7 dB | ≥ 66.23 dB |
+| phase margin, lesser of the φ1 and φ2 loops | 85.5° | ≥ 60° | 84.2° | ≥ 60° |
+| residue error (φ1 sample, φ2 static, φ2 settling) | 0.019 LSB | ≤ 0.5 LSB | 0.039 LSB | ≤ 0.5 LSB of 9 bits |
+| input noise at 85 °C | 139.4 µV | ≤ 200 µV | 310.7 µV | ≤ 400 µV |
+| offset σ | 1.37 mV | 1.5 mV (6 mV 3σ) | 2.83 mV | 3 mV (12 mV 3σ) |
+| supply current | 0.793 mA | ≤ 2.5 mA | 0.446 mA | ≤ 2.5 mA |
 
-The figures are from `make` at commit 1a296e4. `doc/sizing.md` gives every figure at every corner, how the start is built, the search and its statistics for three seeds, the devices and the checks of the netlist in ngspice.
+The figures are from `make` at commit 43f1c40. `doc/sizing.md` gives every figure at every corner, how the start is built, the search box, the study and its statistics for three seeds, the comparison with Optuna's TPE and CMA-ES samplers, the devices and the checks of the netlist in ngspice.
+
+![optimization history of the stage-1 study](doc/sizing_history.png)
 
 `gomsa predict` (`make predict`, which `make check` runs before `signoff run`) recomputes the predictions from the sizing record and the tables as they stand, runs the `ota` netlist in ngspice at all six corners in its φ2 network, and compares the gm of every transistor (±20 %), the gain at 10 Hz (±3 dB) and the GBW (±20 %). It exits 1 naming each figure outside its tolerance. Two planted faults, `ss_read_as_ff` and `booster_tail_halved_predict`, are patches in `tests/faults/` that signoff applies to a copy, and each must make it fail.
 
@@ -114,6 +116,7 @@ The project's sign-off is the machine's `signoff` command, run on `signoff/mdac.
 | Python 3.11 | the `gomsa` package, in `.venv` |
 | NumPy, SciPy | table interpolation, the planner's bracketed minimiser (`scipy.optimize.minimize_scalar`), the sizer's transients (`scipy.integrate.solve_ivp`) and closed-loop poles (`scipy.linalg.eigvals`) |
 | SymPy | the tests' own evaluation of Eq. 2 and Eq. 3 |
+| Optuna | the sizer's study: sampler and pruner interfaces, constraints, SQLite storage through SQLAlchemy, the history chart, and the TPE and CMA-ES samplers (CMA-ES through `cmaes`) of the comparison |
 | laygo2 | placement and routing grids, templates and placement of the layout generators |
 | klayout (Python module and program) | GDS writing, layout read-back in tests, PNG views |
 | ngspice | the gm/ID sweeps of `gomsa tables`, the tests' checks of the tables and of the MIM model, and the benches run by `signoff` |

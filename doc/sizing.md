@@ -1,6 +1,6 @@
 # Sizer
 
-`gomsa size specs/stage1.toml` sizes the whole `ota` cell by the gm/ID method and writes `build/sizing/stage1.json`, with the sizes, the mirror ratios, the node voltages and the predicted figures at every corner. `gomsa netlist ota` renders the subcircuit from that record. A copy of the record is committed as `designs/stage1/sizes.json`, and signoff's `rebuilt` check holds it to the one that `make` builds. `specs/stage2.toml` sizes stage 2 in the same way into `build/sizing/stage2.json`, committed as `designs/stage2/sizes.json`. The figures below come from `make` at commit 1a296e4, unless a paragraph names another run.
+`gomsa size specs/stage1.toml` sizes the whole `ota` cell by the gm/ID method and writes `build/sizing/stage1.json`, with the sizes, the mirror ratios, the node voltages and the predicted figures at every corner. `gomsa netlist ota` renders the subcircuit from that record. A copy of the record is committed as `designs/stage1/sizes.json`, and signoff's `rebuilt` check holds it to the one that `make` builds. `specs/stage2.toml` sizes stage 2 in the same way into `build/sizing/stage2.json`, committed as `designs/stage2/sizes.json`. The figures below come from `make` at commit 43f1c40, unless a paragraph names another run.
 
 ## Circuit
 
@@ -49,39 +49,40 @@ The search starts from a design that `gomsa/sizing/start.py` builds from the spe
 | pair | the least gm/ID that gives `gm1` on half the tail, and the shortest length that holds 60 % of the offset variance; `Cp` is iterated with its gate |
 | branches | half the tail, so that the sources carry the whole tail |
 | cascode and booster lengths | the shortest length whose boosted cascodes reach the gain row plus 20 dB |
-| sources and sinks | the lowest gm/ID whose vdsat is 50 mV inside the room that the φ1 excursion (1.3 times the swing), the headroom and the cascode leave, and the shortest length that holds 20 % (sources) or 15 % (sinks) of the offset variance |
+| sources and sinks | the lowest gm/ID of the search box whose vdsat is 50 mV inside the room that the φ1 excursion (1.3 times the swing), the headroom and the cascode leave, and the shortest length that holds 20 % (sources) or 15 % (sinks) of the offset variance |
 | NMOS mirrors | the lowest gm/ID whose vdsat is at most 0.2 V, the room of the booster CMFB tails |
 | boosters | the least tail whose input pairs at gm/ID 10 put both boosters 1.4 times above the faster loop crossing, with 1.3 times the cascode gate as their load; each branch a quarter of the tail |
 | switches | unity-gain and bottom-plate switches 20 % of τ1 each, the feedback switch 25 % of τ2 |
 
-For stage 1 this gives τ1 = 3.48 ns, τ2 = 5.28 ns, `gm1` = 1.69 mS (φ1 binds), a 280 µA tail with the pair at gm/ID 14.5 and 0.8 µm, branches of 140 µA, 0.5 µm cascodes and boosters, sources and sinks at gm/ID 4 and 2 µm, booster tails of 60 µA and switches of 38, 60 and 23 µm. These are the `start.construction` figures of the record. Evaluated once outside CI at commit 55d1a78 (`search.Evaluation.run` on the record's start design), this start misses only the common-mode margin of booster BN (52° against the 63° that the search keeps) and the bias headroom at ss_3v0, where one bias device sits 3 mV short of its saturation voltage. It draws 0.97 mA to 0.99 mA over the corners.
+For stage 1 this gives τ1 = 3.48 ns, τ2 = 5.28 ns, `gm1` = 1.69 mS (φ1 binds), a 280 µA tail with the pair at gm/ID 14.5 and 0.8 µm, branches of 140 µA, 0.5 µm cascodes and boosters, sources at gm/ID 3.5 and sinks at 3.0, both 2 µm long, booster tails of 60 µA and switches of 38, 60 and 23 µm. These are the `start.construction` figures of the record. The sources and sinks take the least gm/ID of the search box whose vdsat fits their room. Evaluated once outside CI at commit 936f5d0 (`search.Evaluation.run` on the record's start design), this start misses the sources' headroom at ss_3v0 (0.105 V against 0.15 V), the output headroom at ss_3v6 (−7 mV), the loop damping at ff_3v6 (0.47) and the common-mode margin of booster BN at ss_3v6 (51°), and a bias device at tt_3v0 sits inside its search margin. It draws 1.004 mA to 1.019 mA over the corners.
 
-### The search
+### The search box
 
-A seeded local search (seed and run count from the specification, 600 runs, one process) moves the lengths, inversion levels, currents, extra headroom and switch widths from the start. Each variable takes the values of its own grid: the table lengths, gm/ID in steps of 0.5 S/A, whole units of IBIAS and 1 µm of switch width. Every variable moves first by two steps and then by one, in an order drawn from the seed. When no single step helps, pairs of variables move one step each, each pair once, until one helps.
+Each variable takes the values of its own grid, and both ends of every grid follow from the specification, the plan and the tables (`gomsa/sizing/space.py`). The record keeps the box under `box`, and `edges` names each end that the kept design touches.
 
-A design that meets every row with its margin at every corner ranks by its supply current. Otherwise it ranks by its row violations summed over all corners, and a design that cannot be sized ranks below both. A move is kept only when it ranks above the incumbent over every corner. To save time a run is dropped at the first corner after which it can no longer rank above the incumbent, because its summed violation and its greatest current can only grow with more corners. The corners that dropped most runs go first. The decision is therefore the one that a run of every corner would give, and the worst corner steers the search.
+| variables | step | low end | high end |
+|---|---|---|---|
+| lengths | the table grid | 0.5 µm, the kit's shortest thick-oxide length | 4 µm, the longest of the grid |
+| gm/ID of each device group | 0.5 S/A | the least gm/ID whose vdsat stays below the group's nominal VDS at every grid length and process | the greatest gm/ID that the tables reach at every grid length and process, above their 0.1 nA/µm floor |
+| tail, branch, booster tail and booster branch | one IBIAS (two for the tails) | one unit a device, and two for a booster branch, so that its fixed and controlled sinks both exist | the supply row, shared by as many copies as carry the current |
+| extra headroom of sources and sinks | 10 mV | the specification's headroom | the lowest supply less the output range and the headroom |
+| switch widths | 1 µm | the 5 µm finger | the width whose own capacitance at `VCM` equals `Cs + Cf` |
 
-Every point of the space can be sized:
+For stage 1 this gives tails up to 250 units, booster branches up to 62, extra headroom up to 0.85 V and switches up to 956 µm. The gm/ID ends at ss and 85 °C bind the high side: the input pair reaches 16 S/A there against 19 S/A at tt. Every end is physical, so a kept design may sit on any of them. The committed stage-1 design sits on three: the sinks at the longest length, the booster branches at two units and no extra headroom.
 
-- A one-unit mirror narrower than a 5 µm finger takes the shortest longer grid length at which it is a finger wide, and at 4 µm it is widened to a finger. The unit sets every mirror of its kind, so the ratios hold.
-- The CMFB reference diode is a replica of the sinks on as many units of IBIAS as keep it a finger wide, with its leg on as many.
-- Any other device narrower than a finger is widened to one, and its inversion level follows.
-- Each booster branch carries at least two units, so that its fixed and controlled sinks both exist.
+The box before commit 96440e8 had fixed ends: tails of 4 to 80 units, switches of 5 µm to 100 µm, extra headroom up to 0.15 V and gm/ID ranges of 4 to 18 S/A. A new user's 11-bit and 12-bit designs sat on the 80-unit tail and the 100 µm switch, and at 20 MS/s only 2 of 600 runs met every row with the bottom-plate switch on its ceiling (issue report at commit b7bb951).
 
-A design that still fails (a bias chain with no solution, a point off the tables) ranks below every sized design, with the reason in the record.
+### The study
 
-We ran the stage-1 search with seeds 1, 2 and 3 at commit 0a8e76e, each 600 runs on one core in about 2.5 to 3.5 minutes of wall clock with other runs on the machine. Commit 1a296e4 changes only how the record writes finger counts, and its seed-1 design is the same.
+`gomsa size` runs an Optuna study with one trial a design. The constructed start is enqueued as the first trial. The sampler is a seeded local search (`LocalSearchSampler`, seed and trial count from the specification, 600 trials, one process). It moves one variable at a time by whole steps of its grid, in an order drawn from the seed. A variable's step starts at two, doubles after a move that improves and halves after a sweep in which neither direction improved. When no single step helps, pairs of variables move one step each, each pair once, until one helps.
 
-| seed | sized | met every row | kept | dropped at (runs) | supply current |
-|---|---|---|---|---|---|
-| 1 | 600 | 38 | 41 | ss_3v6 521, ss_3v0 31, ff_3v6 4, ff_3v0 2, tt_3v6 1 | 0.804 mA |
-| 2 | 600 | 47 | 55 | ss_3v6 487, ss_3v0 36, ff_3v0 11, ff_3v6 9, tt_3v0 1, tt_3v6 1 | 0.824 mA |
-| 3 | 600 | 36 | 43 | ss_3v6 534, ff_3v6 12, ff_3v0 4, tt_3v0 4, tt_3v6 2, ss_3v0 1 | 0.824 mA |
+A design that meets every row with its margin at every corner ranks by its supply current. Otherwise it ranks by its row violations summed over all corners, and a design that cannot be sized ranks below both. The objective is the greatest supply current over the corners and the summed violation is the study's constraint (`trial.set_constraint`), so Optuna's `study.best_trial` is the design of the record, and `gomsa size` checks that it is. A move is kept only when it ranks above the incumbent over every corner.
 
-Every run could be sized. Once a design meets every row, most runs are dropped at ss_3v6, the corner of the greatest current. The three seeds end within 2.5 % of each other, and seed 1 is the committed design. Seed 1 reached 0.824 mA after about 200 runs and 0.804 mA after about 400, seed 2 its 0.824 mA after about 450, and seed 3 was still improving at its last runs, so more runs could still lower the current somewhat. Stage 2 (`specs/stage2.toml`, its own rows for a 9-bit back end) sizes the same way, with 600 runs sized, 48 that met every row and 0.418 mA.
+After each corner the trial reports its greatest current so far (`trial.report`) and its summed violation so far. The pruner (`IncumbentPruner`) drops the trial at the first corner after which it can no longer rank above the incumbent, because both figures can only grow with more corners. The corners that dropped most trials go first. The decision is therefore the one that a run of every corner would give, and the worst corner steers the search. With the pruner every complete trial is an improvement.
 
-The sizer replaced Optuna's TPE sampler, which started from a design stored in the code. In 600 trials TPE found no feasible design besides that start, because most of its points could not be sized and nearly every trial stopped at ss_3v0, so it never saw the corners where the rows failed.
+The study is stored in `build/sizing/stage1.db` through Optuna's RDB storage with SQLite. The sampler replays the study's trials to find its next move, so `gomsa size --resume` continues a stopped study to the same record as an uninterrupted one with the same seed and count. A trial interrupted inside its objective stays in the file without a verdict, and the resumed study runs its move again. `--resume` refuses a study whose specification, limits, plan, search box, seed or sampler differ from the run's, and a file that is not a study. SQLite is set to write without waiting for the disk, because the study is a build product and each trial writes its parameters and every corner.
+
+The rows and the bounds that the search keeps:
 
 | row | figure | bound kept by the search |
 |---|---|---|
@@ -101,37 +102,86 @@ The sizer replaced Optuna's TPE sampler, which started from a design stored in t
 
 When no design meets every row, `gomsa size` still writes the record of the best sized one, marked `"feasible": false`, names every row that it misses with its figure, corner and limit, and exits 1. When no design can be sized at all, the record holds the start and the reason, and the exit status is 1 too.
 
+The rules below let every device of a point of the box be drawn:
+
+- A one-unit mirror narrower than a 5 µm finger takes the shortest longer grid length at which it is a finger wide, and at 4 µm it is widened to a finger. The unit sets every mirror of its kind, so the ratios hold.
+- The CMFB reference diode is a replica of the sinks on as many units of IBIAS as keep it a finger wide, with its leg on as many.
+- Any other device narrower than a finger is widened to one, and its inversion level follows.
+- Each booster branch carries at least two units, so that its fixed and controlled sinks both exist.
+- Where the output runs into a cascode at an end of the swing or of the φ1 excursion, that cascode is read at the tables' least VDS, 50 mV. The design keeps its figures and misses the output-headroom row by as much as it is short.
+
+A design that still fails ranks below every sized design, with the reason in the record. Far from the constructed start this happens: a bias chain with no solution, a node off the tables, or a large extra headroom on sources of low gm/ID, whose replica chain leaves the tables. The local-search studies below sized every trial, while Optuna's own samplers could not evaluate 92 to 207 of their 600 trials at ss_3v0 (two of them failed in the replica chain itself).
+
+### Samplers
+
+`make sampler-study` (`studies/samplers/run.py`, outside CI) runs stage 1 at seeds 1, 2 and 3 and stage 2 at seed 1 with each of three samplers, 600 trials each, on one core each. Every study has the constructed start enqueued, the same pruner and the same constraint. TPE is Optuna's multivariate `TPESampler`, which takes the constraint. CMA-ES is Optuna's `CmaEsSampler` from the start (`x0`), with a step of 0.1 of each range and margins for the integer grids. It leaves the lengths, which are categorical, to a TPE sampler, and it does not take the constraint. Optuna's GP sampler needs PyTorch, which the project does not install, so it was not run. The table is the run at commit 936f5d0. The least violation is the summed row violation of the best complete trial, zero where a trial met every row.
+
+| stage | seed | sampler | first feasible trial | trials that met every row | could not be evaluated | least violation | supply current (mA) |
+|---|---|---|---|---|---|---|---|
+| 1 | 1 | local search | 35 | 29 | 0 | 0 | 0.793 |
+| 1 | 1 | TPE | none | 0 | 95 | 3.277 | none feasible |
+| 1 | 1 | CMA-ES | none | 0 | 207 | 12.391 | none feasible |
+| 1 | 2 | local search | 32 | 27 | 0 | 0 | 0.862 |
+| 1 | 2 | TPE | none | 0 | 92 | 11.818 | none feasible |
+| 1 | 2 | CMA-ES | none | 0 | 201 | 14.451 | none feasible |
+| 1 | 3 | local search | 29 | 31 | 0 | 0 | 0.831 |
+| 1 | 3 | TPE | none | 0 | 123 | 1.276 | none feasible |
+| 1 | 3 | CMA-ES | none | 0 | 134 | 10.677 | none feasible |
+| 2 | 1 | local search | 32 | 37 | 0 | 0 | 0.446 |
+| 2 | 1 | TPE | none | 0 | 94 | 1.711 | none feasible |
+| 2 | 1 | CMA-ES | none | 0 | 143 | 1.711 | none feasible |
+
+The constructed start misses a few rows, and the local search meets every row within 29 to 35 trials at every seed. Neither of Optuna's samplers met every row in 600 trials. TPE draws from the whole box: at stage 1 and seed 1, 496 of its trials were dropped after a corner, 95 could not be evaluated, and only 9 ranked above the incumbent. CMA-ES moves every variable at once from the start and ranks trials by their current alone, since it does not take the constraint. At the same seed only 2 of its trials ranked above the incumbent. The local search is therefore the default (`--sampler local`), and `--sampler tpe` and `--sampler cmaes` stay for comparison. The three local-search seeds of stage 1 end within 8.7 % of each other, and seed 1 is the committed design.
+
+The step doubling came in with the study. Without it (commit 6f89189), the local search reached 0.805 mA for stage 1 at seed 1 and 0.466 mA for stage 2, and in the 20 MS/s case below no trial met every row at seed 1 (2 at seed 2). With it the same studies reach 0.793 mA, 0.446 mA, and 4 and 16 such trials at 20 MS/s. These runs were made outside CI at commits 6f89189 and 936f5d0, the 20 MS/s seed-2 run on a copy of 6f89189 with the step doubling added.
+
+`make` draws the optimization history of the stage-1 study into `doc/sizing_history.png` (`gomsa size --chart`). Grey points are complete trials that miss a row, and pruned trials are not drawn.
+
+![optimization history of the stage-1 study](sizing_history.png)
+
+### Other specifications
+
+We sized three specifications of `tests/cases/sizing/` once outside CI at commit 936f5d0, each with its own plan, seed 1 and 600 trials on one core.
+
+| case | trials that met every row | first | supply current | tail | bottom-plate switch | edges touched |
+|---|---|---|---|---|---|---|
+| 11 bits at 10 MS/s (`eleven_bit.toml`) | 15 | 562 | 2.056 mA | 70 units | 216 µm | PMOS cascode length 0.5 µm, booster branch 2 units, extra headroom 0 |
+| 12 bits at 5 MS/s (`twelve_bit.toml`) | 10 | 176 | 2.242 mA | 94 units | 325 µm | PMOS cascode length 0.5 µm, NMOS cascode gm/ID 16 S/A, booster branch 2 units, extra headroom 0 |
+| 10 bits at 20 MS/s (`twenty_msps.toml`) | 4 | 247 | 1.941 mA | 42 units | 362 µm | PMOS cascode length 0.5 µm, NMOS cascode gm/ID 16 S/A, extra headroom 0 |
+
+Every edge that these designs touch is physical: the table grid, the tables' weak-inversion reach, the two sinks of a booster branch and the specification's headroom. The 12-bit tail and every bottom-plate switch lie beyond the old fixed ceilings. The 12-bit start asks for a tail of 122 units, whose outputs run into the cascodes at ss_3v6, and it is sized because the cascodes are read at the tables' least VDS there. `tests/test_search.py` runs the 20 MS/s case in CI and requires more than the 2 of 600 of the fixed box.
+
 ## Predicted figures
 
 This table and the device table below are printed by `scripts/sizing_tables.py` from the sizing record.
 
 | figure | tt_3v0 | tt_3v6 | ss_3v0 | ss_3v6 | ff_3v0 | ff_3v6 | limit | worst margin |
 |---|---|---|---|---|---|---|---|---|
-| DC gain, least over ±1 V (dB) | 125.5 | 127.8 | 124.0 | 126.4 | 128.3 | 130.8 | ≥ 72.25 | 51.8 at ss_3v0 |
-| phase margin, lesser loop (deg) | 86.0 | 84.8 | 86.1 | 85.2 | 85.8 | 84.3 | ≥ 60 | 24.3 at ff_3v6 |
-| φ1 loop crossing (MHz) | 64.6 | 63.8 | 54.9 | 54.3 | 81.2 | 80.2 |  |  |
-| φ2 loop crossing (MHz) | 42.9 | 43.3 | 36.4 | 36.7 | 54.1 | 54.6 |  |  |
-| residue error, sum of shares (LSB) | 0.0127 | 0.0060 | 0.0556 | 0.0304 | 0.0013 | 0.0005 | ≤ 0.5 | 0.4444 at ss_3v0 |
-| φ1 sample after a sign change (LSB) | 0.0104 | 0.0042 | 0.0445 | 0.0213 | 0.0009 | 0.0003 | ≤ 0.05 | 0.0055 at ss_3v0 |
-| φ1 output excursion (V) | 0.580 | 0.621 | 0.565 | 0.611 | 0.595 | 0.630 |  |  |
-| φ2 static error (LSB) | 3.34e-04 | 2.64e-04 | 3.90e-04 | 3.06e-04 | 2.49e-04 | 1.90e-04 | ≤ 0.15 | 1.50e-01 at ss_3v0 |
-| φ2 settling error (LSB) | 0.0019 | 0.0015 | 0.0107 | 0.0089 | 0.0001 | 0.0001 | ≤ 0.3 | 0.2893 at ss_3v0 |
-| input noise (µV) | 142.4 | 142.6 | 157.1 | 157.3 | 123.8 | 124.0 | ≤ 200 | 42.7 at ss_3v6 |
-|   switches | 72.0 | 72.0 | 78.6 | 78.5 | 63.6 | 63.5 |  |  |
-|   OTA, φ1 sample | 94.9 | 95.0 | 105.3 | 105.3 | 82.0 | 82.0 |  |  |
-|   OTA, φ2 hold | 78.0 | 78.3 | 86.2 | 86.6 | 67.6 | 67.9 |  |  |
-| offset σ (mV) | 1.266 | 1.268 | 1.320 | 1.322 | 1.202 | 1.204 | ≤ 1.5 | 0.178 at ss_3v6 |
-| supply current (mA) | 0.791 | 0.800 | 0.796 | 0.804 | 0.782 | 0.792 | ≤ 2.5 | 1.696 at ss_3v6 |
-| sources and sinks above vdsat (V) | 0.152 | 0.158 | 0.158 | 0.164 | 0.143 | 0.148 | ≥ 0.15 | 0.008 at ss_3v0 |
-| output devices above vdsat at the swing ends (V) | 0.372 | 0.319 | 0.318 | 0.258 | 0.441 | 0.397 | ≥ 0 | 0.258 at ss_3v6 |
-| GBW into Ceff (MHz) | 115.7 | 116.7 | 97.8 | 98.7 | 146.3 | 147.8 |  |  |
-| folding-node pole (MHz) | 480 | 488 | 416 | 424 | 575 | 590 |  |  |
-| booster BP unity gain (MHz) | 79 | 81 | 67 | 69 | 99 | 102 |  |  |
-| booster BN unity gain (MHz) | 114 | 116 | 103 | 104 | 133 | 136 |  |  |
-| Cp, summing node (pF) | 0.746 | 0.741 | 0.738 | 0.734 | 0.754 | 0.748 |  |  |
-| DC gain with both booster tails halved (dB) | 66.5 | 68.7 | 66.0 | 68.3 | 68.4 | 70.4 | | |
+| DC gain, least over ±1 V (dB) | 131.5 | 134.4 | 128.8 | 132.4 | 133.7 | 136.9 | ≥ 72.25 | 56.6 at ss_3v0 |
+| phase margin, lesser loop (deg) | 87.2 | 85.9 | 87.3 | 86.1 | 86.9 | 85.5 | ≥ 60 | 25.5 at ff_3v6 |
+| φ1 loop crossing (MHz) | 75.8 | 74.3 | 64.0 | 62.8 | 96.0 | 94.0 |  |  |
+| φ2 loop crossing (MHz) | 52.6 | 52.9 | 44.3 | 44.5 | 66.8 | 67.2 |  |  |
+| residue error, sum of shares (LSB) | 0.0037 | 0.0012 | 0.0195 | 0.0076 | 0.0003 | 0.0001 | ≤ 0.5 | 0.4805 at ss_3v0 |
+| φ1 sample after a sign change (LSB) | 0.0033 | 0.0009 | 0.0175 | 0.0062 | 0.0002 | 0.0000 | ≤ 0.05 | 0.0325 at ss_3v0 |
+| φ1 output excursion (V) | 0.656 | 0.698 | 0.639 | 0.687 | 0.673 | 0.710 |  |  |
+| φ2 static error (LSB) | 1.47e-04 | 1.08e-04 | 1.96e-04 | 1.36e-04 | 1.17e-04 | 8.22e-05 | ≤ 0.15 | 1.50e-01 at ss_3v0 |
+| φ2 settling error (LSB) | 0.0002 | 0.0001 | 0.0018 | 0.0013 | 0.0000 | 0.0000 | ≤ 0.3 | 0.2982 at ss_3v0 |
+| input noise (µV) | 126.4 | 126.5 | 139.3 | 139.4 | 110.2 | 110.3 | ≤ 200 | 60.6 at ss_3v6 |
+|   switches | 67.7 | 67.6 | 73.9 | 73.8 | 59.7 | 59.6 |  |  |
+|   OTA, φ1 sample | 81.8 | 81.8 | 90.6 | 90.7 | 70.9 | 70.9 |  |  |
+|   OTA, φ2 hold | 68.5 | 68.8 | 75.7 | 76.0 | 59.6 | 59.9 |  |  |
+| offset σ (mV) | 1.340 | 1.341 | 1.365 | 1.366 | 1.312 | 1.313 | ≤ 1.5 | 0.134 at ss_3v6 |
+| supply current (mA) | 0.781 | 0.790 | 0.783 | 0.793 | 0.775 | 0.785 | ≤ 2.5 | 1.707 at ss_3v6 |
+| sources and sinks above vdsat (V) | 0.151 | 0.157 | 0.151 | 0.152 | 0.141 | 0.146 | ≥ 0.15 | 0.001 at ss_3v0 |
+| output devices above vdsat at the swing ends (V) | 0.282 | 0.241 | 0.231 | 0.173 | 0.343 | 0.322 | ≥ 0 | 0.173 at ss_3v6 |
+| GBW into Ceff (MHz) | 124.6 | 125.8 | 104.9 | 105.8 | 158.5 | 160.1 |  |  |
+| folding-node pole (MHz) | 591 | 606 | 514 | 526 | 708 | 729 |  |  |
+| booster BP unity gain (MHz) | 102 | 105 | 86 | 89 | 128 | 132 |  |  |
+| booster BN unity gain (MHz) | 99 | 102 | 90 | 91 | 117 | 119 |  |  |
+| Cp, summing node (pF) | 0.406 | 0.401 | 0.403 | 0.399 | 0.408 | 0.402 |  |  |
+| DC gain with both booster tails halved (dB) | 69.4 | 71.6 | 67.7 | 70.1 | 69.9 | 72.3 | | |
 
-With both booster tails halved, each booster's fixed sinks take more than its branches carry and its CMFB loses control, so the predicted gain falls to 66.0 dB to 70.4 dB, below the 72.25 dB row at every corner. The `dc_gain` row may therefore catch the `booster_tail_halved` fault once the `ota_dc` bench exists. The design was not changed to bring this about.
+With both booster tails halved, each booster's fixed sinks take more than its branches carry and its CMFB loses control, so the predicted gain falls to 67.7 dB to 72.3 dB. That is below the 72.25 dB row at five of the six corners, and only just above it at ff_3v6. The row holds the least gain over the corners, so the `dc_gain` row may still catch the `booster_tail_halved` fault once the `ota_dc` bench exists. The design was not changed to bring this about.
 
 ## Devices
 
@@ -139,47 +189,47 @@ The operating point is at ss_3v0, the corner of the headroom rule. W is the whol
 
 | device | kind | count | W (µm) | L (µm) | fingers | ID (µA) | gm/ID (S/A) | VDS (V) | VDS − VDSAT (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| in | nfet | 2 | 169.66 | 1.5 | 17 | 98.1 | 11.6 | 2.099 | 1.963 |
-| tail | nfet | 1 | 115.80 | 2 | 20 | 196.1 | 6.0 | 0.461 | 0.225 |
-| src | pfet | 2 | 288.96 | 1.5 | 42 | 199.9 | 7.3 | 0.441 | 0.204 |
-| pcas | pfet | 2 | 245.75 | 0.6 | 25 | 101.9 | 13.4 | 1.059 | 0.940 |
-| ncas | nfet | 2 | 107.91 | 0.6 | 11 | 101.9 | 13.8 | 0.991 | 0.892 |
-| sink | nfet | 2 | 63.07 | 4 | 7 | 101.9 | 4.4 | 0.509 | 0.166 |
-| bp_in | nfet | 2 | 10.94 | 2 | 2 | 30.0 | 5.1 | 1.509 | 1.191 |
-| bp_tail | nfet | 1 | 34.74 | 2 | 6 | 60.0 | 6.1 | 1.091 | 0.855 |
-| bp_src | pfet | 2 | 68.80 | 1.5 | 10 | 47.3 | 7.3 | 0.400 | 0.163 |
-| bp_pcas | pfet | 2 | 44.65 | 0.6 | 5 | 17.3 | 13.5 | 1.136 | 1.021 |
-| bp_ncas | nfet | 2 | 19.62 | 0.6 | 2 | 17.3 | 14.0 | 0.946 | 0.848 |
-| bn_in | pfet | 2 | 32.88 | 2 | 4 | 29.8 | 5.5 | 1.546 | 1.223 |
-| bn_tail | pfet | 1 | 82.56 | 1.5 | 12 | 59.6 | 7.4 | 0.940 | 0.704 |
-| bn_ncas | nfet | 2 | 19.62 | 0.6 | 2 | 18.9 | 13.7 | 0.980 | 0.879 |
-| bn_pcas | pfet | 2 | 44.65 | 0.6 | 5 | 18.9 | 13.3 | 1.113 | 0.994 |
-| bn_src | pfet | 2 | 27.52 | 1.5 | 4 | 18.9 | 7.3 | 0.394 | 0.158 |
-| bp_sink | nfet | 2 | 5.79 | 2 | 1 | 9.9 | 6.0 | 0.519 | 0.282 |
-| bp_sinkc | nfet | 2 | 5.25 | 1 | 1 | 7.5 | 9.7 | 0.519 | 0.360 |
-| bp_cm_pair | nfet | 4 | 10.80 | 2 | 2 | 7.3 | 9.5 | 1.459 | 1.296 |
-| bp_cm_tail | nfet | 2 | 11.58 | 2 | 2 | 19.4 | 5.9 | 0.377 | 0.141 |
-| bp_cm_diode | pfet | 1 | 14.70 | 1 | 2 | 14.6 | 8.4 | 1.164 | 0.944 |
-| bp_cm_load | pfet | 1 | 14.70 | 1 | 2 | 24.2 | 6.5 | 1.164 | 0.889 |
-| bp_cm_mirror | pfet | 1 | 14.70 | 1 | 2 | 15.4 | 8.4 | 2.074 | 1.854 |
-| bp_cm_ndiode | nfet | 1 | 10.50 | 1 | 2 | 15.4 | 9.7 | 0.926 | 0.767 |
-| bn_sink | nfet | 2 | 17.37 | 2 | 3 | 29.6 | 6.0 | 0.514 | 0.278 |
-| bn_sinkc | nfet | 2 | 10.50 | 1 | 2 | 19.1 | 8.7 | 0.514 | 0.339 |
-| bn_cm_pair | nfet | 4 | 10.80 | 2 | 2 | 9.4 | 8.6 | 1.407 | 1.225 |
-| bn_cm_tail | nfet | 2 | 11.58 | 2 | 2 | 19.5 | 6.0 | 0.398 | 0.162 |
-| bn_cm_diode | pfet | 1 | 14.70 | 1 | 2 | 18.8 | 7.4 | 1.195 | 0.950 |
-| bn_cm_load | pfet | 1 | 14.70 | 1 | 2 | 20.2 | 7.2 | 1.195 | 0.942 |
-| bn_cm_mirror | pfet | 1 | 29.40 | 1 | 4 | 39.5 | 7.4 | 2.048 | 1.803 |
-| bn_cm_ndiode | nfet | 1 | 21.00 | 1 | 4 | 39.5 | 8.7 | 0.952 | 0.777 |
-| b_ref | nfet | 1 | 5.79 | 2 | 1 | 10.0 | 6.1 | 1.043 | 0.807 |
-| b_pleg | nfet | 1 | 5.79 | 2 | 1 | 10.1 | 6.1 | 1.805 | 1.568 |
-| b_pdiode | pfet | 1 | 13.76 | 1.5 | 2 | 10.1 | 7.4 | 1.195 | 0.959 |
-| b_cmleg | pfet | 1 | 13.76 | 1.5 | 2 | 10.4 | 7.3 | 1.826 | 1.590 |
-| b_cmref | nfet | 1 | 5.74 | 4 | 1 | 10.4 | 4.3 | 1.174 | 0.816 |
-| b_gnref | nfet | 1 | 5.87 | 4 | 1 | 30.6 | 2.5 | 1.502 | 0.908 |
-| b_gpref | pfet | 1 | 10.28 | 4 | 2 | 10.0 | 3.6 | 1.477 | 1.020 |
-| b_gnleg | pfet | 1 | 41.28 | 1.5 | 6 | 30.6 | 7.3 | 1.498 | 1.262 |
-| b_gpleg | nfet | 1 | 5.79 | 2 | 1 | 10.0 | 6.1 | 1.523 | 1.287 |
+| in | nfet | 2 | 108.35 | 1 | 11 | 97.2 | 12.0 | 2.055 | 1.922 |
+| tail | nfet | 1 | 104.80 | 3 | 20 | 194.3 | 4.7 | 0.464 | 0.151 |
+| src | pfet | 2 | 219.20 | 2 | 40 | 192.6 | 5.5 | 0.481 | 0.181 |
+| pcas | pfet | 2 | 195.80 | 0.6 | 20 | 95.4 | 12.9 | 1.019 | 0.890 |
+| ncas | nfet | 2 | 117.48 | 0.8 | 12 | 95.4 | 13.3 | 0.990 | 0.877 |
+| sink | nfet | 2 | 57.36 | 4 | 6 | 95.4 | 4.4 | 0.510 | 0.163 |
+| bp_in | nfet | 2 | 5.60 | 1 | 1 | 30.0 | 5.5 | 1.446 | 1.152 |
+| bp_tail | nfet | 1 | 31.44 | 3 | 6 | 60.0 | 4.8 | 1.090 | 0.778 |
+| bp_src | pfet | 2 | 54.80 | 2 | 10 | 48.0 | 5.5 | 0.463 | 0.163 |
+| bp_pcas | pfet | 2 | 39.16 | 0.6 | 4 | 18.1 | 13.1 | 1.136 | 1.013 |
+| bp_ncas | nfet | 2 | 23.49 | 0.8 | 3 | 18.1 | 13.5 | 0.887 | 0.777 |
+| bn_in | pfet | 2 | 15.76 | 1 | 2 | 29.8 | 6.0 | 1.513 | 1.193 |
+| bn_tail | pfet | 1 | 65.76 | 2 | 12 | 59.6 | 5.5 | 0.976 | 0.676 |
+| bn_ncas | nfet | 2 | 23.49 | 0.8 | 3 | 19.2 | 13.3 | 1.022 | 0.909 |
+| bn_pcas | pfet | 2 | 39.16 | 0.6 | 4 | 19.2 | 12.9 | 1.010 | 0.882 |
+| bn_src | pfet | 2 | 21.92 | 2 | 4 | 19.2 | 5.5 | 0.457 | 0.157 |
+| bp_sink | nfet | 2 | 5.24 | 3 | 1 | 9.8 | 4.7 | 0.513 | 0.201 |
+| bp_sinkc | nfet | 2 | 5.25 | 1 | 1 | 8.3 | 9.3 | 0.513 | 0.348 |
+| bp_cm_pair | nfet | 4 | 10.80 | 2 | 2 | 8.1 | 9.1 | 1.491 | 1.321 |
+| bp_cm_tail | nfet | 2 | 10.48 | 3 | 2 | 18.5 | 4.4 | 0.333 | 0.020 |
+| bp_cm_diode | pfet | 1 | 14.70 | 1 | 2 | 16.2 | 8.0 | 1.177 | 0.947 |
+| bp_cm_load | pfet | 1 | 14.70 | 1 | 2 | 20.9 | 7.0 | 1.177 | 0.920 |
+| bp_cm_mirror | pfet | 1 | 14.70 | 1 | 2 | 17.1 | 8.0 | 2.064 | 1.833 |
+| bp_cm_ndiode | nfet | 1 | 10.50 | 1 | 2 | 17.1 | 9.3 | 0.936 | 0.771 |
+| bn_sink | nfet | 2 | 15.72 | 3 | 3 | 29.4 | 4.7 | 0.510 | 0.198 |
+| bn_sinkc | nfet | 2 | 10.50 | 1 | 2 | 19.6 | 8.6 | 0.510 | 0.334 |
+| bn_cm_pair | nfet | 4 | 10.80 | 2 | 2 | 9.6 | 8.5 | 1.374 | 1.189 |
+| bn_cm_tail | nfet | 2 | 10.48 | 3 | 2 | 19.3 | 4.7 | 0.428 | 0.115 |
+| bn_cm_diode | pfet | 1 | 14.70 | 1 | 2 | 19.3 | 7.3 | 1.199 | 0.951 |
+| bn_cm_load | pfet | 1 | 14.70 | 1 | 2 | 19.3 | 7.3 | 1.199 | 0.951 |
+| bn_cm_mirror | pfet | 1 | 29.40 | 1 | 4 | 40.6 | 7.3 | 2.045 | 1.797 |
+| bn_cm_ndiode | nfet | 1 | 21.00 | 1 | 4 | 40.6 | 8.7 | 0.955 | 0.778 |
+| b_ref | nfet | 1 | 5.24 | 3 | 1 | 10.0 | 4.8 | 1.128 | 0.816 |
+| b_pleg | nfet | 1 | 5.24 | 3 | 1 | 10.1 | 4.8 | 1.710 | 1.398 |
+| b_pdiode | pfet | 1 | 10.96 | 2 | 2 | 10.1 | 5.5 | 1.290 | 0.989 |
+| b_cmleg | pfet | 1 | 10.96 | 2 | 2 | 10.2 | 5.5 | 1.829 | 1.528 |
+| b_cmref | nfet | 1 | 5.74 | 4 | 1 | 10.2 | 4.3 | 1.171 | 0.815 |
+| b_gnref | nfet | 1 | 5.40 | 4 | 1 | 30.4 | 2.4 | 1.533 | 0.916 |
+| b_gpref | pfet | 1 | 7.57 | 4 | 1 | 10.0 | 3.0 | 1.570 | 1.039 |
+| b_gnleg | pfet | 1 | 32.88 | 2 | 6 | 30.4 | 5.5 | 1.467 | 1.167 |
+| b_gpleg | nfet | 1 | 5.24 | 3 | 1 | 10.0 | 4.8 | 1.430 | 1.118 |
 
 ## Checks against ngspice
 
@@ -197,17 +247,17 @@ Earlier sizings failed these runs, and each failure changed the circuit or the s
 
 The half circuit of the damping rule also counted the output devices' and the input device's own capacitances twice, once as stamped devices and once in the lumped node capacitances. That was mended with S4.
 
-The sized design at commit 1a296e4 agrees with ngspice in these runs:
+The sized design of commit 43f1c40 agrees with ngspice in these runs (the test functions run once outside CI on its build):
 
 | check | predicted | ngspice | tolerance |
 |---|---|---|---|
-| φ1 sample after the sign change, ss_3v0 | 0.0445 LSB | 0.0292 LSB | factor 1.5, missed (listed in `tests/misses.toml`) |
-| booster BP offset to the input, ss_3v0 | 0.0242 | 0.0229 | factor 1.5 |
-| booster BN offset to the input, ss_3v0 | 0.0115 | 0.0105 | factor 1.5 |
-| supply current, six corners | 0.782 mA to 0.804 mA | within 0.25 % | 5 % |
-| F, S, tail, VGP, VGN, CMC, six corners | | within 6.3 mV | 40 mV |
+| φ1 sample after the sign change, ss_3v0 | 0.0175 LSB | 0.0297 LSB | factor 1.5, missed (listed in `tests/misses.toml`) |
+| booster BP offset to the input, ss_3v0 | 0.0198 | 0.0175 | factor 1.5 |
+| booster BN offset to the input, ss_3v0 | 0.0108 | 0.0097 | factor 1.5 |
+| supply current, six corners | 0.775 mA to 0.793 mA | within 0.38 % | 5 % |
+| F, S, tail, VGP, VGN, CMC, six corners | | within 18.6 mV | 40 mV |
 
-The φ1 sample misses its check on the safe side: ngspice samples 1.52 times better than the model, where the earlier stored design sampled 1.50 times worse. The sample model leaves out the booster dynamics during the kick, and its error moves with the design. With every mirror copy on its unit's fingers (S5), the nodes that sat up to 38 mV off at cbc2035 now agree within 6.3 mV.
+The φ1 sample now misses its check on the unsafe side: ngspice samples 1.70 times worse than the model, where the design of commit 1a296e4 sampled 1.52 times better and the earlier stored design 1.50 times worse. The sample model leaves out the booster dynamics during the kick, and its error moves with the design. The 0.0297 LSB of ngspice is still inside the 0.05 LSB share.
 
 ## Prediction check
 
@@ -215,22 +265,22 @@ The φ1 sample misses its check on the safe side: ngspice samples 1.52 times bet
 
 It compares the gm of every transistor of the OTA but the CMFB switches (±20 %), the gain at 10 Hz (±3 dB) and the GBW (±20 %), taken as the gain times the frequency at 1 MHz, on the single-pole slope below the zero that `Cf` feeds forward. The prediction of gain and GBW solves the same network in the half circuit. Every figure is written to `build/runs/predict/figures.txt`, and `gomsa predict` exits 1 naming each figure outside its tolerance.
 
-At commit 1a296e4 every figure is inside its tolerance at every corner:
+In `make predict` on the build of commit 43f1c40 every figure is inside its tolerance at every corner:
 
 | figure | worst ratio or difference | corner |
 |---|---|---|
-| gm | 0.949 (`bp_cm_ndiode`) | ss_3v6 |
-| gain at 10 Hz | 1.47 dB above the prediction (125.55 dB against 124.08 dB) | tt_3v0 |
-| GBW | 1.008 (86.9 MHz against 86.2 MHz) | ss_3v6 |
+| gm | 0.933 (`bp_cm_ndiode`) | ss_3v6 |
+| gain at 10 Hz | 1.91 dB above the prediction (129.37 dB against 127.46 dB) | ss_3v0 |
+| GBW | 1.012 (91.0 MHz against 89.9 MHz) | ss_3v6 |
 
-`make predict` judges stage 1 only. We ran `gomsa predict` once outside CI on the stage-2 record of 1a296e4, with its own netlist rendered by `gomsa netlist --sizing build/sizing/stage2.json`, and every figure was inside its tolerance too: the worst gm ratio 0.950 (`bp_cm_ndiode`, ff_3v0), the gain 1.65 dB above the prediction at tt_3v0 and the GBW ratio 0.969 at ff_3v0.
+`make predict` judges stage 1 only. We ran `gomsa predict` once outside CI on the stage-2 record of 43f1c40, with its own netlist rendered by `gomsa netlist --sizing build/sizing/stage2.json`, and every figure was inside its tolerance too: the worst gm ratio 0.941 (`bn_cm_ndiode`, ff_3v0), the gain 2.30 dB above the prediction at ss_3v0 and the GBW ratio 0.972 at ff_3v0.
 
-Two planted faults check it, each a patch in `tests/faults/` that signoff applies to a copy. `ss_read_as_ff` makes the lookup read the ss table for ff (design review, finding 7). `booster_tail_halved_predict` halves each booster's tail in the one function that turns the sizing record into booster sizes, which the netlist renders again (finding 6). Under the first the predicted NMOS gm at ff moves by 1.36 to 1.53 times and falls outside its tolerance. Under the second the boosters lose their common mode and the operating-point guard fails first, with the output common mode at 0.52 V.
+Two planted faults check it, each a patch in `tests/faults/` that signoff applies to a copy. `ss_read_as_ff` makes the lookup read the ss table for ff (design review, finding 7). `booster_tail_halved_predict` halves each booster's tail in the one function that turns the sizing record into booster sizes, which the netlist renders again (finding 6). At commit 1a296e4, under the first the predicted NMOS gm at ff moved by 1.36 to 1.53 times and fell outside its tolerance, and under the second the boosters lost their common mode and the operating-point guard failed first, with the output common mode at 0.52 V. The `faults` check of `signoff run` repeats both on every landing.
 
 ## What the model leaves out
 
 - The φ1 and φ2 transients integrate the OTA as one transconductor, without its boosters, and the loop gains at the OTA input leave the booster doublets out. The closed-loop poles of the half circuit hold them, and the placement rows keep each booster's unity-gain frequency above the faster loop crossing and below the pole of the node it holds, where the doublets settle quickly.
-- The DC gain of 124 dB to 131 dB is the product of the main and booster cascode gains in the model, and ngspice gives 123 dB to 130 dB at 10 Hz in the prediction check. With both booster tails halved, each booster's fixed sinks take more than its branches carry, its CMFB loses control and the gain falls to 66.0 dB to 70.4 dB, below the 72.25 dB row at every corner. The `ota_dc` bench on the extracted netlist will judge the row and the fault's second entry.
-- `Cp` from the sizer's devices is about 0.74 pF, against the planner's planning input of 0.3 pF. The noise row still holds with it, and the planner is not run again with the sizer's figure.
+- The DC gain at the centre of the swing is 127.5 dB to 134.7 dB in the model, the product of the main and booster cascode gains, and ngspice gives 129.4 dB to 135.6 dB at 10 Hz in the prediction check. With both booster tails halved, each booster's fixed sinks take more than its branches carry, its CMFB loses control and the least gain falls to 67.7 dB to 72.3 dB, below the 72.25 dB row at every corner but ff_3v6. The `ota_dc` bench on the extracted netlist will judge the row and the fault's second entry.
+- `Cp` from the sizer's devices is about 0.40 pF, against the planner's planning input of 0.3 pF. The noise row still holds with it, and the planner is not run again with the sizer's figure.
 - The φ1 and φ2 windows take the clock edges as fractions of the period. Stage 2 samples while stage 1 amplifies, so its edges really come from the converter's clock generator, and at the same fractions its φ1 window is slightly short and its φ2 window slightly long.
 - The mismatch coefficients are the kit's `sw_mm_vth0` of each device. The 200 pairs of the second review give 8.28 mV·µm for the NMOS, against the kit's 8.2 mV·µm.
