@@ -46,6 +46,18 @@ def test_a_larger_array_widens_the_switch_ceiling(stage, loads, box):
     assert box.values("w_bottom_um")[0] == 5.0 == larger.values("w_bottom_um")[0]
 
 
+def test_the_switch_ceiling_against_a_hand_figure(loads, box):
+    # Hand figure: a 0.5 um thick-oxide gate of about 2.9 fF/um2 puts half its 1.45 fF/um on each side, so
+    # the two devices of a gate give about 1.45 fF/um a side before their junctions, and less than 3.5 fF/um
+    # with them.
+    per_um = (loads.cs + loads.cf) / box.values("w_unity_um")[-1]
+    assert 1.45e-15 < per_um < 3.5e-15
+    table_n = space.tables.load(space.ota.NFET, "tt", TABLES)
+    table_p = space.tables.load(space.ota.PFET, "tt", TABLES)
+    side = space.ota.switch(table_n, table_p, box.values("w_unity_um")[-1], loads.vcm, 3.0)[1]
+    assert side <= loads.cs + loads.cf < side + space.ota.switch(table_n, table_p, 1.0, loads.vcm, 3.0)[1]
+
+
 def test_a_supply_row_below_the_least_current_fails(stage, loads):
     starved = dataclasses.replace(stage, rows=dict(stage.rows, supply_current=("max", 0.01)))
     with pytest.raises(space.BoxError, match="supply row"):
@@ -97,9 +109,7 @@ def test_every_value_of_the_box_survives_optuna(box):
 
 def _incumbent_study(value, penalty):
     study = optuna.create_study(pruner=studies.IncumbentPruner())
-    study.add_trial(optuna.trial.create_trial(
-        params={"x": 0.0}, distributions={"x": FloatDistribution(0.0, 1.0)}, value=value,
-        system_attrs={f"constraints:{studies.CONSTRAINT}": penalty}))
+    _complete(study, value, penalty)
     return study
 
 
@@ -143,6 +153,31 @@ def test_a_corner_reported_without_its_penalty_fails():
     trial.report(0.9, 0)
     with pytest.raises(studies.StudyError, match="without its penalty"):
         trial.should_prune()
+
+
+def _complete(study, value, penalty):
+    study.add_trial(optuna.trial.create_trial(
+        params={"x": 0.0}, distributions={"x": FloatDistribution(0.0, 1.0)}, value=value,
+        system_attrs={f"constraints:{studies.CONSTRAINT}": penalty}))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_incumbent_is_the_best_complete_trial_in_either_order(order):
+    for trials in ([(0.80, 0.0), (0.70, 0.0)], [(0.50, 1.0), (0.90, 0.0)], [(0.50, 2.0), (0.40, 1.5)]):
+        study = optuna.create_study()
+        for value, penalty in trials[::order]:
+            _complete(study, value, penalty)
+        best = studies.incumbent(studies.counted_trials(study))
+        expected = min(trials, key=lambda item: (item[1] > 0, item[1] if item[1] > 0 else item[0]))
+        assert (best.value, best.constraints[studies.CONSTRAINT]) == expected
+
+
+def test_a_complete_trial_without_its_constraint_fails():
+    study = optuna.create_study()
+    study.add_trial(optuna.trial.create_trial(params={"x": 0.0}, distributions={"x": FloatDistribution(0.0, 1.0)},
+                                              value=1.0))
+    with pytest.raises(studies.StudyError, match="has no rows constraint"):
+        studies.incumbent(studies.counted_trials(study))
 
 
 # THE SAMPLER

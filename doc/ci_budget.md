@@ -28,9 +28,9 @@ No bench exists yet, so the spec check ran no simulation, and the table of bench
 
 ## Sizer
 
-`gomsa size` runs 600 runs of its local search in one process for each stage, and CI runs it for stage 1 and stage 2 on every landing through `make`, one after the other. In `make` at commit 1a296e4, with nothing else running on the machine, the search itself took 148 s for stage 1 and 150 s for stage 2, about 2.5 core-minutes each against the 5 core-minutes each is allowed. Reading the tables and building the start add a few seconds. A run that can no longer rank above the incumbent is dropped at that corner, so most runs cost one or two corners of the full six-corner evaluation. That took 0.98 s on one pinned core for the committed stage-1 design, timed once outside CI at commit 55d1a78 while `make` ran on other cores.
+`gomsa size` runs an Optuna study of 600 trials in one process for each stage, and CI runs it for stage 1 and stage 2 on every landing through `make`, one after the other. In the clean-clone `.ci/run` of commit cc562af on 8 otherwise idle cores, the study itself took 121 s for stage 1 and 136 s for stage 2, about 2.3 core-minutes each against the 5 core-minutes each is allowed. Reading the tables, building the search box and the start, and the closing evaluation of the kept design add about 14 s (a one-trial run timed once outside CI while CI ran on the other cores). A trial that can no longer rank above the incumbent is dropped at that corner, so most trials cost one or two corners of the full six-corner evaluation. Optuna's bookkeeping in SQLite costs about 0.12 s a trial, mostly writing the 22 parameters of each trial and reading the trials back: in a cProfile of a 150-trial stage-1 study at commit cc562af, taken while CI ran on the other cores, the study took 62.7 s and the evaluation of its designs 45.1 s. The study file is written without waiting for the disk. With SQLite's default the same bookkeeping took twice as long (0.22 s against 0.11 s a trial) in a throwaway benchmark of 100 Optuna trials with a dummy objective of 22 parameters and six reports, run once outside the project.
 
-The tests of the sizer add about 10 ngspice runs (`tests/test_sizing_spice.py`: six operating points, three booster-offset points and one 2.2 µs transient of about 40 s) and three short searches of 2 to 6 trials (`tests/test_sizing.py`). `tests/test_search.py` runs three whole searches side by side, stage 1 with seeds 2 and 3 and the 12-bit case with 150 runs, about 4 minutes of wall clock and 8 core-minutes, and four short ones.
+The tests of the sizer add about 10 ngspice runs (`tests/test_sizing_spice.py`: six operating points, three booster-offset points and one 2.2 µs transient of about 40 s) and a few short studies of 2 to 6 trials (`tests/test_sizing.py`). `tests/test_search.py` runs four whole studies side by side, stage 1 with seeds 2 and 3, the 12-bit case with 150 trials and the 20 MS/s case with 600, and a few short ones. `tests/test_study.py` runs studies of 2 to 40 trials in one process, about 230 trials in all, for the resume, refusal and best-trial cases.
 
 ## Prediction check
 

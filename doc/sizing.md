@@ -70,7 +70,7 @@ Each variable takes the values of its own grid, and both ends of every grid foll
 
 For stage 1 this gives tails up to 250 units, booster branches up to 62, extra headroom up to 0.85 V and switches up to 956 µm. The gm/ID ends at ss and 85 °C bind the high side: the input pair reaches 16 S/A there against 19 S/A at tt. Every end is physical, so a kept design may sit on any of them. The committed stage-1 design sits on three: the sinks at the longest length, the booster branches at two units and no extra headroom.
 
-The box before commit 96440e8 had fixed ends: tails of 4 to 80 units, switches of 5 µm to 100 µm, extra headroom up to 0.15 V and gm/ID ranges of 4 to 18 S/A. A new user's 11-bit and 12-bit designs sat on the 80-unit tail and the 100 µm switch, and at 20 MS/s only 2 of 600 runs met every row with the bottom-plate switch on its ceiling (issue report at commit b7bb951).
+The box before commit 96440e8 had fixed ends: tails of 4 to 80 units, switches of 5 µm to 100 µm, extra headroom up to 0.15 V, and gm/ID from 4 or 6 S/A up to 12, 16 or 18 S/A depending on the group. Tried as a new user would at commit b7bb951, 11-bit and 12-bit designs sat on the 80-unit tail and the 100 µm switch, and at 20 MS/s only 2 of 600 runs met every row, with the bottom-plate switch on its ceiling.
 
 ### The study
 
