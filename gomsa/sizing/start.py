@@ -241,8 +241,10 @@ def construct(stage, loads, folder, mismatch, box):
 
     design = Design(
         l_in=l_in, gm_id_in=gm_id_in, l_nsrc=l_nsrc, gm_id_nsrc=gm_id_nsrc, l_psrc=l_psrc, gm_id_psrc=gm_id_psrc,
-        l_pc=l_pc, gm_id_pc=box.snap("gm_id_pc", GM_ID_CASCODE), l_nc=l_nc, gm_id_nc=box.snap("gm_id_nc", GM_ID_CASCODE),
-        l_ns=l_ns, gm_id_ns=gm_id_ns, l_bi=l_bi, gm_id_bi=box.snap("gm_id_bi", GM_ID_BOOSTER), tail_units=tail_units,
-        branch_units=branch_units, booster_tail_units=booster_tail_units, booster_branch_units=booster_branch_units,
-        margin_v=box.snap("margin_v", START_MARGIN_V), w_unity_um=w_unity, w_bottom_um=w_bottom, w_feedback_um=w_feedback)
+        l_pc=l_pc, gm_id_pc=box.snap("gm_id_pc", GM_ID_CASCODE), l_nc=l_nc,
+        gm_id_nc=box.snap("gm_id_nc", GM_ID_CASCODE), l_ns=l_ns, gm_id_ns=gm_id_ns, l_bi=l_bi,
+        gm_id_bi=box.snap("gm_id_bi", GM_ID_BOOSTER), tail_units=tail_units, branch_units=branch_units,
+        booster_tail_units=booster_tail_units, booster_branch_units=booster_branch_units,
+        margin_v=box.snap("margin_v", START_MARGIN_V), w_unity_um=w_unity, w_bottom_um=w_bottom,
+        w_feedback_um=w_feedback)
     return design, notes

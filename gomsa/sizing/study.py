@@ -179,7 +179,6 @@ class LocalSearchSampler(optuna.samplers.BaseSampler):
         self._moves = local_moves(self._box, self._start, self._seed)
         self._candidate = next(self._moves)
         self._fed = []
-        self._best = None
 
     def infer_relative_search_space(self, study, trial):
         return distributions(self._box)
@@ -190,16 +189,10 @@ class LocalSearchSampler(optuna.samplers.BaseSampler):
         history = [item for item in counted_trials(study) if item.number < trial.number]
         if self._moves is None or [item.number for item in history[:len(self._fed)]] != self._fed:
             self._restart()
-        for item in history[len(self._fed):]:
+        for item, better in list(verdicts(history))[len(self._fed):]:
             if design_of(self._box, item.params) != self._box.design(self._candidate):
                 raise StudyError(f"trial {item.number} is not the local search's move from its history; "
                                  "the study was made by another sampler or seed")
-            better = False
-            if item.state == TrialState.COMPLETE:
-                ranked = rank_of(item)
-                better = self._best is None or ranked < self._best
-                if better:
-                    self._best = ranked
             self._candidate = self._moves.send(better)
             self._fed.append(item.number)
         return params_of(self._box.design(self._candidate))
@@ -256,10 +249,10 @@ def corner_order(evaluation, study):
 
 
 def objective(evaluation, box):
-    space_ = distributions(box)
+    variables = distributions(box)
 
     def run(trial):
-        design = design_of(box, {name: _suggest(trial, name, distribution) for name, distribution in space_.items()})
+        design = design_of(box, {name: _suggest(trial, name, distribution) for name, distribution in variables.items()})
         steps = []
 
         def after_corner(corner, penalty, current):
@@ -371,7 +364,8 @@ def statistics(study):
     trials = counted_trials(study)
     kept = [trial for trial, better in verdicts(trials) if better]
     unsized = [trial for trial in trials if trial.state == TrialState.FAIL]
-    feasible = [trial for trial in trials if trial.state == TrialState.COMPLETE and rank_of(trial)[0] == search.FEASIBLE]
+    feasible = [trial for trial in trials
+                if trial.state == TrialState.COMPLETE and rank_of(trial)[0] == search.FEASIBLE]
     stopped = Counter(trial.user_attrs.get(STOPPED) for trial in trials if trial.state == TrialState.PRUNED)
     errors = Counter(trial.user_attrs[ERROR].split(":")[0] for trial in unsized)
     numbers = {trial.number for trial in feasible}
