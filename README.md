@@ -100,7 +100,7 @@ The figures are from `make` at commit 43f1c40. `doc/sizing.md` gives every figur
 
 `.ci/run` runs both on a clean clone and prints `signoff/pending` at the end. The package runs from the checkout as `.venv/bin/python -m gomsa`, for example `.venv/bin/python -m gomsa layout --sizes specs/placeholders.toml pair`, which writes `build/gds/pair.gds`. `gomsa netlist` writes the matching subcircuit to `build/netlist/`. Both read the same sizes file and the same plan (`--plan`, `build/plan/stage1.json` by default), so the LVS schematic and the layout never come from different numbers.
 
-`make review2` runs the two behavioural and Monte Carlo studies of `doc/studies/review2.md` outside CI, `make table-study` runs the study of the tables in `doc/studies/tables.md`, and `make plan-study` the sensitivity table of `doc/planner.md`.
+`make review2` runs the two behavioural and Monte Carlo studies of `doc/studies/review2.md` outside CI, `make table-study` runs the study of the tables in `doc/studies/tables.md`, `make plan-study` the sensitivity table of `doc/planner.md`, and `make sampler-study` the comparison of the study's samplers in `doc/sizing.md`.
 
 The unit tests compare the tables with fresh ngspice runs. A test case that fails stays in, listed with its figure and reason in `tests/misses.toml`. pytest marks it as an expected failure and prints the list, and it fails CI once it passes, so that its entry is removed.
 
