@@ -124,8 +124,7 @@ def cmd_size(args):
     first, construction = start.construct(stage, loads, args.tables, mismatch, box)
     trials = args.trials if args.trials is not None else stage.sizing["trials"]
     seed = args.seed if args.seed is not None else stage.sizing["seed"]
-    if trials < 1:
-        raise studies.StudyError(f"the trial count must be 1 or more, not {trials}")
+    studies.check_count(trials)  # before a new study removes the old file
 
     stem = Path(args.spec).stem
     path = Path(args.out) / f"{stem}.db"
@@ -150,7 +149,7 @@ def cmd_size(args):
 
     generator = f"gomsa size {args.spec}"
     record_path = Path(args.out) / f"{stem}.json"
-    design, _feasible = studies.best_design(study, box)
+    design = studies.best_design(study, box)
     best = evaluation.run(design) if design is not None else None
     if best is None or best.rank[0] == search.UNSIZED or not best.complete:
         reason = best.error if best is not None else studies.first_error(study)

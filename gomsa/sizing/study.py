@@ -333,23 +333,28 @@ def open_study(path, name, identity, sampler, pruner, resume):
     return study
 
 
-def run(study, evaluation, box, start, trials, report=print):
-    """Runs the study until it has trials counted trials. The start is the first trial of a new study."""
+def check_count(trials):
     if not isinstance(trials, int) or trials < 1:
         raise StudyError(f"the trial count must be a whole number of 1 or more, not {trials}")
+
+
+def run(study, evaluation, box, start, trials, report=print):
+    """Runs the study until it has trials counted trials. The start is the first trial of a new study."""
+    check_count(trials)
     if not study.get_trials(deepcopy=False):
         study.enqueue_trial(params_of(start))
     done = len(counted_trials(study))
     began = time.monotonic()
 
     def progress(study_, trial):
-        count = len(counted_trials(study_))
-        if count % PROGRESS_EVERY == 0 or count >= trials:
-            best = incumbent(counted_trials(study_))
+        done_now = counted_trials(study_)
+        if len(done_now) % PROGRESS_EVERY == 0 or len(done_now) >= trials:
+            best = incumbent(done_now)
             text = search.describe(rank_of(best) if best else (search.UNSIZED, 0.0))
-            feasible = sum(1 for item in counted_trials(study_) if item.state == TrialState.COMPLETE
+            feasible = sum(1 for item in done_now if item.state == TrialState.COMPLETE
                            and rank_of(item)[0] == search.FEASIBLE)
-            report(f"size: trial {count}/{trials}, {feasible} feasible, best {text}, {time.monotonic() - began:.0f} s")
+            report(f"size: trial {len(done_now)}/{trials}, {feasible} feasible, best {text}, "
+                   f"{time.monotonic() - began:.0f} s")
 
     if done < trials:
         with warnings.catch_warnings():
@@ -383,15 +388,11 @@ def first_error(study):
 
 
 def best_design(study, box):
-    """(design, feasible) of the study's best trial: Optuna's best_trial when a trial meets every row,
-    else the complete trial of least violation; None when no trial is complete."""
-    trials = counted_trials(study)
-    best = incumbent(trials)
+    """The design of the study's best trial: Optuna's best_trial when a trial meets every row, else the
+    complete trial of least violation; None when no trial is complete."""
+    best = incumbent(counted_trials(study))
     if best is None:
-        return None, False
-    feasible = rank_of(best)[0] == search.FEASIBLE
-    if feasible:
-        chosen = study.best_trial
-        if chosen.number != best.number:
-            raise StudyError(f"Optuna's best trial {chosen.number} is not the incumbent {best.number}")
-    return design_of(box, best.params), feasible
+        return None
+    if rank_of(best)[0] == search.FEASIBLE and study.best_trial.number != best.number:
+        raise StudyError(f"Optuna's best trial {study.best_trial.number} is not the incumbent {best.number}")
+    return design_of(box, best.params)
