@@ -21,6 +21,8 @@ CORNER = corners.Corner("tt_3v0", "tt", 3.0, 27)
 
 
 def _figure(name, predicted, simulated):
+    if name == "dc_gain":
+        return predict.Figure("tt_3v0", name, predicted, simulated, "dB", "difference", predict.GAIN_TOLERANCE_DB)
     return predict.Figure("tt_3v0", name, predicted, simulated, "")
 
 

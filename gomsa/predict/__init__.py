@@ -41,10 +41,18 @@ class PredictError(ValueError):
 @dataclass(frozen=True)
 class Figure:
     corner: str
-    name: str  # "gm <device>", "dc_gain", "gbw"
+    name: str  # "gm <device>", "dc_gain", "gbw", ...
     predicted: float
     simulated: float
     unit: str
+    # "ratio": simulated over predicted within 1 +- tolerance; "difference": within +- tolerance in the
+    # figure's unit; "floor": simulated at or above tolerance, whatever the prediction
+    judge: str = "ratio"
+    tolerance: float = GM_TOLERANCE
+
+    def __post_init__(self):
+        if self.judge not in ("ratio", "difference", "floor"):
+            raise PredictError(f"{self.name}: no judge {self.judge!r}")
 
     @property
     def ratio(self):
@@ -52,18 +60,21 @@ class Figure:
 
     @property
     def comparison(self):
-        """Simulated over predicted, or their difference for the gain in dB."""
-        if self.name == "dc_gain":
-            return f"{self.simulated - self.predicted:+.2f} dB"
+        """Simulated over predicted, their difference, or the simulated figure against its floor."""
+        if self.judge == "difference":
+            return f"{self.simulated - self.predicted:+.2f} {self.unit}".rstrip()
+        if self.judge == "floor":
+            return f">= {self.tolerance:g}"
         return f"{self.ratio:.4f}"
 
     @property
     def error(self):
         """How far outside its tolerance, as a fraction of it; 1 or less passes."""
-        if self.name == "dc_gain":
-            return abs(self.simulated - self.predicted) / GAIN_TOLERANCE_DB
-        tolerance = GBW_TOLERANCE if self.name == "gbw" else GM_TOLERANCE
-        return abs(self.ratio - 1) / tolerance
+        if self.judge == "difference":
+            return abs(self.simulated - self.predicted) / self.tolerance
+        if self.judge == "floor":
+            return self.tolerance / self.simulated if self.simulated > 0 else math.inf
+        return abs(self.ratio - 1) / self.tolerance
 
     @property
     def passed(self):
@@ -194,8 +205,9 @@ def compare(corner, predicted_figures, simulated):
         if role not in gm_roles:
             raise PredictError(f"{corner.name}: no prediction for device {instance} (role {role})")
         figures.append(Figure(corner.name, f"gm {instance}", gm_roles[role], value, "S"))
-    figures.append(Figure(corner.name, "dc_gain", gain_db, dc_gain_db(frequencies, gain), "dB"))
-    figures.append(Figure(corner.name, "gbw", bandwidth, gbw(frequencies, gain), "Hz"))
+    figures.append(Figure(corner.name, "dc_gain", gain_db, dc_gain_db(frequencies, gain), "dB", "difference",
+                          GAIN_TOLERANCE_DB))
+    figures.append(Figure(corner.name, "gbw", bandwidth, gbw(frequencies, gain), "Hz", "ratio", GBW_TOLERANCE))
     return figures
 
 

@@ -106,29 +106,56 @@ def half_circuit(points, extra_nodes):
     return network
 
 
-def phi1(points, c_out, r_unity, r_bottom, c_sum, c_array):
-    """Unity gain: the output through its switch to the input, the array behind the bottom-plate switch."""
-    network = half_circuit(points, ("B",))
+def phi1(points, c_out, r_unity, r_bottom, c_sum, c_array, summing="in"):
+    """Unity gain: the output through its switch to the summing node, the array behind the bottom-plate switch.
+    With summing="SUM" the summing node stands apart from the OTA input, for a probe between them."""
+    network = half_circuit(points, tuple(node for node in (summing, "B") if node not in MAIN))
     network.capacitor("O", None, c_out)
-    network.conductance("O", "in", 1 / r_unity)
-    network.capacitor("in", None, c_sum)
-    network.capacitor("in", "B", c_array)
+    network.conductance("O", summing, 1 / r_unity)
+    network.capacitor(summing, None, c_sum)
+    network.capacitor(summing, "B", c_array)
     network.conductance("B", None, 1 / r_bottom)
     return network
 
 
-def phi2(points, c_out, r_feedback, r_bottom, r_next, cs, cf, cp, c_load):
+def phi2(points, c_out, r_feedback, r_bottom, r_next, cs, cf, cp, c_load, summing="in"):
     """Amplification: Cf from the output through its switch, Cs to the DAC, the next stage behind its switch."""
-    network = half_circuit(points, ("X", "Y", "Z"))
+    network = half_circuit(points, tuple(node for node in (summing, "X", "Y", "Z") if node not in MAIN))
     network.capacitor("O", None, c_out)
     network.conductance("O", "X", 1 / r_feedback)
-    network.capacitor("X", "in", cf)
-    network.capacitor("in", None, cp)
-    network.capacitor("in", "Y", cs)
+    network.capacitor("X", summing, cf)
+    network.capacitor(summing, None, cp)
+    network.capacitor(summing, "Y", cs)
     network.conductance("Y", None, 1 / r_bottom)
     network.conductance("O", "Z", 1 / r_next)
     network.capacitor("Z", None, c_load)
     return network
+
+
+def loop_gain(network, frequencies, forward="in", back="SUM"):
+    """Loop gain with a probe between node back and node forward, from a voltage and a current injection.
+
+    The probe is a voltage source from back to forward and a current source into back. With D the voltage
+    at back in the first run and A the probe current in the second, Tv = -D/(D + 1), Ti = -(1 + A)/A and
+    T = (Tv Ti - 1)/(Tv + Ti + 2), whose 1 + T vanishes at the closed loop's poles.
+    """
+    size = len(network.index)
+    f, b = network.index[forward], network.index[back]
+    s = 2j * np.pi * np.asarray(frequencies)[:, np.newaxis, np.newaxis]
+    matrices = np.zeros((len(frequencies), size + 1, size + 1), dtype=complex)
+    matrices[:, :size, :size] = network.g + s * network.c
+    matrices[:, f, size] += 1  # the probe current leaves forward and enters back
+    matrices[:, b, size] -= 1
+    matrices[:, size, f] = 1
+    matrices[:, size, b] = -1
+    drives = np.zeros((len(frequencies), size + 1, 2), dtype=complex)
+    drives[:, size, 0] = 1.0  # 1 V across the probe
+    drives[:, b, 1] = 1.0  # 1 A into back
+    solved = np.linalg.solve(matrices, drives)
+    voltage, current = solved[:, b, 0], solved[:, size, 1]
+    tv = -voltage / (voltage + 1)
+    ti = -(1 + current) / current
+    return (tv * ti - 1) / (tv + ti + 2)
 
 
 def damping(poles):

@@ -86,7 +86,8 @@ def cascodes_at(devices, bias, corner, tables_folder, vout):
 
 
 def least_gain(devices, bias, corner, tables_folder, loads):
-    """Least incremental differential gain (dB) over the full-scale output range."""
+    """Least incremental differential gain (dB) over the full-scale output range, the gain at its centre and
+    the gain at its ends (+-1 V differential at a 0.5 V swing)."""
     gm = bias.points["in"].gm
     lost = [booster for booster in ("bp", "bn") if bias.nodes[f"{booster}_cm_lost"]]
     resistance = {}
@@ -95,7 +96,7 @@ def least_gain(devices, bias, corner, tables_folder, loads):
         pcas, ncas = cascodes_at(devices, bias, corner, tables_folder, vout)
         resistance[step] = output_resistance(bias.points, pcas, ncas, lost)
     gains = [gm * (resistance[step] + resistance[-step]) / 2 for step in (0.0, 0.5, 1.0)]
-    return 20 * math.log10(min(gains)), 20 * math.log10(gains[0])
+    return 20 * math.log10(min(gains)), 20 * math.log10(gains[0]), 20 * math.log10(gains[2])
 
 
 # LOOPS
@@ -251,7 +252,8 @@ def evaluate(devices, design, corner, loads, mismatch, tables_folder, noise_temp
     figures = {}
 
     # gain
-    figures["dc_gain_db"], figures["dc_gain_mid_db"] = least_gain(devices, bias, corner, tables_folder, loads)
+    figures["dc_gain_db"], figures["dc_gain_mid_db"], figures["dc_gain_end_db"] = least_gain(
+        devices, bias, corner, tables_folder, loads)
     conductance = 1 / output_resistance(points, points["pcas"], points["ncas"])
     figures["booster_bp_gain_db"] = 20 * math.log10(booster_gain(points, "bp")[0])
     figures["booster_bn_gain_db"] = 20 * math.log10(booster_gain(points, "bn")[0])
