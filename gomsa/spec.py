@@ -44,6 +44,8 @@ SCHEMA = {
         "phi1_sample_lsb": "positive",
         "phi2_static_lsb": "positive",
         "phi2_settling_lsb": "positive",
+        "cm_step_mv": "positive",
+        "cm_level_mv": "positive",
         "trials": "count",
         "seed": "count",
     },

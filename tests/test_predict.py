@@ -111,7 +111,8 @@ stage = spec.load("specs/stage1.toml")
 loads = search.loads_of(stage, search.load_plan("build/plan/stage1.json"))
 record = json.loads(open("build/sizing/stage1.json").read())
 corner = [corner for corner in stage.corners if corner.name == "ff_3v0"][0]
-gm, _gain, _gbw = predict.predicted(predict.devices_of(record), corner, stage, loads, "build/tables")
+gm, _gain, _gbw = predict.predicted(predict.devices_of(record), record["cmfb"], corner, stage, loads,
+                                    "build/tables")
 print(json.dumps(gm))
 """
 

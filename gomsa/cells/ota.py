@@ -5,6 +5,7 @@ import re
 
 from gomsa import mim
 from gomsa.sizing import record as sizing_record
+from gomsa.sizing.design import fingers
 from gomsa.tables.grid import DRAIN_DIFFUSION_UM
 
 KINDS = {"nfet_g5v0d10v5", "pfet_g5v0d10v5"}
@@ -39,6 +40,13 @@ class Roles(dict):
         self.sizes = sizes
 
 
+def _diffusion(width):
+    """Width, fingers, drain area and perimeter of a switch half, unshared as the tables were characterised."""
+    count = fingers(width)[0]
+    return {"w": _um(width), "nf": count, "ad": _um(width * DRAIN_DIFFUSION_UM),
+            "pd": _um(2 * (width + count * DRAIN_DIFFUSION_UM))}
+
+
 def _side(capacitance_pf, kit):
     """Side of a square MIM unit of this capacitance at the nominal corner."""
     corner = kit.corner("nominal")
@@ -54,5 +62,7 @@ def netlist_context(record):
     return {
         "devices": Roles(sizes),
         "cmfb": {"cc_side": _um(_side(cmfb["cc_pf"], kit)), "cr_side": _um(_side(cmfb["cr_pf"], kit)),
-                 "switch_w": _um(cmfb["switch_w"]), "switch_l": _um(cmfb["switch_l"])},
+                 "switch_l": _um(cmfb["switch_l"]),
+                 **{f"switch_{part}_{half}": value for half in ("n", "p")
+                    for part, value in _diffusion(float(cmfb[f"switch_w_{half}"])).items()}},
     }

@@ -11,7 +11,7 @@ import numpy as np
 
 from gomsa import spec, spice, tables
 from gomsa.sizing import network, ota, record as sizing_record, search
-from gomsa.sizing.design import IBIAS, SC_CMFB_PF
+from gomsa.sizing.design import IBIAS
 from gomsa.tables import sweep
 from gomsa.templates import environment
 
@@ -62,7 +62,7 @@ class Figure:
     def comparison(self):
         """Simulated over predicted, their difference, or the simulated figure against its floor."""
         if self.judge == "difference":
-            return f"{self.simulated - self.predicted:+.2f} {self.unit}".rstrip()
+            return f"{self.simulated - self.predicted:+.4g} {self.unit}".rstrip()
         if self.judge == "floor":
             return f">= {self.tolerance:g}"
         return f"{self.ratio:.4f}"
@@ -102,11 +102,11 @@ def devices_of(record):
     return found
 
 
-def predicted(devices, corner, stage, loads, tables_folder):
+def predicted(devices, cmfb, corner, stage, loads, tables_folder):
     """Predicted gm of every device role, and the loop's DC gain (dB) and GBW (Hz) in the deck's network."""
     bias = ota.bias(devices, corner, loads.vcm, tables_folder)
     points = bias.points
-    bench = network.phi2_bench(points, (SC_CMFB_PF["cc"] + SC_CMFB_PF["cr"]) * 1e-12, loads.cs, loads.cf,
+    bench = network.phi2_bench(points, (cmfb["cc_pf"] + cmfb["cr_pf"]) * 1e-12, loads.cs, loads.cf,
                                loads.next_stage)
     frequencies = ac_frequencies()
     gain = np.abs(network.open_loop_gain(bench, frequencies))
@@ -221,7 +221,8 @@ def check(spec_path, sizing_path, plan_path, netlist, tables_folder, runs, jobs=
         raise PredictError(f"{netlist}: ota netlist not found; gomsa netlist ota writes it")
     netlist_instances = instances(netlist.read_text())
     devices = devices_of(record)
-    predictions = {corner.name: predicted(devices, corner, stage, loads, tables_folder) for corner in stage.corners}
+    predictions = {corner.name: predicted(devices, record["cmfb"], corner, stage, loads, tables_folder)
+                   for corner in stage.corners}
     jobs = jobs or os.cpu_count() or 1
     with ThreadPoolExecutor(max_workers=min(jobs, len(stage.corners))) as pool:
         futures = {corner.name: pool.submit(run, corner, stage, loads, netlist, netlist_instances, runs)

@@ -15,7 +15,6 @@ CMFB_MIRROR = {"l": 1.0, "gm_id": 8.0}  # the PMOS diode and mirror inside each 
 CMFB_SINK = {"l": 1.0, "gm_id": 10.0}  # the controlled sinks and their NMOS diode, short for a fast inner node
 CMFB_SHARE = 2  # a booster's CMFB sets about half of its sinks' current
 CMFB_PAIR = {"l": 2.0, "gm_id": 10.0}  # the booster CMFB pairs, outside the search
-SC_CMFB_PF = {"cc": 0.05, "cr": 0.05}  # sense and refresh capacitors of the main CMFB, per side
 
 
 @dataclass(frozen=True)
@@ -43,6 +42,9 @@ class Design:
     w_unity_um: float  # unity-gain switches (each half of the transmission gate)
     w_bottom_um: float  # bottom-plate sampling and DAC switches
     w_feedback_um: float  # Cf to the output in phi2
+    cmfb_ff: float  # main CMFB, each sense capacitor Cc and each refresh capacitor Cr
+    w_cmfb_n_um: float  # main CMFB transmission gates, NMOS half
+    w_cmfb_p_um: float  # and PMOS half
 
     @classmethod
     def from_dict(cls, data):

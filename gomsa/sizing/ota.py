@@ -9,7 +9,7 @@ nodes sit where the main folding node F and sink node S sit.
 import math
 from dataclasses import dataclass
 
-from gomsa import tables
+from gomsa import corners as corner_file, tables
 from gomsa.tables import grid
 from gomsa.sizing.design import (CMFB_MIRROR, CMFB_PAIR, CMFB_SHARE, CMFB_SINK, CMFB_TAIL_UNITS, FINGER_MIN_UM,
                                  IBIAS, REFERENCE_UNITS, SWITCH_L_UM, fingers)
@@ -21,6 +21,7 @@ VDS_FLOOR = 0.05  # the table's least VDS; a switch's on-resistance is read ther
 DESIGN_VDD = 3.0  # replica levels are set at ss, 85 C and the low supply
 REPLICA_L_UM = 4.0
 LOST = 1e-3 * IBIAS  # the least current a controlled sink is evaluated at
+REFERENCE_SLACK = 1.1  # the CMFB reference diode's width over a finger before its trim
 
 # the kinds, VDS and VSB at which each inversion level sets its devices' widths
 NOMINAL_BIAS = {"gm_id_in": ((NFET,), 1.0, 0.5), "gm_id_nsrc": ((NFET,), 0.5, 0.0), "gm_id_psrc": ((PFET,), 0.5, 0.0),
@@ -178,8 +179,9 @@ def size(design, tables_folder, vcm, headroom):
         ]
 
     # bias: the IBIAS diode, the PMOS mirror diode and three replica levels, each on its own leg. The CMFB
-    # reference diode is a replica of the sinks on as many units as keep it a finger wide.
-    cm_units = max(REFERENCE_UNITS, math.ceil(FINGER_MIN_UM / (sink_density * IBIAS) - 1e-9))
+    # reference diode is a replica of the sinks on as many units as keep it a finger wide, with room for
+    # the trim below.
+    cm_units = max(REFERENCE_UNITS, math.ceil(REFERENCE_SLACK * FINGER_MIN_UM / (sink_density * IBIAS) - 1e-9))
     devices += [
         mirror("b_ref", NFET, 1),
         mirror("b_pleg", NFET, REFERENCE_UNITS),
@@ -200,6 +202,7 @@ def size(design, tables_folder, vcm, headroom):
     # fingers on a 10 nm step, which the layout grid holds
     devices = [Device(device.name, device.kind, device.l, device.fingers * round(device.finger_w, 2),
                       device.current, device.count, device.finger_count) for device in devices]
+    devices = _trim_reference({device.name: device for device in devices}, n_tt, vcm, tables_folder).values()
     narrow = [f"{device.name} ({device.w:.3g} um)" for device in devices if device.finger_w < FINGER_MIN_UM - 1e-9]
     if narrow:
         raise SizingError(f"narrower than the {FINGER_MIN_UM:g} um finger that the width-scaled tables describe: "
@@ -209,6 +212,24 @@ def size(design, tables_folder, vcm, headroom):
 
 def _bias(name):
     return NOMINAL_BIAS[name][1:]
+
+
+def _trim_reference(devices, table, vcm, tables_folder):
+    """The CMFB reference diode widened or narrowed so that VBCM sits where the sinks need CMC at tt.
+
+    A replica at the sinks' density sits 10 mV to 15 mV off, because its leg and the sinks' branch carry
+    what their mirrors give at their own drain voltages, and that error reaches the output common mode
+    whole. The trim is read at the typical process and the design supply, on the fingers' 10 nm step.
+    """
+    typical = corner_file.Corner("tt", "tt", DESIGN_VDD, table.temperature)
+    solved = bias(devices, typical, vcm, tables_folder)
+    need = solved.nodes["cmc"]
+    reference = devices["b_cmref"]
+    width = solved.points["b_cmref"].current / (table.value("id", reference.l, need, need, 0.0) / table.width)
+    width = reference.fingers * round(width / reference.fingers, 2)
+    devices["b_cmref"] = Device(reference.name, reference.kind, reference.l, width, reference.current,
+                                reference.count, reference.finger_count)
+    return devices
 
 
 def mirror_unit(table, gm_id, length, bias):
@@ -407,14 +428,15 @@ def bias(devices, corner, vcm, tables_folder, vout=None, booster_tail_scale=1.0)
     return Bias(vdd=vdd, vout=vout, nodes=nodes, points=points)
 
 
-def switch(table_n, table_p, w, node, vdd):
-    """Conductance (S) and capacitance on each side (F) of a transmission gate at a node voltage."""
-    halves = [table_n.lookup(SWITCH_L_UM, vdd - node, VDS_FLOOR, node)]
+def switch(table_n, table_p, w, node, vdd, w_p=None):
+    """Conductance (S) and capacitance on each side (F) of a transmission gate at a node voltage, its PMOS
+    half as wide as its NMOS half unless w_p says otherwise."""
+    w_p = w if w_p is None else w_p
+    halves = [(table_n.lookup(SWITCH_L_UM, vdd - node, VDS_FLOOR, node), w / table_n.width)]
     # Below about VDD - 2.5 V the PMOS half's body bias leaves the grid. It then
     # conducts little, and leaving it out reads the gate's resistance high.
     if vdd - node <= table_p.axes["vsb"][-1]:
-        halves.append(table_p.lookup(SWITCH_L_UM, node, VDS_FLOOR, vdd - node))
-    scale = w / table_n.width
-    conductance = sum(half["id"] for half in halves) / VDS_FLOOR * scale
-    side = sum(half["cdb"] + half["cgg"] / 2 for half in halves) * scale
+        halves.append((table_p.lookup(SWITCH_L_UM, node, VDS_FLOOR, vdd - node), w_p / table_p.width))
+    conductance = sum(half["id"] * scale for half, scale in halves) / VDS_FLOOR
+    side = sum((half["cdb"] + half["cgg"] / 2) * scale for half, scale in halves)
     return conductance, side

@@ -12,8 +12,8 @@ import numpy as np
 from scipy.integrate import solve_ivp
 
 from gomsa import planner, tables
-from gomsa.sizing import network, ota
-from gomsa.sizing.design import IBIAS, SC_CMFB_PF
+from gomsa.sizing import cmfb, network, ota
+from gomsa.sizing.design import IBIAS, SWITCH_L_UM
 
 SUMMING_WIRING_F = 50e-15  # top-plate wiring of the array to the OTA input, per side, until extraction
 OUTPUT_WIRING_F = 20e-15  # OTA output to the feedback and CMFB capacitors, per side
@@ -101,13 +101,6 @@ def least_gain(devices, bias, corner, tables_folder, loads):
 
 # LOOPS
 
-def _transfer(matrices, node):
-    """Voltage at node for a unit current into node 0, at every frequency."""
-    vector = np.zeros(matrices.shape[:2], dtype=complex)
-    vector[:, 0] = 1.0
-    return np.linalg.solve(matrices, vector[..., np.newaxis])[:, node, 0]
-
-
 def _margin(gain):
     """Crossing frequency and phase margin of a loop gain sampled on FREQUENCIES."""
     magnitude = np.abs(gain)
@@ -123,36 +116,11 @@ def _margin(gain):
     return frequency, 180 + math.degrees(angle)
 
 
-def phi1_loop(gm, fold_pole, conductance, c_out, r_unity, r_bottom, c_sum, c_array):
-    """Unity-gain loop: output node, unity-gain switch, summing node, array through the bottom-plate switch."""
-    s = 2j * math.pi * FREQUENCIES
-    g_u, g_b = 1 / r_unity, 1 / r_bottom
-    y = np.zeros((len(s), 3, 3), dtype=complex)
-    # nodes: output, summing node, bottom plates
-    y[:, 0, 0] = conductance + s * c_out + g_u
-    y[:, 0, 1] = y[:, 1, 0] = -g_u
-    y[:, 1, 1] = g_u + s * (c_sum + c_array)
-    y[:, 1, 2] = y[:, 2, 1] = -s * c_array
-    y[:, 2, 2] = s * c_array + g_b
-    return _margin(gm / (1 + s / fold_pole) * _transfer(y, 1))
-
-
-def phi2_loop(gm, fold_pole, conductance, c_out, r_feedback, r_bottom, r_next, cs, cf, cp, c_load):
-    """Amplification loop: Cf from the output through its switch, Cs to the DAC, the next stage's network."""
-    s = 2j * math.pi * FREQUENCIES
-    g_f, g_b, g_n = 1 / r_feedback, 1 / r_bottom, 1 / r_next
-    y = np.zeros((len(s), 5, 5), dtype=complex)
-    # nodes: output, Cf bottom plate, summing node, Cs bottom plate, next-stage capacitors
-    y[:, 0, 0] = conductance + s * c_out + g_f + g_n
-    y[:, 0, 1] = y[:, 1, 0] = -g_f
-    y[:, 0, 4] = y[:, 4, 0] = -g_n
-    y[:, 1, 1] = g_f + s * cf
-    y[:, 1, 2] = y[:, 2, 1] = -s * cf
-    y[:, 2, 2] = s * (cf + cp + cs)
-    y[:, 2, 3] = y[:, 3, 2] = -s * cs
-    y[:, 3, 3] = s * cs + g_b
-    y[:, 4, 4] = g_n + s * c_load
-    return _margin(gm / (1 + s / fold_pole) * _transfer(y, 2))
+def least_of(loops, index):
+    """The least of one figure over every loop and switch level, {(phase, level): figures}."""
+    if not loops:
+        raise ota.SizingError("no loop to judge")
+    return min(figures[index] for figures in loops.values())
 
 
 # TIME DOMAIN
@@ -258,20 +226,22 @@ def evaluate(devices, design, corner, loads, mismatch, tables_folder, noise_temp
     figures["booster_bp_gain_db"] = 20 * math.log10(booster_gain(points, "bp")[0])
     figures["booster_bn_gain_db"] = 20 * math.log10(booster_gain(points, "bn")[0])
 
-    # switches of mdac_sc in the loops
+    # switches of mdac_sc in the loops; settling takes their worst over the swing
     g_unity, c_unity = ota.switch(n, p, design.w_unity_um, vcm, vdd)
     g_bottom = min(ota.switch(n, p, design.w_bottom_um, vcm + step * loads.swing, vdd)[0] for step in (-1, 1))
     g_feedback = min(ota.switch(n, p, design.w_feedback_um, vcm + step * loads.swing, vdd)[0] for step in (-1, 1))
     _g, c_feedback = ota.switch(n, p, design.w_feedback_um, vcm, vdd)
+    _g, c_cmfb = ota.switch(n, p, design.w_cmfb_n_um, vcm, vdd, design.w_cmfb_p_um)
     r_unity, r_bottom, r_feedback = 1 / g_unity, 1 / g_bottom, 1 / g_feedback
     r_next = r_bottom / loads.next_scale
     figures.update(r_unity_ohm=r_unity, r_bottom_ohm=r_bottom, r_feedback_ohm=r_feedback)
 
-    # capacitances per side
+    # capacitances per side; the CMFB's output-side gate hangs on the output in both phases
+    cc = cr = design.cmfb_ff * 1e-15
     pc, nc = points["pcas"], points["ncas"]
-    drains = pc.cdb + pc.cgd + nc.cdb + nc.cgd + OUTPUT_WIRING_F + c_feedback
-    c_out1 = drains + SC_CMFB_PF["cc"] * 1e-12 + c_unity
-    c_out2 = drains + (SC_CMFB_PF["cc"] + SC_CMFB_PF["cr"]) * 1e-12 + c_unity
+    drains = pc.cdb + pc.cgd + nc.cdb + nc.cgd + OUTPUT_WIRING_F + c_feedback + c_cmfb
+    c_out1 = drains + cc + c_unity
+    c_out2 = drains + cc + cr + c_unity
     cp = points["in"].cgg + c_unity + SUMMING_WIRING_F
     cs, cf = loads.cs, loads.cf
     beta = cf / (cs + cf + cp)
@@ -285,12 +255,37 @@ def evaluate(devices, design, corner, loads, mismatch, tables_folder, noise_temp
                    fold_pole_mhz=fold_pole / (2 * math.pi) / 1e6, sink_pole_mhz=sink_pole / (2 * math.pi) / 1e6,
                    gm_in_ms=gm * 1e3, gbw_mhz=gm / (2 * math.pi * c_eff) / 1e6)
 
-    # loops
-    f1, margin1 = phi1_loop(gm, fold_pole, conductance, c_out1, r_unity, r_bottom, cp, cs + cf)
-    f2, margin2 = phi2_loop(gm, fold_pole, conductance, c_out2, r_feedback, r_bottom, r_next, cs, cf, cp,
-                            loads.next_stage)
-    figures.update(phi1_ugf_mhz=f1 / 1e6, phi1_margin_deg=margin1, phi2_ugf_mhz=f2 / 1e6,
-                   phi2_margin_deg=margin2, phase_margin_deg=min(margin1, margin2))
+    # Both loops in the half circuit with both boosters, with the bottom-plate, feedback and next-stage
+    # switches at the middle and the ends of the swing. Their on-resistance puts a zero in each loop, so
+    # the level where they conduct best leaves the least margin and damping. The figures of each phase
+    # are at VCM, where an AC bench puts them; the rows take the least over the levels.
+    stamped_out = pc.cdb + pc.cgd + nc.cdb + nc.cgd
+    stamped_in = points["in"].cgg
+    loops = {}
+    for step in (0, -1, 1):
+        level = vcm + step * loads.swing
+        r_b = 1 / ota.switch(n, p, design.w_bottom_um, level, vdd)[0]
+        r_f = 1 / ota.switch(n, p, design.w_feedback_um, level, vdd)[0]
+        if step == 0:
+            figures.update(r_bottom_vcm_ohm=r_b, r_feedback_vcm_ohm=r_f)
+        for phase in (1, 2):
+            def net(summing, r_b=r_b, r_f=r_f, phase=phase):
+                if phase == 1:
+                    return network.phi1(points, c_out1 - stamped_out, r_unity, r_b, cp - stamped_in, cs + cf,
+                                        summing)
+                return network.phi2(points, c_out2 - stamped_out, r_f, r_b, r_b / loads.next_scale, cs, cf,
+                                    cp - stamped_in, loads.next_stage, summing)
+
+            crossing, margin = _margin(network.loop_gain(net("SUM"), FREQUENCIES))
+            least, largest = network.damping(net("in").poles())
+            loops[phase, step] = (crossing, margin, least, largest)
+    for phase in (1, 2):
+        crossing, margin, least, _largest = loops[phase, 0]
+        figures.update({f"phi{phase}_ugf_mhz": crossing / 1e6, f"phi{phase}_margin_deg": margin,
+                        f"phi{phase}_damping": least})
+    figures.update(phase_margin_deg=least_of(loops, 1), loop_damping=least_of(loops, 2),
+                   loop_growth_mhz=max(loop[3] for loop in loops.values()) / (2 * math.pi) / 1e6)
+    f1, f2 = loops[1, 0][0], loops[2, 0][0]
 
     # boosters: unity-gain frequency between the loop crossing and the node pole they hold; each
     # output carries a main cascode gate, its own cascodes' drains and one gate of its CMFB pairs
@@ -298,20 +293,6 @@ def evaluate(devices, design, corner, loads, mismatch, tables_folder, noise_temp
                     + points[f"{booster}_cm_pair"].cgg for booster, cascode in (("bp", pc), ("bn", nc))}
     for booster, c_node in booster_load.items():
         figures[f"booster_{booster}_ugf_mhz"] = points[f"{booster}_in"].gm / (2 * math.pi * c_node) / 1e6
-
-    # closed-loop poles of the half circuit with both boosters, in both phases
-    dampings, growth = [], []
-    # the half circuit stamps the output devices' and the input device's own capacitances itself
-    stamped_out = pc.cdb + pc.cgd + nc.cdb + nc.cgd
-    stamped_in = points["in"].cgg
-    for net in (network.phi1(points, c_out1 - stamped_out, r_unity, r_bottom, cp - stamped_in, cs + cf),
-                network.phi2(points, c_out2 - stamped_out, r_feedback, r_bottom, r_next, cs, cf, cp - stamped_in,
-                             loads.next_stage)):
-        least, largest = network.damping(net.poles())
-        dampings.append(least)
-        growth.append(largest)
-    figures.update(phi1_damping=dampings[0], phi2_damping=dampings[1], loop_damping=min(dampings),
-                   loop_growth_mhz=max(growth) / (2 * math.pi) / 1e6)
 
     # boosters' common-mode loops: pairs, PMOS diode, mirror, NMOS diode, controlled sinks, cascode, output
     s = 2j * math.pi * FREQUENCIES
@@ -400,5 +381,16 @@ def evaluate(devices, design, corner, loads, mismatch, tables_folder, noise_temp
     figures["swing_vpp"] = 2 * ((nodes["f"] - points["pcas"].vdsat) - (nodes["s"] + points["ncas"].vdsat))
 
     figures["supply_ma"] = (supply_current(devices, points) + IBIAS) * 1e3
+
+    # output common mode at the end of each phase: the replica's error and the CMFB switches' charge
     figures["cm_error_mv"] = (nodes["cmc"] - nodes["cm_ref"]) * 1e3
+    moved = cmfb.steps(n, p, vdd, vcm, cc, cr, design.w_cmfb_n_um, design.w_cmfb_p_um, SWITCH_L_UM, nodes["cmc"],
+                       nodes["cm_ref"], 2 * points["sink"].cgg, c_out2,
+                       points["b_cmref"].cgg + points["b_cmref"].cdb + points["b_cmleg"].cdb)
+    figures.update(cm_step_phi1_mv=moved.phi1 * 1e3, cm_step_phi2_mv=moved.phi2 * 1e3,
+                   cm_phi1_mv=figures["cm_error_mv"] + moved.phi1 * 1e3,
+                   cm_phi2_mv=figures["cm_error_mv"] + moved.phi2 * 1e3,
+                   cmfb_charge_fc=moved.cmc_charge * 1e15, cmfb_island_fc=moved.island_charge * 1e15)
+    figures["cm_step_mv"] = max(abs(figures["cm_step_phi1_mv"]), abs(figures["cm_step_phi2_mv"]))
+    figures["cm_level_mv"] = max(abs(figures["cm_phi1_mv"]), abs(figures["cm_phi2_mv"]))
     return figures, bias

@@ -4,14 +4,13 @@ import json
 from pathlib import Path
 
 from gomsa.files import read_json, rounded
-from gomsa.sizing.design import IBIAS, SC_CMFB_PF, SWITCH_L_UM
+from gomsa.sizing.design import IBIAS, SWITCH_L_UM
 from gomsa.sizing.search import FEASIBLE
 
 SWITCHES = ("unity", "bottom", "feedback")
 BOOSTERS = ("bp", "bn")
 BOOSTER_ROLES = ("in", "tail", "src", "pcas", "ncas", "sink", "sinkc", "cm_pair", "cm_tail", "cm_diode", "cm_load", "cm_mirror",
                  "cm_ndiode")
-CMFB_SWITCH_UM = 5.0  # each half of the CMFB transmission gates
 
 
 class RecordError(ValueError):
@@ -59,8 +58,8 @@ def build(generator, stage, plan_path, start, construction, method, statistics, 
         "devices": {name: device_entry(device) for name, device in best.devices.items()},
         "switches": {name: {"w_n": getattr(design, f"w_{name}_um"), "w_p": getattr(design, f"w_{name}_um"),
                             "l": SWITCH_L_UM} for name in SWITCHES},
-        "cmfb": {"cc_pf": SC_CMFB_PF["cc"], "cr_pf": SC_CMFB_PF["cr"], "switch_w": CMFB_SWITCH_UM,
-                 "switch_l": SWITCH_L_UM},
+        "cmfb": {"cc_pf": design.cmfb_ff * 1e-3, "cr_pf": design.cmfb_ff * 1e-3,
+                 "switch_w_n": design.w_cmfb_n_um, "switch_w_p": design.w_cmfb_p_um, "switch_l": SWITCH_L_UM},
         "rows": [{"name": row.name, "figure": row.figure, "limit": row.limit, "sense": row.sense,
                   "margin": row.margin, "corner": corner, "value": value, "met": met}
                  for row, corner, value, met in rows],

@@ -48,6 +48,8 @@ def rows(limits, shares, hot_processes):
         Row("booster_cm_margin", "booster_cm_margin_deg", limits["phase_margin"], "min", margin=3.0, scale=5.0),
         Row("booster_above_loop", "booster_low_ratio", 1.0, "min", margin=0.2, scale=0.2),
         Row("booster_below_pole", "booster_high_ratio", 1.0, "min", margin=0.2, scale=0.2),
+        Row("cm_step", "cm_step_mv", limits["cm_step"], "max", margin=3.0, scale=5.0),
+        Row("cm_level", "cm_level_mv", limits["cm_level"], "max", margin=5.0, scale=5.0),
     ]
 
 

@@ -47,6 +47,8 @@ def rule_list(stage):
     limits["offset_sigma"] = stage.sizing["offset_sigma_mv"]
     limits["headroom"] = stage.sizing["headroom_v"]
     limits["damping"] = stage.sizing["loop_damping"]
+    limits["cm_step"] = stage.sizing["cm_step_mv"]
+    limits["cm_level"] = stage.sizing["cm_level_mv"]
     shares = {name: stage.sizing[f"{name}_lsb"] for name in ("phi1_sample", "phi2_static", "phi2_settling")}
     hottest = max(corner.temp for corner in stage.corners)
     hot = tuple(sorted({corner.process for corner in stage.corners if corner.temp == hottest}))

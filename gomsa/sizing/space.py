@@ -5,7 +5,7 @@ import json
 import math
 from dataclasses import dataclass, fields
 
-from gomsa import tables
+from gomsa import mim, tables
 from gomsa.sizing import ota
 from gomsa.sizing.design import FINGER_MIN_UM, IBIAS, Design
 from gomsa.tables import grid
@@ -18,6 +18,9 @@ GM_ID_REACH = 40.0  # S/A, above any gm/ID of the tables
 MARGIN_STEP_V = 0.01
 SWITCH_STEP_UM = 1.0
 SWITCH_NAMES = ("w_unity_um", "w_bottom_um", "w_feedback_um")
+CMFB_SWITCH_NAMES = ("w_cmfb_n_um", "w_cmfb_p_um")
+CAPACITOR_STEP_FF = 10.0
+MIM_SIDE_MIN_UM = 2.0
 
 # units of IBIAS: (least, step, its reason, how many of the variable share the supply row)
 UNITS = {"tail_units": (2, 2, "one IBIAS for each input device", 1),
@@ -81,8 +84,9 @@ def _gm_id_range(name, processes, tables_folder):
 
 def build(stage, loads, tables_folder):
     """The box of a stage: lengths on the table grid, gm/ID within the tables' saturated reach at every process,
-    currents up to the supply row, headroom margin up to the supply and switches from the finger rule
-    up to the width whose own capacitance equals the capacitors it drives."""
+    currents up to the supply row, headroom margin up to the supply, switches from the finger rule
+    up to the width whose own capacitance equals the capacitors it drives, and the CMFB's capacitors and
+    gates up to Cf."""
     n_tt = tables.load(ota.NFET, "tt", tables_folder)
     p_tt = tables.load(ota.PFET, "tt", tables_folder)
     processes = sorted({corner.process for corner in stage.corners})
@@ -115,6 +119,18 @@ def build(stage, loads, tables_folder):
     for name in SWITCH_NAMES:
         ranges[name] = Range(_steps(FINGER_MIN_UM, widest, SWITCH_STEP_UM), Edge(FINGER_MIN_UM, "the finger rule"),
                              Edge(widest, "the switch's own capacitance equals Cs + Cf"))
+
+    # the CMFB's capacitors and gates, from the kit's least MIM square up to a capacitor as large as Cf
+    smallest = mim.load().capacitance(MIM_SIDE_MIN_UM, MIM_SIDE_MIN_UM) * 1e15
+    least = math.ceil(smallest / CAPACITOR_STEP_FF) * CAPACITOR_STEP_FF
+    largest = math.floor(loads.cf * 1e15 / CAPACITOR_STEP_FF) * CAPACITOR_STEP_FF
+    ranges["cmfb_ff"] = Range(_steps(least, largest, CAPACITOR_STEP_FF),
+                              Edge(least, f"the kit's least MIM square, {MIM_SIDE_MIN_UM:g} um"),
+                              Edge(largest, "as large as Cf"))
+    widest = math.floor(loads.cf / per_um / SWITCH_STEP_UM) * SWITCH_STEP_UM
+    for name in CMFB_SWITCH_NAMES:
+        ranges[name] = Range(_steps(FINGER_MIN_UM, widest, SWITCH_STEP_UM), Edge(FINGER_MIN_UM, "the finger rule"),
+                             Edge(widest, "the gate's own capacitance equals Cf"))
     return Box(ranges)
 
 

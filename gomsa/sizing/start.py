@@ -4,7 +4,7 @@ import math
 
 from gomsa import tables
 from gomsa.sizing import ota
-from gomsa.sizing.design import IBIAS, SC_CMFB_PF, Design
+from gomsa.sizing.design import FINGER_MIN_UM, IBIAS, Design
 from gomsa.sizing.space import LENGTHS
 
 SLEW_SHARE = 0.25  # of each window, kept for slewing
@@ -99,7 +99,7 @@ def construct(stage, loads, folder, mismatch, box):
     vdd = slow.vdd
     planning, sizing = stage.planning, stage.sizing
     cs, cf, load, swing, lsb = loads.cs, loads.cf, loads.next_stage, loads.swing, loads.lsb
-    c_out = (planning["ota_output_pf"] + SC_CMFB_PF["cc"] + SC_CMFB_PF["cr"]) * 1e-12
+    c_out = (planning["ota_output_pf"] + planning["cmfb_pf"]) * 1e-12
     notes.note("corner", slow.name, "", "tables of the slowest corner, headroom at its supply")
 
     # time constants from the windows
@@ -239,6 +239,13 @@ def construct(stage, loads, folder, mismatch, box):
     notes.note("w_bottom_um", w_bottom, "um", f"{share:g} of the phi1 time constant on the array")
     notes.note("w_feedback_um", w_feedback, "um", f"{1 - PHI2_OTA_SHARE:g} of the phi2 time constant on Ceff")
 
+    # the CMFB's capacitors share the planned capacitance, its gates start at a finger
+    cmfb_ff = notes.note("cmfb_ff", box.snap("cmfb_ff", planning["cmfb_pf"] * 1e3 / 2), "fF",
+                         "half of the planned CMFB capacitance on each output, for Cc and for Cr")
+    w_cmfb = box.snap("w_cmfb_n_um", FINGER_MIN_UM)
+    notes.note("w_cmfb_um", w_cmfb, "um", "both halves of the CMFB gates at one finger; the search trims them "
+               "against each other")
+
     design = Design(
         l_in=l_in, gm_id_in=gm_id_in, l_nsrc=l_nsrc, gm_id_nsrc=gm_id_nsrc, l_psrc=l_psrc, gm_id_psrc=gm_id_psrc,
         l_pc=l_pc, gm_id_pc=box.snap("gm_id_pc", GM_ID_CASCODE), l_nc=l_nc,
@@ -246,5 +253,5 @@ def construct(stage, loads, folder, mismatch, box):
         gm_id_bi=box.snap("gm_id_bi", GM_ID_BOOSTER), tail_units=tail_units, branch_units=branch_units,
         booster_tail_units=booster_tail_units, booster_branch_units=booster_branch_units,
         margin_v=box.snap("margin_v", START_MARGIN_V), w_unity_um=w_unity, w_bottom_um=w_bottom,
-        w_feedback_um=w_feedback)
+        w_feedback_um=w_feedback, cmfb_ff=cmfb_ff, w_cmfb_n_um=w_cmfb, w_cmfb_p_um=w_cmfb)
     return design, notes

@@ -268,6 +268,11 @@ class Table:
         values = _from_interpolated(self._interpolated(l, vgs, vds, vsb))[0]
         return {name: float(value) for name, value in zip(FIGURES, values)}
 
+    def curves(self, l, vgs, vds, vsb):
+        """Every figure of the W = w_um device along a sequence of vgs, as a dict of arrays."""
+        values = _from_interpolated(self._interpolated(l, vgs, vds, vsb))
+        return {name: values[:, index] for index, name in enumerate(FIGURES)}
+
     def value(self, figure, l, vgs, vds, vsb):
         if figure not in FIGURES:
             raise TableError(f"unknown figure {figure}; figures are {', '.join(FIGURES)}")

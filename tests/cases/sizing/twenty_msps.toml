@@ -44,6 +44,8 @@ loop_damping = 0.5          # about 52 deg of margin for a pair of poles
 phi1_sample_lsb = 0.05
 phi2_static_lsb = 0.15
 phi2_settling_lsb = 0.30
+cm_step_mv = 10             # output common mode moved by the CMFB switches' charge, each phase
+cm_level_mv = 20            # output common mode from VCM at the end of each phase, as the benches judge it
 trials = 600
 seed = 1
 
