@@ -194,9 +194,10 @@ def cmd_predict(args):
 
     figures, outputs = predict.check(args.spec, args.sizing, args.plan, args.netlist, args.tables, args.runs,
                                      args.jobs)
-    for corner, (vod, common) in outputs.items():
-        print(f"{corner:8} operating point: Vod {vod * 1e3:+.3f} mV, output common mode {common:.4f} V")
-    lines = [f"{'corner':8} {'figure':24} {'predicted':>12} {'simulated':>12} {'ratio':>9}"]
+    # the centre, the swing ends and both loop runs of each corner
+    for run, (vod, common) in outputs.items():
+        print(f"{run:12} operating point: Vod {vod * 1e3:+9.3f} mV, output common mode {common:.4f} V")
+    lines = [f"{'corner':8} {'figure':24} {'predicted':>12} {'simulated':>12} {'judged':>9}"]
     for figure in figures:
         lines.append(f"{figure.corner:8} {figure.name:24} {figure.predicted:12.5g} {figure.simulated:12.5g} "
                      f"{figure.comparison:>9}{'' if figure.passed else '  outside'}")
@@ -270,7 +271,7 @@ def main(argv=None):
     sub.add_argument("--chart", help="path of the optimization-history chart, drawn only when given")
     sub.set_defaults(function=cmd_size)
 
-    sub = commands.add_parser("predict", help="the sizer's gm, gain and GBW against ngspice at every corner")
+    sub = commands.add_parser("predict", help="the sizer's gm, gain, GBW and loops against ngspice at every corner")
     sub.add_argument("--spec", default="specs/stage1.toml")
     sub.add_argument("--sizing", default=SIZING)
     sub.add_argument("--plan", default=PLAN)

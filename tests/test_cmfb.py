@@ -21,8 +21,7 @@ def _gate(conductance, level=-0.1):
     into = np.full(count, -SIDE * 3.0 / cmfb.EDGE_S)
     coupling = np.full(count, SIDE)
     overdrive = np.linspace(0.0, 3.6, 73)
-    return cmfb.Gate(level, into, into.copy(), coupling, coupling.copy(), 0.0, overdrive,
-                     np.full(73, conductance), np.zeros(73))
+    return cmfb.Gate(level, into, coupling, 0.0, overdrive, np.full(73, conductance), np.zeros(73))
 
 
 @pytest.fixture(scope="module")
@@ -106,3 +105,49 @@ def test_record_holds_the_searched_cmfb():
     assert sizes["cc_pf"] == pytest.approx(design["cmfb_ff"] * 1e-3)
     assert sizes["cr_pf"] == pytest.approx(design["cmfb_ff"] * 1e-3)
     assert (sizes["switch_w_n"], sizes["switch_w_p"]) == (design["w_cmfb_n_um"], design["w_cmfb_p_um"])
+
+
+# AGAINST NGSPICE
+# With the CMFB at 50 fF and one-finger gates, as before the search sized it, the charge that the gates
+# leave on CMC lifts the phi1 level far above the phi2 level, so the model's step is judged where it is large.
+
+SMALL = {"cmfb_ff": 50.0, "w_cmfb_n_um": 5.0, "w_cmfb_p_um": 5.0}
+STEP_RATIO = 1.3
+
+
+@pytest.fixture(scope="module")
+def small_cmfb(tmp_path_factory):
+    from gomsa import cli, spec
+    from gomsa.predict import clocked
+    from gomsa.sizing import search
+    from gomsa.sizing.design import Design
+    from gomsa.predict import devices_of
+
+    folder = tmp_path_factory.mktemp("small_cmfb")
+    record = json.loads(RECORD.read_text())
+    record["design"].update(SMALL)
+    record["cmfb"].update(cc_pf=0.05, cr_pf=0.05, switch_w_n=5.0, switch_w_p=5.0)
+    path = folder / "stage1.json"
+    path.write_text(json.dumps(record))
+    assert cli.main(["netlist", "--sizes", str(ROOT / "specs" / "placeholders.toml"), "--plan",
+                     str(ROOT / "build" / "plan" / "stage1.json"), "--sizing", str(path), "--out",
+                     str(folder / "netlist"), "ota"]) == 0
+    stage = spec.load(ROOT / "specs" / "stage1.toml")
+    loads = search.loads_of(stage, search.load_plan(ROOT / "build" / "plan" / "stage1.json"))
+    design = Design.from_dict(record["design"])
+    steps = {}
+    for corner in stage.corners:
+        if corner.name in clocked.CORNERS:
+            figures, _bias = performance.evaluate(devices_of(record), design, corner, loads, search.mismatch(),
+                                                  TABLES)
+            steps[corner.name] = (figures["cm_step_phi1_mv"] - figures["cm_step_phi2_mv"]) * 1e-3
+    _figures, series = clocked.check(stage, loads, record, folder / "netlist" / "ota.spice", folder / "runs")
+    return steps, {name: periods[-1].phi1 - periods[-1].phi2 for name, periods in series.items()}
+
+
+@pytest.mark.parametrize("corner", ["ss_3v0", "ff_3v6"])
+def test_phi1_step_of_a_small_cmfb_matches_ngspice(small_cmfb, corner):
+    predicted, simulated = small_cmfb[0][corner], small_cmfb[1][corner]
+    assert simulated > 0.05, f"{corner}: ngspice lifts phi1 by only {simulated * 1e3:.1f} mV"
+    assert 1 / STEP_RATIO <= simulated / predicted <= STEP_RATIO, \
+        f"{corner}: phi1 above phi2 by {predicted * 1e3:.1f} mV predicted, {simulated * 1e3:.1f} mV in ngspice"

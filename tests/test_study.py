@@ -16,7 +16,7 @@ STAGE1 = ROOT / "specs" / "stage1.toml"
 PLAN = ROOT / "build" / "plan" / "stage1.json"
 TABLES = ROOT / "build" / "tables"
 RECORD = ROOT / "build" / "sizing" / "stage1.json"
-SHORT = 40  # trials of the resume cases; stage 1 meets every row from about trial 36 on
+SHORT = 70  # trials of the resume cases; stage 1 meets every row from trial 63 on
 STOP_AT = 17  # trial of SHORT at which a run is stopped
 
 
@@ -246,8 +246,9 @@ def test_the_record_names_optuna_s_best_trial(whole):
     assert record["feasible"] is True and record["search"]["feasible"] >= 1
     assert {name: stored.best_trial.params[name] for name in record["design"]} == record["design"]
     assert record["search"]["method"] == "Optuna study" and record["search"]["study"] == "stage1.db"
+    # the record keeps six significant digits
     assert stored.best_trial.value == pytest.approx(
-        max(data["figures"]["supply_ma"] for data in record["corners"].values()))
+        max(data["figures"]["supply_ma"] for data in record["corners"].values()), rel=1e-5)
 
 
 # REFUSALS

@@ -27,13 +27,11 @@ class Steps:
 
 @dataclass(frozen=True)
 class Gate:
-    """A transmission gate at its level: couplings into each side along the turn-off edge, conductance
+    """A transmission gate at its level: its coupling into each side along the turn-off edge, conductance
     against overdrive, its junctions and the whole charge that its gate swing moves."""
     level: float
-    into_a: np.ndarray  # A, gate current into each side along the edge
-    into_b: np.ndarray
-    coupling_a: np.ndarray  # F, its capacitance to each side along the edge
-    coupling_b: np.ndarray
+    into: np.ndarray  # A, gate current into each side along the edge
+    coupling: np.ndarray  # F, its capacitance to each side along the edge
     junction: float  # F, on each side
     overdrive: np.ndarray
     conductance_n: np.ndarray  # S, against overdrive
@@ -42,7 +40,7 @@ class Gate:
     @property
     def swing_charge(self):
         """Charge (C) that the gates move into both sides as the gate closes; it opens with the opposite."""
-        return -float(np.sum((self.into_a + self.into_b)[1:]) * EDGE_S / STEPS)
+        return -float(2 * np.sum(self.into[1:]) * EDGE_S / STEPS)
 
 
 def gate(n, p, w_n, w_p, length, level, vdd):
@@ -62,8 +60,6 @@ def gate(n, p, w_n, w_p, length, level, vdd):
     # half of the gate's capacitance to each side, as at zero drain-source voltage
     c_n = sum(along(curves_n, grid_n, gate_n - level, name, scale_n) for name in ("cgs", "cgd")) / 2
     c_p = sum(along(curves_p, grid_p, level - gate_p, name, scale_p) for name in ("cgs", "cgd")) / 2
-    into = {side: (c_p - c_n) * slope for side in "ab"}
-    coupling = {side: c_n + c_p for side in "ab"}
     junction = curves_n["cdb"][0] * scale_n + curves_p["cdb"][0] * scale_p
 
     # beyond the grid's body bias the PMOS half does not conduct
@@ -72,8 +68,7 @@ def gate(n, p, w_n, w_p, length, level, vdd):
     conductance_p = np.interp(overdrive, grid_p, curves_p["id"]) * scale_p / ota.VDS_FLOOR
     if vdd - level > p.axes["vsb"][-1]:
         conductance_p = np.zeros_like(overdrive)
-    return Gate(level, into["a"], into["b"], coupling["a"], coupling["b"], junction, overdrive,
-                conductance_n, conductance_p)
+    return Gate(level, (c_p - c_n) * slope, c_n + c_p, junction, overdrive, conductance_n, conductance_p)
 
 
 def release(capacitance, switches, vdd):
@@ -90,9 +85,9 @@ def release(capacitance, switches, vdd):
     step = EDGE_S / STEPS
     totals = np.repeat(np.asarray(capacitance, dtype=float)[np.newaxis], STEPS + 1, axis=0)
     for a, b, switch in switches:
-        for node, coupling in ((a, switch.coupling_a), (b, switch.coupling_b)):
+        for node in (a, b):
             if node is not None:
-                totals[:, node, node] += coupling + switch.junction
+                totals[:, node, node] += switch.coupling + switch.junction
     voltages = np.zeros(size)
     for index in range(1, STEPS + 1):
         matrix = totals[index] / step
@@ -102,10 +97,10 @@ def release(capacitance, switches, vdd):
             low, high = switch.level + min(sides), switch.level + max(sides)
             g = (np.interp(gate_n[index] - low, switch.overdrive, switch.conductance_n, left=0.0)
                  + np.interp(high - gate_p[index], switch.overdrive, switch.conductance_p, left=0.0))
-            for node, other, into in ((a, b, switch.into_a), (b, a, switch.into_b)):
+            for node, other in ((a, b), (b, a)):
                 if node is None:
                     continue
-                right[node] += into[index]
+                right[node] += switch.into[index]
                 matrix[node, node] += g
                 if other is not None:
                     matrix[node, other] -= g
@@ -145,4 +140,5 @@ def steps(n, p, vdd, vcm, cc, cr, w_n, w_p, length, cmc, cm_ref, c_cmc, c_out, c
     # phi2 starts: the island of CMC and RP2 takes the sense gate's whole charge as it closes
     island = on_cmc + refreshed + sense_gate.swing_charge
     phi2 = -island / cr
-    return Steps(phi1=phi2 - on_cmc / cc, phi2=phi2, cmc_charge=on_cmc, island_charge=island)
+    return Steps(phi1=float(phi2 - on_cmc / cc), phi2=float(phi2), cmc_charge=float(on_cmc),
+                 island_charge=float(island))

@@ -222,7 +222,10 @@ def _trim_reference(devices, table, vcm, tables_folder):
     whole. The trim is read at the typical process and the design supply, on the fingers' 10 nm step.
     """
     typical = corner_file.Corner("tt", "tt", DESIGN_VDD, table.temperature)
-    solved = bias(devices, typical, vcm, tables_folder)
+    try:
+        solved = bias(devices, typical, vcm, tables_folder)
+    except ValueError:
+        return devices  # no bias point to trim at; the design's own evaluation names why
     need = solved.nodes["cmc"]
     reference = devices["b_cmref"]
     width = solved.points["b_cmref"].current / (table.value("id", reference.l, need, need, 0.0) / table.width)

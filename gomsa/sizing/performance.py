@@ -255,10 +255,10 @@ def evaluate(devices, design, corner, loads, mismatch, tables_folder, noise_temp
                    fold_pole_mhz=fold_pole / (2 * math.pi) / 1e6, sink_pole_mhz=sink_pole / (2 * math.pi) / 1e6,
                    gm_in_ms=gm * 1e3, gbw_mhz=gm / (2 * math.pi * c_eff) / 1e6)
 
-    # Both loops in the half circuit with both boosters, with the bottom-plate, feedback and next-stage
-    # switches at the middle and the ends of the swing. Their on-resistance puts a zero in each loop, so
-    # the level where they conduct best leaves the least margin and damping. The figures of each phase
-    # are at VCM, where an AC bench puts them; the rows take the least over the levels.
+    # Both loops in the half circuit with both boosters, the bottom-plate, feedback and next-stage switches
+    # at VCM and at the ends of the swing, since their on-resistance puts a zero in each loop and moves
+    # with the level. Each phase's figures are at VCM, where an AC bench puts them, and the rows take the
+    # least over the levels.
     stamped_out = pc.cdb + pc.cgd + nc.cdb + nc.cgd
     stamped_in = points["in"].cgg
     loops = {}

@@ -3,8 +3,8 @@
 import math
 
 from gomsa import tables
-from gomsa.sizing import ota
-from gomsa.sizing.design import FINGER_MIN_UM, IBIAS, Design
+from gomsa.sizing import cmfb, ota
+from gomsa.sizing.design import FINGER_MIN_UM, IBIAS, SWITCH_L_UM, Design
 from gomsa.sizing.space import LENGTHS
 
 SLEW_SHARE = 0.25  # of each window, kept for slewing
@@ -25,6 +25,8 @@ SLACK_V = 0.05  # left between a source's vdsat and its room
 MIRROR_VDSAT_V = 0.2
 NOMINAL_VDS = 0.8
 ITERATIONS = 3
+CMFB_PMOS_REACH = 4.0  # the CMFB gates' PMOS half over their NMOS half, at most, in the start
+CMFB_STEP_SHARE = 0.5  # of the common-mode step bound, aimed at by the start
 
 
 class Construction:
@@ -42,6 +44,12 @@ def _slow(stage):
     """The corner of least gm and least headroom: the hottest process at the lowest supply."""
     hottest = stage.hottest
     return min((corner for corner in stage.corners if corner.process == hottest.process), key=lambda corner: corner.vdd)
+
+
+def _fast(stage):
+    """The corner of most gate charge: the coldest process at the highest supply."""
+    coldest = min(stage.corners, key=lambda corner: corner.temp)
+    return max((corner for corner in stage.corners if corner.process == coldest.process), key=lambda corner: corner.vdd)
 
 
 def _least_gm_id(table, length, vdsat, vds, vsb, low, high):
@@ -239,12 +247,36 @@ def construct(stage, loads, folder, mismatch, box):
     notes.note("w_bottom_um", w_bottom, "um", f"{share:g} of the phi1 time constant on the array")
     notes.note("w_feedback_um", w_feedback, "um", f"{1 - PHI2_OTA_SHARE:g} of the phi2 time constant on Ceff")
 
-    # the CMFB's capacitors share the planned capacitance, its gates start at a finger
-    cmfb_ff = notes.note("cmfb_ff", box.snap("cmfb_ff", planning["cmfb_pf"] * 1e3 / 2), "fF",
-                         "half of the planned CMFB capacitance on each output, for Cc and for Cr")
-    w_cmfb = box.snap("w_cmfb_n_um", FINGER_MIN_UM)
-    notes.note("w_cmfb_um", w_cmfb, "um", "both halves of the CMFB gates at one finger; the search trims them "
-               "against each other")
+    # CMFB: the PMOS half that leaves the least charge on CMC, then the capacitance that holds the steps
+    sink_width = branch / n_tt.at_gm_id(gm_id_ns, l_ns, 0.5, 0.0).id_w
+    sink = n.at_current_density(branch / sink_width, l_ns, 0.5, 0.0)
+    w_cmfb_n = box.snap("w_cmfb_n_um", FINGER_MIN_UM)
+    planned = box.snap("cmfb_ff", planning["cmfb_pf"] * 1e3 / 2)
+
+    fast = _fast(stage)
+    ends = [(n, p, vdd), (tables.for_corner(ota.NFET, fast, folder), tables.for_corner(ota.PFET, fast, folder),
+                          fast.vdd)]
+
+    def moved(capacitance_ff, w_p):
+        capacitance = capacitance_ff * 1e-15
+        largest = 0.0
+        for table_n, table_p, supply in ends:
+            steps = cmfb.steps(table_n, table_p, supply, loads.vcm, capacitance, capacitance, w_cmfb_n, w_p,
+                               SWITCH_L_UM, sink.vgs, sink.vgs, 2 * sink.cgg_w * sink_width,
+                               planning["ota_output_pf"] * 1e-12 + 2 * capacitance, sink.cgg_w * FINGER_MIN_UM)
+            largest = max(largest, abs(steps.phi1), abs(steps.phi2))
+        return largest
+
+    widths = [width for width in box.values("w_cmfb_p_um") if width <= CMFB_PMOS_REACH * w_cmfb_n]
+    w_cmfb_p = min(widths, key=lambda width: moved(planned, width))
+    aim = CMFB_STEP_SHARE * sizing["cm_step_mv"] * 1e-3
+    cmfb_ff = box.snap("cmfb_ff", planned * moved(planned, w_cmfb_p) / aim, up=True)
+    notes.note("w_cmfb_n_um", w_cmfb_n, "um", "the CMFB gates' NMOS half at one finger")
+    notes.note("w_cmfb_p_um", w_cmfb_p, "um", f"the PMOS half, up to {CMFB_PMOS_REACH:g} times the NMOS half, whose "
+               f"larger common-mode step at {slow.name} and {fast.name} is least with Cc and Cr at half the planned "
+               "CMFB capacitance, the sinks' level on CMC and VBCM")
+    notes.note("cmfb_ff", cmfb_ff, "fF", f"Cc and Cr that bring that step to {CMFB_STEP_SHARE:g} of its bound, "
+               "the steps falling as the capacitors grow")
 
     design = Design(
         l_in=l_in, gm_id_in=gm_id_in, l_nsrc=l_nsrc, gm_id_nsrc=gm_id_nsrc, l_psrc=l_psrc, gm_id_psrc=gm_id_psrc,
@@ -253,5 +285,5 @@ def construct(stage, loads, folder, mismatch, box):
         gm_id_bi=box.snap("gm_id_bi", GM_ID_BOOSTER), tail_units=tail_units, branch_units=branch_units,
         booster_tail_units=booster_tail_units, booster_branch_units=booster_branch_units,
         margin_v=box.snap("margin_v", START_MARGIN_V), w_unity_um=w_unity, w_bottom_um=w_bottom,
-        w_feedback_um=w_feedback, cmfb_ff=cmfb_ff, w_cmfb_n_um=w_cmfb, w_cmfb_p_um=w_cmfb)
+        w_feedback_um=w_feedback, cmfb_ff=cmfb_ff, w_cmfb_n_um=w_cmfb_n, w_cmfb_p_um=w_cmfb_p)
     return design, notes

@@ -1,4 +1,4 @@
-* ota in its phi2 network at {{ corner }}: operating point, gm of every device, AC run of the loop
+* ota in its phi2 network at {{ corner }}, output at {{ level }} V differential: operating point{{ ", gm of every device" if instances else "" }}, AC run of the loop
 .lib "{{ library }}" {{ process }}
 .include {{ netlist }}
 .temp {{ temp }}
@@ -16,11 +16,14 @@ x1 vdda vss ibias vcm sump sumn outp outn phi1 phi1b phi2 phi2b ota
 * PHI2 NETWORK
 * The ideal capacitors and DC paths below live in this deck only. Each 1 GH
 * inductor closes the loop at DC across its feedback capacitor and is open at
-* the frequencies of the AC run.
+* the frequencies of the AC run. The source in series with it sets the output
+* level, half of it on each side.
 cfp outp sumn {{ cf }}
 cfn outn sump {{ cf }}
-lfp outp sumn 1e9
-lfn outn sump 1e9
+lfp outp levelp 1e9
+lfn outn leveln 1e9
+vlevelp levelp sumn {{ level_p }}
+vleveln leveln sump {{ level_n }}
 csp sump dacp {{ cs }}
 csn sumn dacn {{ cs }}
 vdacp dacp vcm dc 0 ac 0.5

@@ -76,22 +76,24 @@ The figures are from `make` at commit d180923. `doc/planner.md` gives the model,
 
 ## Sizer
 
-`gomsa size specs/stage1.toml` sizes the gain-boosted folded cascode with its two boosters, their common-mode loops, the bias and the switched-capacitor CMFB, and the `mdac_sc` switches in the OTA's loops, by the gm/ID method. It builds a first design from the specification, the plan and the tables, solves the bias chain and predicts every figure at all six corners. An Optuna study then looks for the least supply current that meets every row with margin (seed 1, 600 trials, one process, about 2 minutes). The constructed start is its first trial, a seeded local search is its sampler, and a pruner drops a trial at the first corner after which it can no longer beat the best one. The summed row violation is the study's constraint, so Optuna's best trial is the design of the record. The search box follows from the specification, the plan and the tables (the table grid, the supply row, the supply, the finger rule and the capacitors that a switch drives), and the record names every edge of the box that its design touches. The phase windows follow from the sample rate and the clock edges of the specification. It writes `build/sizing/stage1.json`, which `gomsa netlist ota` renders into `build/netlist/ota.spice`, and keeps the study in `build/sizing/stage1.db` (SQLite). `gomsa size --resume` continues a stopped study to the same record that an uninterrupted one reaches, and refuses a study file of another specification, plan, seed or sampler. `--chart PATH` draws Optuna's optimization history, and `make` draws the stage-1 chart into `doc/sizing_history.png`. `--sampler tpe` and `--sampler cmaes` run Optuna's TPE and CMA-ES samplers instead, for comparison. When no design meets every row it still writes the record of the best one, names each missed row with its figure, corner and limit, and exits 1. `gomsa size specs/stage2.toml --plan build/plan/stage2.json` sizes stage 2 the same way, against the project's own rows for a 9-bit back end in `specs/stage2.limits.toml`. `designs/stage1/sizes.json` and `designs/stage2/sizes.json` are the committed copies, held to the built ones by signoff's `rebuilt` check.
+`gomsa size specs/stage1.toml` sizes the gain-boosted folded cascode with its two boosters, their common-mode loops, the bias, the switched-capacitor CMFB with its capacitors and gates, and the `mdac_sc` switches in the OTA's loops, by the gm/ID method. It builds a first design from the specification, the plan and the tables, solves the bias chain and predicts every figure at all six corners. Both loops come from the differential half circuit through a probe at the OTA input, with the switches at VCM and at the ends of the swing, and the output common mode at the end of each phase from the charge that the CMFB's gates leave on its capacitors. An Optuna study then looks for the least supply current that meets every row with margin (seed 1, 600 trials, one process, about 2 minutes). The constructed start is its first trial, a seeded local search is its sampler, and a pruner drops a trial at the first corner after which it can no longer beat the best one. The summed row violation is the study's constraint, so Optuna's best trial is the design of the record. The search box follows from the specification, the plan and the tables (the table grid, the supply row, the supply, the finger rule and the capacitors that a switch drives), and the record names every edge of the box that its design touches. The phase windows follow from the sample rate and the clock edges of the specification. It writes `build/sizing/stage1.json`, which `gomsa netlist ota` renders into `build/netlist/ota.spice`, and keeps the study in `build/sizing/stage1.db` (SQLite). `gomsa size --resume` continues a stopped study to the same record that an uninterrupted one reaches, and refuses a study file of another specification, plan, seed or sampler. `--chart PATH` draws Optuna's optimization history, and `make` draws the stage-1 chart into `doc/sizing_history.png`. `--sampler tpe` and `--sampler cmaes` run Optuna's TPE and CMA-ES samplers instead, for comparison. When no design meets every row it still writes the record of the best one, names each missed row with its figure, corner and limit, and exits 1. `gomsa size specs/stage2.toml --plan build/plan/stage2.json` sizes stage 2 the same way, against the project's own rows for a 9-bit back end in `specs/stage2.limits.toml`. `designs/stage1/sizes.json` and `designs/stage2/sizes.json` are the committed copies, held to the built ones by signoff's `rebuilt` check.
 
 | figure, worst corner | stage 1 | row | stage 2 | its own row |
 |---|---|---|---|---|
-| DC gain, least over ±1 V | 128.8 dB | ≥ 72.25 dB | 111.7 dB | ≥ 66.23 dB |
-| phase margin, lesser of the φ1 and φ2 loops | 85.5° | ≥ 60° | 84.2° | ≥ 60° |
-| residue error (φ1 sample, φ2 static, φ2 settling) | 0.019 LSB | ≤ 0.5 LSB | 0.039 LSB | ≤ 0.5 LSB of 9 bits |
-| input noise at 85 °C | 139.4 µV | ≤ 200 µV | 310.7 µV | ≤ 400 µV |
-| offset σ | 1.37 mV | 1.5 mV (6 mV 3σ) | 2.83 mV | 3 mV (12 mV 3σ) |
-| supply current | 0.793 mA | ≤ 2.5 mA | 0.446 mA | ≤ 2.5 mA |
+| DC gain, least over ±1 V | 124.6 dB | ≥ 72.25 dB | 115.7 dB | ≥ 66.23 dB |
+| phase margin, least of the φ1 and φ2 loops over the swing | 84.2° | ≥ 60° | 76.0° | ≥ 60° |
+| least damping of the closed-loop poles | 0.84 | ≥ 0.5 | 0.55 | ≥ 0.5 |
+| residue error (φ1 sample, φ2 static, φ2 settling) | 0.093 LSB | ≤ 0.5 LSB | 0.121 LSB | ≤ 0.5 LSB of 9 bits |
+| input noise at 85 °C | 126.4 µV | ≤ 200 µV | 270.7 µV | ≤ 400 µV |
+| offset σ | 1.49 mV | 1.5 mV (6 mV 3σ) | 2.85 mV | 3 mV (12 mV 3σ) |
+| supply current | 0.794 mA | ≤ 2.5 mA | 0.505 mA | ≤ 2.5 mA |
+| output common mode from VCM, end of either phase | 4.8 mV | ≤ 20 mV | 7.9 mV | ≤ 20 mV |
 
-The figures are from `make` at commit 43f1c40. `doc/sizing.md` gives every figure at every corner, how the start is built, the search box, the study and its statistics for three seeds, the comparison with Optuna's TPE and CMA-ES samplers, the devices and the checks of the netlist in ngspice.
+The figures are from `make` at commit {COMMIT}. `doc/sizing.md` gives every figure at every corner, how the start is built, the search box, the study and its statistics for three seeds, the comparison with Optuna's TPE and CMA-ES samplers, the devices and the checks of the netlist in ngspice.
 
 ![optimization history of the stage-1 study](doc/sizing_history.png)
 
-`gomsa predict` (`make predict`, which `make check` runs before `signoff run`) recomputes the predictions from the sizing record and the tables as they stand, runs the `ota` netlist in ngspice at all six corners in its φ2 network, and compares the gm of every transistor (±20 %), the gain at 10 Hz (±3 dB) and the GBW (±20 %). It exits 1 naming each figure outside its tolerance. Two planted faults, `ss_read_as_ff` and `booster_tail_halved_predict`, are patches in `tests/faults/` that signoff applies to a copy, and each must make it fail.
+`gomsa predict` (`make predict`, which `make check` runs before `signoff run`) recomputes the predictions from the sizing record and the tables as they stand and runs the `ota` netlist in ngspice at all six corners. In its φ2 network it compares the gm of every transistor (±20 %), the gain at 10 Hz at the centre and at both ends of the ±1 V differential swing (±3 dB) and the GBW (±20 %). In its φ1 and φ2 networks with thick-oxide transmission gates it compares each loop's crossing (±20 %) and phase margin (±5°) through a probe at the OTA input, and holds the least damping of the closed-loop poles, fitted to the loop gain, to 0.5. Clocked in its MDAC network for 24 periods at ss_3v0 and ff_3v6, the output common mode must end both phases within 20 mV of VCM. It exits 1 naming each figure outside its tolerance. Three planted faults, `ss_read_as_ff`, `booster_tail_halved_predict` and `cmfb_caps_tenth`, are patches in `tests/faults/` that signoff applies to a copy, and each must make it fail.
 
 ## Commands
 
