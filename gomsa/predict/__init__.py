@@ -185,17 +185,11 @@ def parse(folder, log, netlist_instances, vcm, level=0.0):
     vod, common = operating_point(folder, log, vcm, level)
     gm = {item["name"]: _printed(log, f"@m.x1.x{item['name']}.msky130_fd_pr__{item['kind']}[gm]", folder)
           for item in netlist_instances}
-    path = folder / OUTPUT
-    if not path.is_file():
-        raise PredictError(f"{folder}: ngspice wrote no AC output")
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise PredictError(f"{path}: not a table of numbers ({error})") from None
-    if data.shape[1] < 3 or len(data) < 2:
-        raise PredictError(f"{path}: expected frequency, real and imaginary columns")
-    frequencies = data[:, 0]
-    gain = np.hypot(data[:, 1], data[:, 2])
+        frequencies, gain = loops.read(folder / OUTPUT)
+    except loops.LoopError as error:
+        raise PredictError(str(error)) from None
+    gain = np.abs(gain)
     return vod, common, gm, frequencies, gain
 
 

@@ -76,7 +76,7 @@ The figures are from `make` at commit d180923. `doc/planner.md` gives the model,
 
 ## Sizer
 
-`gomsa size specs/stage1.toml` sizes the gain-boosted folded cascode with its two boosters, their common-mode loops, the bias, the switched-capacitor CMFB with its capacitors and gates, and the `mdac_sc` switches in the OTA's loops, by the gm/ID method. It builds a first design from the specification, the plan and the tables, solves the bias chain and predicts every figure at all six corners. Both loops come from the differential half circuit through a probe at the OTA input, with the switches at VCM and at the ends of the swing, and the output common mode at the end of each phase from the charge that the CMFB's gates leave on its capacitors. An Optuna study then looks for the least supply current that meets every row with margin (seed 1, 600 trials, one process, about 2 minutes). The constructed start is its first trial, a seeded local search is its sampler, and a pruner drops a trial at the first corner after which it can no longer beat the best one. The summed row violation is the study's constraint, so Optuna's best trial is the design of the record. The search box follows from the specification, the plan and the tables (the table grid, the supply row, the supply, the finger rule and the capacitors that a switch drives), and the record names every edge of the box that its design touches. The phase windows follow from the sample rate and the clock edges of the specification. It writes `build/sizing/stage1.json`, which `gomsa netlist ota` renders into `build/netlist/ota.spice`, and keeps the study in `build/sizing/stage1.db` (SQLite). `gomsa size --resume` continues a stopped study to the same record that an uninterrupted one reaches, and refuses a study file of another specification, plan, seed or sampler. `--chart PATH` draws Optuna's optimization history, and `make` draws the stage-1 chart into `doc/sizing_history.png`. `--sampler tpe` and `--sampler cmaes` run Optuna's TPE and CMA-ES samplers instead, for comparison. When no design meets every row it still writes the record of the best one, names each missed row with its figure, corner and limit, and exits 1. `gomsa size specs/stage2.toml --plan build/plan/stage2.json` sizes stage 2 the same way, against the project's own rows for a 9-bit back end in `specs/stage2.limits.toml`. `designs/stage1/sizes.json` and `designs/stage2/sizes.json` are the committed copies, held to the built ones by signoff's `rebuilt` check.
+`gomsa size specs/stage1.toml` sizes the gain-boosted folded cascode with its two boosters, their common-mode loops, the bias, the switched-capacitor CMFB with its capacitors and gates, and the `mdac_sc` switches in the OTA's loops, by the gm/ID method. It builds a first design from the specification, the plan and the tables, solves the bias chain and predicts every figure at all six corners. Both loops come from the differential half circuit through a probe at the OTA input, with the switches at VCM and at the ends of the swing, and the output common mode at the end of each phase from the charge that the CMFB's gates leave on its capacitors. An Optuna study then looks for the least supply current that meets every row with margin (seed 1, 600 trials, one process, about 5 minutes). The constructed start is its first trial, a seeded local search is its sampler, and a pruner drops a trial at the first corner after which it can no longer beat the best one. The summed row violation is the study's constraint, so Optuna's best trial is the design of the record. The search box follows from the specification, the plan and the tables (the table grid, the supply row, the supply, the finger rule and the capacitors that a switch drives), and the record names every edge of the box that its design touches. The phase windows follow from the sample rate and the clock edges of the specification. It writes `build/sizing/stage1.json`, which `gomsa netlist ota` renders into `build/netlist/ota.spice`, and keeps the study in `build/sizing/stage1.db` (SQLite). `gomsa size --resume` continues a stopped study to the same record that an uninterrupted one reaches, and refuses a study file of another specification, plan, seed or sampler. `--chart PATH` draws Optuna's optimization history, and `make` draws the stage-1 chart into `doc/sizing_history.png`. `--sampler tpe` and `--sampler cmaes` run Optuna's TPE and CMA-ES samplers instead, for comparison. When no design meets every row it still writes the record of the best one, names each missed row with its figure, corner and limit, and exits 1. `gomsa size specs/stage2.toml --plan build/plan/stage2.json` sizes stage 2 the same way, against the project's own rows for a 9-bit back end in `specs/stage2.limits.toml`. `designs/stage1/sizes.json` and `designs/stage2/sizes.json` are the committed copies, held to the built ones by signoff's `rebuilt` check.
 
 | figure, worst corner | stage 1 | row | stage 2 | its own row |
 |---|---|---|---|---|
@@ -89,7 +89,7 @@ The figures are from `make` at commit d180923. `doc/planner.md` gives the model,
 | supply current | 0.794 mA | ≤ 2.5 mA | 0.505 mA | ≤ 2.5 mA |
 | output common mode from VCM, end of either phase | 4.8 mV | ≤ 20 mV | 7.9 mV | ≤ 20 mV |
 
-The figures are from `make` at commit {COMMIT}. `doc/sizing.md` gives every figure at every corner, how the start is built, the search box, the study and its statistics for three seeds, the comparison with Optuna's TPE and CMA-ES samplers, the devices and the checks of the netlist in ngspice.
+The figures are from `make` at commit 17a4132. `doc/sizing.md` gives every figure at every corner, how the start is built, the search box, the study and its statistics for three seeds, the comparison with Optuna's TPE and CMA-ES samplers, the devices and the checks of the netlist in ngspice.
 
 ![optimization history of the stage-1 study](doc/sizing_history.png)
 

@@ -1,6 +1,6 @@
 # Sizer
 
-`gomsa size specs/stage1.toml` sizes the whole `ota` cell by the gm/ID method and writes `build/sizing/stage1.json`, with the sizes, the mirror ratios, the node voltages and the predicted figures at every corner. `gomsa netlist ota` renders the subcircuit from that record. A copy of the record is committed as `designs/stage1/sizes.json`, and signoff's `rebuilt` check holds it to the one that `make` builds. `specs/stage2.toml` sizes stage 2 in the same way into `build/sizing/stage2.json`, committed as `designs/stage2/sizes.json`. The figures below come from `make` at commit {COMMIT}, unless a paragraph names another run.
+`gomsa size specs/stage1.toml` sizes the whole `ota` cell by the gm/ID method and writes `build/sizing/stage1.json`, with the sizes, the mirror ratios, the node voltages and the predicted figures at every corner. `gomsa netlist ota` renders the subcircuit from that record. A copy of the record is committed as `designs/stage1/sizes.json`, and signoff's `rebuilt` check holds it to the one that `make` builds. `specs/stage2.toml` sizes stage 2 in the same way into `build/sizing/stage2.json`, committed as `designs/stage2/sizes.json`. The figures below come from `make` at commit 17a4132, unless a paragraph names another run.
 
 ## Circuit
 
@@ -272,17 +272,17 @@ Earlier sizings failed these runs, and each failure changed the circuit or the s
 
 The half circuit of the damping rule also counted the output devices' and the input device's own capacitances twice, once as stamped devices and once in the lumped node capacitances. That was mended with S4.
 
-The sized design of commit 43f1c40 agrees with ngspice in these runs (the test functions run once outside CI on its build):
+The sized design of commit 17a4132 gives these figures in the same runs (the test functions run once outside CI on its build):
 
 | check | predicted | ngspice | tolerance |
 |---|---|---|---|
-| φ1 sample after the sign change, ss_3v0 | 0.0175 LSB | 0.0297 LSB | factor 1.5, missed (listed in `tests/misses.toml`) |
-| booster BP offset to the input, ss_3v0 | 0.0198 | 0.0175 | factor 1.5 |
-| booster BN offset to the input, ss_3v0 | 0.0108 | 0.0097 | factor 1.5 |
-| supply current, six corners | 0.775 mA to 0.793 mA | within 0.38 % | 5 % |
-| F, S, tail, VGP, VGN, CMC, six corners | | within 18.6 mV | 40 mV |
+| φ1 sample after the sign change, ss_3v0 | 0.0392 LSB | 0.0826 LSB | factor 1.5, missed (listed in `tests/misses.toml`) |
+| booster BP offset to the input, ss_3v0 | 0.0202 | 0.0182 | factor 1.5 |
+| booster BN offset to the input, ss_3v0 | 0.0105 | 0.0090 | factor 1.5 |
+| supply current, six corners | 0.780 mA to 0.794 mA | within 0.32 % | 5 % |
+| F, S, tail, VGP, VGN, CMC, six corners | | within 17.1 mV | 40 mV |
 
-The φ1 sample now misses its check on the unsafe side: ngspice samples 1.70 times worse than the model, where the design of commit 1a296e4 sampled 1.52 times better and the earlier stored design 1.50 times worse. The sample model leaves out the booster dynamics during the kick, and its error moves with the design. The 0.0297 LSB of ngspice is still inside the 0.05 LSB share.
+The φ1 sample misses its check on the unsafe side: ngspice samples 2.11 times worse than the model, where the design of commit 43f1c40 sampled 1.70 times worse, that of commit 1a296e4 1.52 times better and the earlier stored design 1.50 times worse. The sample model leaves out the booster dynamics during the kick, and its error moves with the design. The 0.0826 LSB of ngspice is above the 0.05 LSB share that the sizer keeps for the φ1 sample, though the residue row's 0.5 LSB still holds with the predicted φ2 errors (0.054 LSB at ss_3v0). The residue bench of the plan will judge the row in ngspice.
 
 ## Prediction check
 
@@ -297,7 +297,7 @@ The φ1 sample now misses its check on the unsafe side: ngspice samples 1.70 tim
 
 The loop gain is taken through a probe at the OTA input, a 0 V source from each summing node to its input pin and a current source into the summing node, with one AC run of voltage injection and one of current injection. The closed-loop poles are the zeros of a rational (AAA) fit of 1 + T, kept below 1 GHz, where the half circuit and ngspice agree. The fit is held to the half circuit's own poles by a test. Two more runs clock the OTA in its MDAC network for 24 periods at ss_3v0 and ff_3v6, with an input that alternates between +0.4 V and −0.4 V differential and the DAC following its sign, and the output common mode of the last period must end φ1 and φ2 within 20 mV of VCM. Every run of an operating point fails when the differential output is more than 10 mV off or the common mode more than 20 mV from VCM. The ideal elements live in these decks only. Every figure is written to `build/runs/predict/figures.txt`, and `gomsa predict` exits 1 naming each figure outside its tolerance.
 
-In `make predict` on the build of commit {COMMIT} every figure is inside its tolerance at every corner. It took 1 min 39 s on 8 cores.
+In `make predict` on the build of commit 17a4132 every figure is inside its tolerance at every corner. It took 1 min 39 s on 8 cores.
 
 | corner | φ1 crossing (MHz), sizer / ngspice | φ1 margin (deg) | φ1 damping | φ2 crossing (MHz) | φ2 margin (deg) | φ2 damping | gain at ±1 V (dB) |
 |---|---|---|---|---|---|---|---|
@@ -322,7 +322,7 @@ Three planted faults check it, each a patch in `tests/faults/` that signoff appl
 ## What the model leaves out
 
 - The φ1 and φ2 transients integrate the OTA as one transconductor, without its boosters. The loop gains and the closed-loop poles of the half circuit hold the boosters, and the placement rows keep each booster's unity-gain frequency above the faster loop crossing and below the pole of the node it holds, where the doublets settle quickly.
-- The half circuit lumps each switch into its on-resistance at one level with half of its capacitance on each side. Above about 400 MHz ngspice's loop gain lags the half circuit's, 20° at 1 GHz and 45° at 2 GHz, and in φ2 its least damping is 0.87 to 0.94 where the half circuit gives 0.91 to 0.95 at VCM (`make predict` at {COMMIT}). The margins agree within 1.9° and the crossings within 2.3 %, and the damping rule holds in ngspice.
+- The half circuit lumps each switch into its on-resistance at one level with half of its capacitance on each side. Above about 400 MHz ngspice's loop gain lags the half circuit's, 20° at 1 GHz and 45° at 2 GHz, and in φ2 its least damping is 0.87 to 0.94 where the half circuit gives 0.91 to 0.95 at VCM (`make predict` at 17a4132). The margins agree within 1.9° and the crossings within 2.3 %, and the damping rule holds in ngspice. On a design of this change that was not kept (a study of the working tree after commit 87e149c, outside CI), the φ2 damping was 0.58 in ngspice against 0.70 in the half circuit at ss_3v0, so the half circuit may read the φ2 damping high by about 0.1.
 - The CMFB model takes CMC as held by the CM loop at every instant but the gates' edges, and leaves out the loop's own settling inside a phase. It reads the reference's error from the bias chain. In a clocked run of 22 periods of the committed design, outside CI, ngspice put CMC 6.2 mV and 3.2 mV below VBCM at the end of φ2 at ss_3v0 and ff_3v6, against 2.4 mV above and 6.2 mV below in the bias chain, while the step of the φ1 level below the φ2 level was 3.1 mV in ngspice and 4.3 mV in the model at ss_3v0.
 - The DC gain at the centre of the swing is 124.5 dB to 131.5 dB in the model, the product of the main and booster cascode gains, and ngspice gives 126.1 dB to 132.1 dB at 10 Hz in the prediction check. With both booster tails halved, each booster's fixed sinks take more than its branches carry at 3.0 V, its CMFB loses control and the least gain falls to 48.5 dB to 55.9 dB, below the 72.25 dB row. The `ota_dc` bench on the extracted netlist will judge the row and the fault's second entry.
 - `Cp` from the sizer's devices is about 0.35 pF, against the planner's planning input of 0.3 pF. The noise row still holds with it, and the planner is not run again with the sizer's figure.
