@@ -46,7 +46,7 @@ Review of the plan
      - major
      - ``booster_tail_halved`` planted in the netlist template leaves the extracted layout at full tail, so it fails only LVS. An unboosted folded cascode of long devices may exceed 72.25 dB anyway.
      - The fault is planted where the sizing record becomes booster sizes, which feeds netlist and layout alike. A second entry is caught by ``gomsa predict``. The sizer predicts the halved-tail gain. The design is never weakened to catch it.
-     - Partly covered. The booster sizes reach the netlist only through ``gomsa.sizing.record.booster_sizes`` (``test_netlist_takes_the_booster_sizes_from_their_one_function``). The ``gomsa predict`` entry, ``booster_tail_halved_predict``, halves each tail there, renders the netlist again and is caught by ``make predict`` in ``signoff run``, whose operating-point guard finds the output common mode at 0.52 V. The sizer predicts the least DC gain with both tails halved: each booster's fixed sinks then take more than its branches carry, its CMFB loses control, and the gain falls to 70.6 dB at ss_3v0 and 71.5 dB at tt_3v0, below 72.25 dB (``doc/sizing.md``, ``make`` at cbc2035). The design was not changed to bring this about. Still open (``gomsa:faults:booster_tail_halved``): the ``spec:dc_gain`` entry, which needs the ``ota_dc`` bench.
+     - Partly covered. The booster sizes reach the netlist only through ``gomsa.sizing.record.booster_sizes`` (``test_netlist_takes_the_booster_sizes_from_their_one_function``). The ``gomsa predict`` entry, ``booster_tail_halved_predict``, halves each tail there, renders the netlist again and is caught by ``make predict`` in ``signoff run``: on the design of commit 17a4132 the gm of the boosters' devices, the gain (10 dB to 18 dB low), the loops' damping and the clocked common mode leave their tolerances (at commit cbc2035 the operating-point guard tripped first). The sizer predicts the least DC gain with both tails halved at 48.5 dB to 55.9 dB at 3.0 V, but ngspice gives 106.9 dB to 121.4 dB for the same netlist in that faults run (``doc/sizing.md``), so on this design the ``dc_gain`` row would not catch the fault and the sizer's halved-tail figure reads far low. The design was not changed to bring either about. Still open (``gomsa:faults:booster_tail_halved``): the ``spec:dc_gain`` entry, which needs the ``ota_dc`` bench.
    * - 7
      - major
      - Reading the ss table at ff moves gm at fixed current density by only 1.30x to 1.50x, so a tolerance set to catch a factor of 2 misses the fault.

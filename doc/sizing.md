@@ -206,7 +206,7 @@ This table and the device table below are printed by `scripts/sizing_tables.py` 
 | Cp, summing node (pF) | 0.353 | 0.349 | 0.351 | 0.348 | 0.354 | 0.348 |  |  |
 | DC gain with both booster tails halved (dB) | 51.5 | 117.6 | 48.5 | 114.8 | 55.9 | 120.8 | | |
 
-With both booster tails halved, each booster's fixed sinks take more than its branches carry and its CMFB loses control at 3.0 V, so the predicted gain falls to 48.5 dB to 55.9 dB there, below the 72.25 dB row. At 3.6 V it stays at 114.8 dB to 120.8 dB. The row holds the least gain over the corners, so the `dc_gain` row may still catch the `booster_tail_halved` fault once the `ota_dc` bench exists. The design was not changed to bring this about.
+With both booster tails halved, the sizer has each booster's fixed sinks take more than its branches carry at 3.0 V, so that its CMFB loses control and the predicted gain falls to 48.5 dB to 55.9 dB there, below the 72.25 dB row. At 3.6 V it stays at 114.8 dB to 120.8 dB. ngspice does not bear this out: the netlist with both tails halved, in the `booster_tail_halved_predict` run of `signoff run`'s faults check at commit ba14151, gave 106.9 dB to 121.4 dB at 10 Hz at the centre of the swing. So on this design the `dc_gain` row would not catch the `booster_tail_halved` fault once the `ota_dc` bench exists, and the sizer's halved-tail figure reads far low. The design was not changed to bring either about.
 
 ## Devices
 
@@ -317,7 +317,7 @@ The sizer predicts the output common mode at −1.9 mV and +2.4 mV at ss_3v0 and
 
 `make predict` judges stage 1 only. We ran `gomsa predict` once outside CI on the stage-2 record of 43f1c40, with its own netlist rendered by `gomsa netlist --sizing build/sizing/stage2.json`, and every figure of that check was inside its tolerance too: the worst gm ratio 0.941 (`bn_cm_ndiode`, ff_3v0), the gain 2.30 dB above the prediction at ss_3v0 and the GBW ratio 0.972 at ff_3v0. The loop, swing-end and clocked runs have not been run on a stage-2 record.
 
-Three planted faults check it, each a patch in `tests/faults/` that signoff applies to a copy. `ss_read_as_ff` makes the lookup read the ss table for ff (design review, finding 7). `booster_tail_halved_predict` halves each booster's tail in the one function that turns the sizing record into booster sizes, which the netlist renders again (finding 6). `cmfb_caps_tenth` draws both CMFB capacitors of the netlist at a tenth of the record's (design review, S9). At commit 1a296e4, under the first the predicted NMOS gm at ff moved by 1.36 to 1.53 times and fell outside its tolerance, and under the second the boosters lost their common mode and the operating-point guard failed first, with the output common mode at 0.52 V. On the design of commit 8fe0694, with its 50 fF capacitors, the third (run on a copy outside signoff) left the output common mode at 1.84 V and 2.81 V at the end of φ1 at ss_3v0 and ff_3v6, where the other figures of `gomsa predict` all passed. The `faults` check of `signoff run` repeats all three on every landing.
+Three planted faults check it, each a patch in `tests/faults/` that signoff applies to a copy. `ss_read_as_ff` makes the lookup read the ss table for ff (design review, finding 7). `booster_tail_halved_predict` halves each booster's tail in the one function that turns the sizing record into booster sizes, which the netlist renders again (finding 6). `cmfb_caps_tenth` draws both CMFB capacitors of the netlist at a tenth of the record's (design review, S9). At commit 1a296e4, under the first the predicted NMOS gm at ff moved by 1.36 to 1.53 times and fell outside its tolerance, and under the second the boosters lost their common mode and the operating-point guard failed first, with the output common mode at 0.52 V. On the design of commit 17a4132 the second no longer trips the guard: 32 to 34 figures a corner leave their tolerance, among them the gm of the boosters' devices, the gain at 10 Hz by 10 dB to 18 dB, the damping in ngspice (0.09 in φ1 at ff_3v0 and in φ2 at ss_3v6) and the common mode of the clocked run at ss_3v0 (61 mV low at the end of φ1). On the design of commit 8fe0694, with its 50 fF capacitors, the third (run on a copy outside signoff) left the output common mode at 1.84 V and 2.81 V at the end of φ1 at ss_3v0 and ff_3v6, where the other figures of `gomsa predict` all passed. The `faults` check of `signoff run` repeats all three on every landing.
 
 ## What the model leaves out
 
