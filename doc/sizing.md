@@ -41,7 +41,7 @@ The φ1 window runs from the rise of φ1 to the opening of the unity-gain switch
 
 ### The CMFB
 
-In φ2 each `Cr` joins the output to CMC beside `Cc`, and in φ1 it is charged between VCM and VBCM. The main CM loop holds CMC where the sinks need it, so the output common mode in φ2 settles where each refresh takes out of the island of CMC and the `Cr` plate as much charge as the gates left there, and in φ1 it sits above that by the charge that the CMC-side gate left on CMC at the end of φ2, over the two `Cc`.
+In φ2 each `Cr` joins the output to CMC beside `Cc`, and in φ1 it is charged between VCM and VBCM. The main CM loop holds CMC where the sinks need it, so the output common mode in φ2 settles where each refresh takes out of the island of CMC and the `Cr` plate as much charge as the gates left there, and in φ1 it moves from that level by the charge that the CMC-side gate left on CMC at the end of φ2, over the two `Cc`.
 
 The charge of each opening edge is found in time over the 0.5 ns edge of the benches. The gates that open together (RP1 from the output and RP2 from CMC at the end of φ2, RP1 from VCM and RP2 from VBCM at the end of φ1) sit in a small network of their nodes, `Cr`, `Cc`, the sinks' gates on CMC, the output and VBCM, which hold their charge over the edge. Each gate couples into each side through half of its gate capacitance from the tables, and its channel conducts between its sides until it pinches off, with its conductance read at the overdrive that the moving sides leave. A fast edge thus leaves the channel charge half and half, and a slow one by the sides' capacitances. As φ2 starts, the CMC-side gate's whole gate charge returns to the island.
 
