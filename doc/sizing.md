@@ -315,14 +315,14 @@ In `make predict` on the build of commit 17a4132 every figure is inside its tole
 
 The sizer predicts the output common mode at −1.9 mV and +2.4 mV at ss_3v0 and −0.5 mV and −4.7 mV at ff_3v6, so ngspice sits up to 9 mV lower at ss_3v0. The worst of the other figures are the gm of `bp_cm_ndiode` at 0.947 of its prediction (ss_3v6), the gain at 10 Hz 1.54 dB above it (ss_3v0), the GBW at 0.985 (ff_3v0) and the gain at the ends of the swing 2.06 dB below it (tt_3v6). The sizer's φ1 and φ2 figures here are at VCM, where the runs put the switches. The phase-margin row takes the least over the ends of the swing as well, 84.2° at ff_3v0.
 
-`make predict` judges stage 1 only. We ran `gomsa predict` once outside CI on the stage-2 record of 43f1c40, with its own netlist rendered by `gomsa netlist --sizing build/sizing/stage2.json`, and every figure of that check was inside its tolerance too: the worst gm ratio 0.941 (`bn_cm_ndiode`, ff_3v0), the gain 2.30 dB above the prediction at ss_3v0 and the GBW ratio 0.972 at ff_3v0. The loop, swing-end and clocked runs have not been run on a stage-2 record.
+`make predict` judges stage 1 only. We ran `gomsa predict` once outside CI on the stage-2 record of 17a4132, with its own netlist rendered by `gomsa netlist --sizing build/sizing/stage2.json`, and every figure was inside its tolerance too: the worst gm ratio 0.944 (`bp_in`, ff_3v6), the gain 1.63 dB above the prediction at ss_3v0, the GBW ratio 0.960 at ff_3v0, the φ2 crossing ratio 0.966 at ff_3v6, margins within 1.8°, and the output common mode within 6 mV of VCM. Its least damping in ngspice was 0.551 in φ2 at ss_3v0, where the half circuit gives 0.731, so the stage-2 design keeps little room above the 0.5 rule.
 
 Three planted faults check it, each a patch in `tests/faults/` that signoff applies to a copy. `ss_read_as_ff` makes the lookup read the ss table for ff (design review, finding 7). `booster_tail_halved_predict` halves each booster's tail in the one function that turns the sizing record into booster sizes, which the netlist renders again (finding 6). `cmfb_caps_tenth` draws both CMFB capacitors of the netlist at a tenth of the record's (design review, S9). At commit 1a296e4, under the first the predicted NMOS gm at ff moved by 1.36 to 1.53 times and fell outside its tolerance, and under the second the boosters lost their common mode and the operating-point guard failed first, with the output common mode at 0.52 V. On the design of commit 17a4132 the second no longer trips the guard: 32 to 34 figures a corner leave their tolerance, among them the gm of the boosters' devices, the gain at 10 Hz by 10 dB to 18 dB, the damping in ngspice (0.09 in φ1 at ff_3v0 and in φ2 at ss_3v6) and the common mode of the clocked run at ss_3v0 (61 mV low at the end of φ1). On the design of commit 8fe0694, with its 50 fF capacitors, the third (run on a copy outside signoff) left the output common mode at 1.84 V and 2.81 V at the end of φ1 at ss_3v0 and ff_3v6, where the other figures of `gomsa predict` all passed. The `faults` check of `signoff run` repeats all three on every landing.
 
 ## What the model leaves out
 
 - The φ1 and φ2 transients integrate the OTA as one transconductor, without its boosters. The loop gains and the closed-loop poles of the half circuit hold the boosters, and the placement rows keep each booster's unity-gain frequency above the faster loop crossing and below the pole of the node it holds, where the doublets settle quickly.
-- The half circuit lumps each switch into its on-resistance at one level with half of its capacitance on each side. Above about 400 MHz ngspice's loop gain lags the half circuit's, 20° at 1 GHz and 45° at 2 GHz, and in φ2 its least damping is 0.87 to 0.94 where the half circuit gives 0.91 to 0.95 at VCM (`make predict` at 17a4132). The margins agree within 1.9° and the crossings within 2.3 %, and the damping rule holds in ngspice. On a design of this change that was not kept (a study of the working tree after commit 87e149c, outside CI), the φ2 damping was 0.58 in ngspice against 0.70 in the half circuit at ss_3v0, so the half circuit may read the φ2 damping high by about 0.1.
+- The half circuit lumps each switch into its on-resistance at one level with half of its capacitance on each side. Above about 400 MHz ngspice's loop gain lags the half circuit's, 20° at 1 GHz and 45° at 2 GHz, and in φ2 its least damping is 0.87 to 0.94 where the half circuit gives 0.91 to 0.95 at VCM (`make predict` at 17a4132). The margins agree within 1.9° and the crossings within 2.3 %, and the damping rule holds in ngspice. On a design of this change that was not kept (a study of the working tree after commit 87e149c, outside CI), the φ2 damping was 0.58 in ngspice against 0.70 in the half circuit at ss_3v0, and the stage-2 design of commit 17a4132 gave 0.551 against 0.731 at ss_3v0, so the half circuit may read the φ2 damping high by 0.1 to 0.2.
 - The CMFB model takes CMC as held by the CM loop at every instant but the gates' edges, and leaves out the loop's own settling inside a phase. It reads the reference's error from the bias chain. In a clocked run of 22 periods of the committed design, outside CI, ngspice put CMC 6.2 mV and 3.2 mV below VBCM at the end of φ2 at ss_3v0 and ff_3v6, against 2.4 mV above and 6.2 mV below in the bias chain, while the step of the φ1 level below the φ2 level was 3.1 mV in ngspice and 4.3 mV in the model at ss_3v0.
 - The DC gain at the centre of the swing is 124.5 dB to 131.5 dB in the model, the product of the main and booster cascode gains, and ngspice gives 126.1 dB to 132.1 dB at 10 Hz in the prediction check. With both booster tails halved, each booster's fixed sinks take more than its branches carry at 3.0 V, its CMFB loses control and the least gain falls to 48.5 dB to 55.9 dB, below the 72.25 dB row. The `ota_dc` bench on the extracted netlist will judge the row and the fault's second entry.
 - `Cp` from the sizer's devices is about 0.35 pF, against the planner's planning input of 0.3 pF. The noise row still holds with it, and the planner is not run again with the sizer's figure.
