@@ -72,7 +72,7 @@ def test_full_log_is_read(tmp_path):
 
 @pytest.mark.parametrize("name", ["cm_phi1_0", "cm_phi2_23", "cmc_10"])
 def test_log_without_a_measure_fails(tmp_path, name):
-    with pytest.raises(predict.PredictError, match=f"no measure {name} "):
+    with pytest.raises(predict.PredictError, match=f"no {name} in the ngspice log"):
         clocked.parse(tmp_path, _log(left_out=name))
 
 
@@ -83,7 +83,7 @@ def test_measure_that_is_not_a_number_fails(tmp_path, value):
 
 
 def test_log_of_fewer_periods_fails(tmp_path):
-    with pytest.raises(predict.PredictError, match=f"no measure cm_phi1_{clocked.PERIODS - 1} "):
+    with pytest.raises(predict.PredictError, match=f"no cm_phi1_{clocked.PERIODS - 1} in the ngspice log"):
         clocked.parse(tmp_path, _log(periods=clocked.PERIODS - 1))
 
 

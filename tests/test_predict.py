@@ -81,6 +81,13 @@ def test_log_without_an_operating_point_fails(tmp_path):
         predict.parse(tmp_path, "Note: no op was run\n", instances, 1.5)
 
 
+@pytest.mark.parametrize("value", ["nan", "inf", "1.5x"])
+def test_operating_point_that_is_not_a_number_fails(tmp_path, value):
+    log = f"v(outp)-v(outn) = {value}\n(v(outp)+v(outn))/2 = 1.5\n"
+    with pytest.raises(predict.PredictError, match=r"v\(outp\)-v\(outn\) = .* is not a number"):
+        predict.parse(tmp_path, log, [], 1.5)
+
+
 def test_operating_point_off_its_common_mode_fails(tmp_path):
     log = "v(outp)-v(outn) = 1.0e-3\n(v(outp)+v(outn))/2 = 1.53\n"
     with pytest.raises(predict.PredictError, match="operating point is off"):

@@ -164,9 +164,12 @@ def _printed(log, name, folder):
     if not found:
         raise PredictError(f"{folder}: no {name} in the ngspice log")
     try:
-        return float(found[1])
+        value = float(found[1])
     except ValueError:
-        raise PredictError(f"{folder}: {name} = {found[1]} is not a number") from None
+        value = math.nan
+    if not math.isfinite(value):
+        raise PredictError(f"{folder}: {name} = {found[1]} is not a number")
+    return value
 
 
 def operating_point(folder, log, vcm, level=0.0):

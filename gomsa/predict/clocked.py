@@ -1,18 +1,16 @@
 """The ota clocked in its MDAC network, judged by its output common mode at the end of each phase."""
 
-import math
 import os
-import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from functools import cache
 from pathlib import Path
 
 from gomsa import spice
+from gomsa.predict import loops
 from gomsa.sizing.design import IBIAS
 from gomsa.sizing.performance import OUTPUT_WIRING_F, SUMMING_WIRING_F
 from gomsa.tables import sweep
-from gomsa.tables.grid import DRAIN_DIFFUSION_UM
 from gomsa.templates import environment
 
 CORNERS = ("ss_3v0", "ff_3v6")
@@ -52,17 +50,8 @@ def _environment():
     return environment("gomsa.predict")
 
 
-def _um(value):
-    return f"{value:.4f}".rstrip("0").rstrip(".")
-
-
 def _gate(name, left, right, phase, sizes, scale=1.0):
-    gate = {"name": name, "left": left, "right": right, "phase": phase}
-    for kind in ("n", "p"):
-        width = sizes[f"w_{kind}"] * scale
-        area, perimeter = _um(width * DRAIN_DIFFUSION_UM), _um(2 * (width + DRAIN_DIFFUSION_UM))
-        gate[kind] = f"w={_um(width)} l={_um(sizes['l'])} ad={area} as={area} pd={perimeter} ps={perimeter}"
-    return gate
+    return {"name": name, "left": left, "right": right, "phase": phase, **loops.gate(sizes, scale)}
 
 
 def gates(switches, next_scale):
@@ -156,24 +145,11 @@ def deck(corner, stage, loads, record, netlist, periods=PERIODS):
         periods=[{"phi1": f"{phi1:g}", "phi2": f"{phi2:g}"} for phi1, phi2 in read_times(stage, periods)])
 
 
-def _measured(log, name, folder):
-    predict = _predict()
-    found = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", log, re.MULTILINE)
-    if not found:
-        raise predict.PredictError(f"{folder}: no measure {name} in the ngspice log")
-    try:
-        value = float(found[1])
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value):
-        raise predict.PredictError(f"{folder}: measure {name} = {found[1]} is not a number")
-    return value
-
-
 def parse(folder, log, periods=PERIODS):
     """The output common mode and V(CMC) of every period of one run."""
     periods = _periods_checked(periods)
-    return [Period(*(_measured(log, f"{name}_{number}", folder) for name in ("cm_phi1", "cm_phi2", "cmc")))
+    printed = _predict()._printed
+    return [Period(*(printed(log, f"{name}_{number}", folder) for name in ("cm_phi1", "cm_phi2", "cmc")))
             for number in range(periods)]
 
 

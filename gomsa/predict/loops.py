@@ -147,7 +147,7 @@ def closed_loop_damping(frequencies, gain, band=BAND_HZ):
 
 # NGSPICE
 
-def _gate(size, scale=1.0):
+def gate(size, scale=1.0):
     """Instance parameters of both halves of a transmission gate, drawn as the sizing tests draw them."""
     halves = {}
     for kind in ("n", "p"):
@@ -168,8 +168,8 @@ def switches_of(record):
 
 
 def deck(corner, phase, loads, switches, netlist):
-    gates = {name: _gate(size) for name, size in switches.items()}
-    gates["next"] = _gate(switches["bottom"], loads.next_scale)
+    gates = {name: gate(size) for name, size in switches.items()}
+    gates["next"] = gate(switches["bottom"], loads.next_scale)
     return _ENV.get_template("loop.spice.j2").render(
         phase=phase, corner=corner.name, process=corner.process, temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}",
         library=sweep.library(), netlist=Path(netlist).resolve(), ibias=f"{IBIAS:g}", vcm=f"{loads.vcm:g}",

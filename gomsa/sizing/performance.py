@@ -226,15 +226,20 @@ def evaluate(devices, design, corner, loads, mismatch, tables_folder, noise_temp
     figures["booster_bp_gain_db"] = 20 * math.log10(booster_gain(points, "bp")[0])
     figures["booster_bn_gain_db"] = 20 * math.log10(booster_gain(points, "bn")[0])
 
-    # switches of mdac_sc in the loops; settling takes their worst over the swing
+    # switches of mdac_sc in the loops at VCM and the ends of the swing; settling takes their worst
+    levels = (0, -1, 1)
+    r_bottom_at = {step: 1 / ota.switch(n, p, design.w_bottom_um, vcm + step * loads.swing, vdd)[0]
+                   for step in levels}
+    r_feedback_at = {step: 1 / ota.switch(n, p, design.w_feedback_um, vcm + step * loads.swing, vdd)[0]
+                     for step in levels}
     g_unity, c_unity = ota.switch(n, p, design.w_unity_um, vcm, vdd)
-    g_bottom = min(ota.switch(n, p, design.w_bottom_um, vcm + step * loads.swing, vdd)[0] for step in (-1, 1))
-    g_feedback = min(ota.switch(n, p, design.w_feedback_um, vcm + step * loads.swing, vdd)[0] for step in (-1, 1))
     _g, c_feedback = ota.switch(n, p, design.w_feedback_um, vcm, vdd)
     _g, c_cmfb = ota.switch(n, p, design.w_cmfb_n_um, vcm, vdd, design.w_cmfb_p_um)
-    r_unity, r_bottom, r_feedback = 1 / g_unity, 1 / g_bottom, 1 / g_feedback
+    r_unity = 1 / g_unity
+    r_bottom, r_feedback = max(r_bottom_at[-1], r_bottom_at[1]), max(r_feedback_at[-1], r_feedback_at[1])
     r_next = r_bottom / loads.next_scale
-    figures.update(r_unity_ohm=r_unity, r_bottom_ohm=r_bottom, r_feedback_ohm=r_feedback)
+    figures.update(r_unity_ohm=r_unity, r_bottom_ohm=r_bottom, r_feedback_ohm=r_feedback,
+                   r_bottom_vcm_ohm=r_bottom_at[0], r_feedback_vcm_ohm=r_feedback_at[0])
 
     # capacitances per side; the CMFB's output-side gate hangs on the output in both phases
     cc = cr = design.cmfb_ff * 1e-15
@@ -262,12 +267,8 @@ def evaluate(devices, design, corner, loads, mismatch, tables_folder, noise_temp
     stamped_out = pc.cdb + pc.cgd + nc.cdb + nc.cgd
     stamped_in = points["in"].cgg
     loops = {}
-    for step in (0, -1, 1):
-        level = vcm + step * loads.swing
-        r_b = 1 / ota.switch(n, p, design.w_bottom_um, level, vdd)[0]
-        r_f = 1 / ota.switch(n, p, design.w_feedback_um, level, vdd)[0]
-        if step == 0:
-            figures.update(r_bottom_vcm_ohm=r_b, r_feedback_vcm_ohm=r_f)
+    for step in levels:
+        r_b, r_f = r_bottom_at[step], r_feedback_at[step]
         for phase in (1, 2):
             def net(summing, r_b=r_b, r_f=r_f, phase=phase):
                 if phase == 1:
