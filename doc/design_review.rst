@@ -157,11 +157,11 @@ The first sizings of the OTA were run in ngspice by ``tests/test_sizing_spice.py
      - The output cascodes are read at the tables' least VDS where the output runs into them, so such a design keeps its figures and misses the output-headroom row by as much as it is short.
      - ``test_a_design_whose_output_runs_into_its_cascodes_has_figures_and_misses_the_row`` on the 12-bit start, which fails without the change.
    * - S8
-     - An ngspice check outside the project, of the design of commit 5ad17d0 in the MDAC's two loops with thick-oxide transmission gates at the record's widths, found the lesser margin 76.5° to 77.5° against 84.6° to 87.5° predicted, crossings 5 % to 12 % above the prediction, and the least damping of the closed-loop complex pair 0.43 to 0.46 in φ1 against 0.55. Our own loop runs on the design of commit 8fe0694 gave the φ1 margin 84.2° against 91.8° at tt_3v0 and 82.4° to 84.6° against 85.5° to 91.8° over the corners. With the switches as 1 Ω resistors the half circuit and ngspice agreed within 0.1° (79.9° in φ1 at tt_3v0), so the lag was in the switch model. The loop gains were a one-pole OTA (the folding node) in the switch network, and both they and the half circuit of the damping rule took the bottom-plate and feedback switches at their greatest on-resistance over the swing, whose zero with the array reads phase lead that the loop at VCM does not have (270 Ω against 132 Ω for the bottom-plate switch at tt_3v0).
+     - An ngspice check outside the project, of the design of commit 5ad17d0 in the MDAC's two loops with thick-oxide transmission gates at the record's widths, found the lesser margin 76.5° to 77.5° against 84.6° to 87.5° predicted, crossings 5 % to 12 % above the prediction, and the least damping of the closed-loop complex pair 0.43 to 0.46 in φ1 against 0.55. The loop runs of this change, once outside CI on the record of commit 8fe0694, gave the φ1 margin 84.2° against 91.8° at tt_3v0 and 82.4° to 84.6° against 85.5° to 91.8° over the corners. With the switches as 1 Ω resistors the half circuit and ngspice agreed within 0.1° on that record (79.9° in φ1 at tt_3v0, a run outside CI), so the lag was in the switch model. The loop gains were a one-pole OTA (the folding node) in the switch network, and both they and the half circuit of the damping rule took the bottom-plate and feedback switches at their greatest on-resistance over the swing, whose zero with the array reads phase lead that the loop at VCM does not have (270 Ω against 132 Ω for the bottom-plate switch at tt_3v0 in that record).
      - Both loop gains come from the half circuit with both boosters through a probe at the OTA input, as the benches take them, and the loops and the closed-loop poles are solved with those switches at VCM and at both ends of the swing. The rows take the least over the three levels. The design was sized again.
      - ``gomsa predict`` runs both loops with the thick-oxide gates at every corner and holds each crossing to ±20 %, each margin to ±5° and the least damping of the closed-loop poles fitted to the loop gain to 0.5 (``make predict`` on the build of commit 17a4132: the φ1 margin 85.4° to 86.6° in ngspice against 85.7° to 86.9°, the φ2 margin 88.2° to 89.4° against 87.2° to 87.6°, the crossings within 2.3 %, and the least damping 0.87 in ngspice against 0.85 to 0.95 predicted). ``test_fit_gives_the_least_damping_of_the_half_circuit`` holds the fit to the half circuit's own poles.
    * - S9
-     - The same check found the output common mode at 1.58 V to 1.72 V at the end of φ1 and 1.48 V to 1.53 V at the end of φ2 after 40 clocked periods, against 1.5 V, and 1.49 V in both phases with ideal CMFB switches. Our clocked run of the design of commit 8fe0694 ended φ1 at 1.589 V and 1.787 V and φ2 at 1.490 V and 1.564 V at ss_3v0 and ff_3v6 after 24 periods. The CMFB's 5 µm gates left their channel and overlap charge on its 50 fF capacitors. A plain replica of the sinks also put VBCM 11 mV to 15 mV off the level that the sinks need.
+     - The same check found the output common mode at 1.58 V to 1.72 V at the end of φ1 and 1.48 V to 1.53 V at the end of φ2 after 40 clocked periods, against 1.5 V, and 1.49 V in both phases with ideal CMFB switches. The clocked run of this change, once outside CI on the design of commit 8fe0694, ended φ1 at 1.589 V and 1.787 V and φ2 at 1.490 V and 1.564 V at ss_3v0 and ff_3v6 after 24 periods. The CMFB's 5 µm gates left their channel and overlap charge on its 50 fF capacitors. A plain replica of the sinks also put VBCM 11 mV to 15 mV off the level that the sinks need in that record.
      - The sizer searches one capacitance for ``Cc`` and ``Cr`` and both halves of the CMFB gates, predicts the common-mode step that the gates' charge leaves at the end of each phase and holds it to 10 mV, and the output common mode with the reference's error to 20 mV. The load of the CMFB capacitors is in both loops and in the noise. The CMFB reference diode is trimmed to the sinks' level at tt.
      - The clocked run of ``gomsa predict`` (24 periods at ss_3v0 and ff_3v6) holds the output common mode within 20 mV of VCM at the end of both phases (``make predict`` on the build of commit 17a4132: −10.0 mV and −6.9 mV at the end of φ1 and φ2 at ss_3v0, +4.6 mV and −0.2 mV at ff_3v6). The planted fault ``cmfb_caps_tenth`` puts both CMFB capacitors at a tenth in the netlist and must fail it. ``test_phi1_step_of_a_small_cmfb_matches_ngspice`` holds the model's φ1 step to ngspice within 30 % with the CMFB at 50 fF.
 

@@ -85,6 +85,13 @@ def test_a_cmfb_without_positive_sizes_fails(corner_tables, change):
         _steps(corner_tables, **change)
 
 
+@pytest.mark.parametrize("phi1, phi2, step, level", [(-0.006, 0.002, 6.0, 5.0), (0.002, -0.006, 6.0, 5.0)])
+def test_common_mode_takes_the_larger_phase_in_either_order(phi1, phi2, step, level):
+    figures = performance.common_mode(3.0, cmfb.Steps(phi1, phi2, 0.0, 0.0))
+    assert figures["cm_step_mv"] == pytest.approx(step)
+    assert figures["cm_level_mv"] == pytest.approx(level)
+
+
 def test_least_of_the_loops_in_either_order():
     loops = {(1, 0): (1e8, 70.0, 0.6, 0.0), (2, 1): (5e7, 65.0, 0.7, 0.0)}
     assert performance.least_of(loops, 1) == 65.0

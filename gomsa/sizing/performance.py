@@ -209,6 +209,17 @@ def supply_current(devices, points):
     return total
 
 
+def common_mode(error_mv, moved):
+    """Output common mode at the end of each phase from the reference's error (mV) and the CMFB's steps,
+    and the larger of each pair in magnitude."""
+    figures = {"cm_step_phi1_mv": moved.phi1 * 1e3, "cm_step_phi2_mv": moved.phi2 * 1e3,
+               "cm_phi1_mv": error_mv + moved.phi1 * 1e3, "cm_phi2_mv": error_mv + moved.phi2 * 1e3,
+               "cmfb_charge_fc": moved.cmc_charge * 1e15, "cmfb_island_fc": moved.island_charge * 1e15}
+    figures["cm_step_mv"] = max(abs(figures["cm_step_phi1_mv"]), abs(figures["cm_step_phi2_mv"]))
+    figures["cm_level_mv"] = max(abs(figures["cm_phi1_mv"]), abs(figures["cm_phi2_mv"]))
+    return figures
+
+
 def evaluate(devices, design, corner, loads, mismatch, tables_folder, noise_temp=None):
     """Every predicted figure at one corner, as a flat dict."""
     bias = ota.bias(devices, corner, loads.vcm, tables_folder)
@@ -388,10 +399,5 @@ def evaluate(devices, design, corner, loads, mismatch, tables_folder, noise_temp
     moved = cmfb.steps(n, p, vdd, vcm, cc, cr, design.w_cmfb_n_um, design.w_cmfb_p_um, SWITCH_L_UM, nodes["cmc"],
                        nodes["cm_ref"], 2 * points["sink"].cgg, c_out2,
                        points["b_cmref"].cgg + points["b_cmref"].cdb + points["b_cmleg"].cdb)
-    figures.update(cm_step_phi1_mv=moved.phi1 * 1e3, cm_step_phi2_mv=moved.phi2 * 1e3,
-                   cm_phi1_mv=figures["cm_error_mv"] + moved.phi1 * 1e3,
-                   cm_phi2_mv=figures["cm_error_mv"] + moved.phi2 * 1e3,
-                   cmfb_charge_fc=moved.cmc_charge * 1e15, cmfb_island_fc=moved.island_charge * 1e15)
-    figures["cm_step_mv"] = max(abs(figures["cm_step_phi1_mv"]), abs(figures["cm_step_phi2_mv"]))
-    figures["cm_level_mv"] = max(abs(figures["cm_phi1_mv"]), abs(figures["cm_phi2_mv"]))
+    figures.update(common_mode(figures["cm_error_mv"], moved))
     return figures, bias

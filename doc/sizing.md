@@ -45,9 +45,9 @@ In φ2 each `Cr` joins the output to CMC beside `Cc`, and in φ1 it is charged b
 
 The charge of each opening edge is found in time over the 0.5 ns edge of the benches. The gates that open together (RP1 from the output and RP2 from CMC at the end of φ2, RP1 from VCM and RP2 from VBCM at the end of φ1) sit in a small network of their nodes, `Cr`, `Cc`, the sinks' gates on CMC, the output and VBCM, which hold their charge over the edge. Each gate couples into each side through half of its gate capacitance from the tables, and its channel conducts between its sides until it pinches off, with its conductance read at the overdrive that the moving sides leave. A fast edge thus leaves the channel charge half and half, and a slow one by the sides' capacitances. As φ2 starts, the CMC-side gate's whole gate charge returns to the island.
 
-The sizer holds the charge steps to 10 mV at the end of either phase (7 mV with its margin), and the output common mode with the reference's error to 20 mV (15 mV), the benches' window. The CMFB reference diode is trimmed in width so that VBCM sits where the sinks need CMC at tt and the design supply, since a plain replica of the sinks sat 11 mV to 15 mV off and that error reaches the output common mode whole.
+The sizer holds the charge steps to 10 mV at the end of either phase (7 mV with its margin), and the output common mode with the reference's error to 20 mV (15 mV), the benches' window. The CMFB reference diode is trimmed in width so that VBCM sits where the sinks need CMC at tt and the design supply, since a plain replica of the sinks sat 11 mV to 15 mV off in the record of commit 8fe0694, and that error reaches the output common mode whole.
 
-Against the clocked run of `gomsa predict`, the model gives the step of the φ1 level over the φ2 level within 30 % where it is large (the CMFB at 50 fF and one-finger gates, `tests/test_cmfb.py`: 65.1 mV against 67.7 mV in ngspice at ss_3v0 and 165.8 mV against 186.0 mV at ff_3v6, on the committed design). The φ2 level itself, which rests on small differences of charges that partly cancel, and the reference's error are known less well, within about 10 mV. The search therefore takes `Cr` as large as `Cc`, so that an error of 1 fC moves the φ2 level by 2.6 mV at the committed 390 fF. With the two searched apart, a study on the working tree after commit 87e149c (outside CI, not committed) kept a 350 fF `Cc` beside a 50 fF `Cr`, and its clocked run ended φ2 33 mV above VCM at ff_3v6, where the model gave 14 mV. The model leaves out the CM loop's own settling inside each phase, which matters only where the two levels lie far apart.
+Against the clocked run of `gomsa predict`, the model gives the step of the φ1 level over the φ2 level within 30 % where it is large (the CMFB at 50 fF and one-finger gates, `tests/test_cmfb.py`: 65.1 mV against 67.7 mV in ngspice at ss_3v0 and 165.8 mV against 186.0 mV at ff_3v6, its fixture run once outside CI on the build of commit 17a4132). The φ2 level itself, which rests on small differences of charges that partly cancel, and the reference's error are known less well, within about 10 mV. The search therefore takes `Cr` as large as `Cc`, so that an error of 1 fC moves the φ2 level by 2.6 mV at the committed 390 fF. With the two searched apart, a study on the working tree after commit 87e149c (outside CI, not committed) kept a 350 fF `Cc` beside a 50 fF `Cr`, and its clocked run ended φ2 33 mV above VCM at ff_3v6, where the model gave 14 mV. The model leaves out the CM loop's own settling inside each phase, which matters only where the two levels lie far apart.
 
 ### The start
 
@@ -322,9 +322,9 @@ Three planted faults check it, each a patch in `tests/faults/` that signoff appl
 ## What the model leaves out
 
 - The φ1 and φ2 transients integrate the OTA as one transconductor, without its boosters. The loop gains and the closed-loop poles of the half circuit hold the boosters, and the placement rows keep each booster's unity-gain frequency above the faster loop crossing and below the pole of the node it holds, where the doublets settle quickly.
-- The half circuit lumps each switch into its on-resistance at one level with half of its capacitance on each side. Above about 400 MHz ngspice's loop gain lags the half circuit's, 20° at 1 GHz and 45° at 2 GHz, and in φ2 its least damping is 0.87 to 0.94 where the half circuit gives 0.91 to 0.95 at VCM (`make predict` at 17a4132). The margins agree within 1.9° and the crossings within 2.3 %, and the damping rule holds in ngspice. On a design of this change that was not kept (a study of the working tree after commit 87e149c, outside CI), the φ2 damping was 0.58 in ngspice against 0.70 in the half circuit at ss_3v0, and the stage-2 design of commit 17a4132 gave 0.551 against 0.731 at ss_3v0, so the half circuit may read the φ2 damping high by 0.1 to 0.2.
-- The CMFB model takes CMC as held by the CM loop at every instant but the gates' edges, and leaves out the loop's own settling inside a phase. It reads the reference's error from the bias chain. In a clocked run of 22 periods of the committed design, outside CI, ngspice put CMC 6.2 mV and 3.2 mV below VBCM at the end of φ2 at ss_3v0 and ff_3v6, against 2.4 mV above and 6.2 mV below in the bias chain, while the step of the φ1 level below the φ2 level was 3.1 mV in ngspice and 4.3 mV in the model at ss_3v0.
-- The DC gain at the centre of the swing is 124.5 dB to 131.5 dB in the model, the product of the main and booster cascode gains, and ngspice gives 126.1 dB to 132.1 dB at 10 Hz in the prediction check. With both booster tails halved, each booster's fixed sinks take more than its branches carry at 3.0 V, its CMFB loses control and the least gain falls to 48.5 dB to 55.9 dB, below the 72.25 dB row. The `ota_dc` bench on the extracted netlist will judge the row and the fault's second entry.
+- The half circuit lumps each switch into its on-resistance at one level with half of its capacitance on each side. Above about 400 MHz ngspice's loop gain lags the half circuit's, 20° at 1 GHz and 45° at 2 GHz (the loop runs of this change on the record of commit 8fe0694, once outside CI), and in φ2 its least damping is 0.87 to 0.94 where the half circuit gives 0.91 to 0.95 at VCM (`make predict` at 17a4132). The margins agree within 1.9° and the crossings within 2.3 %, and the damping rule holds in ngspice. On a design of this change that was not kept (a study of the working tree after commit 87e149c, outside CI), the φ2 damping was 0.58 in ngspice against 0.70 in the half circuit at ss_3v0, and the stage-2 design of commit 17a4132 gave 0.551 against 0.731 at ss_3v0, so the half circuit may read the φ2 damping high by 0.1 to 0.2.
+- The CMFB model takes CMC as held by the CM loop at every instant but the gates' edges, and leaves out the loop's own settling inside a phase. It reads the reference's error from the bias chain. In a clocked run of 22 periods of the design of commit 17a4132, outside CI, ngspice put CMC 6.2 mV and 3.2 mV below VBCM at the end of φ2 at ss_3v0 and ff_3v6, against 2.4 mV above and 6.2 mV below in the bias chain, while the step of the φ1 level below the φ2 level was 3.1 mV in ngspice and 4.3 mV in the model at ss_3v0.
+- The DC gain at the centre of the swing is 124.5 dB to 131.5 dB in the model, the product of the main and booster cascode gains, and ngspice gives 126.1 dB to 132.1 dB at 10 Hz in the prediction check (`make predict` at 17a4132). With both booster tails halved, each booster's fixed sinks take more than its branches carry at 3.0 V, its CMFB loses control and the least gain falls to 48.5 dB to 55.9 dB, below the 72.25 dB row. The `ota_dc` bench on the extracted netlist will judge the row and the fault's second entry.
 - `Cp` from the sizer's devices is about 0.35 pF, against the planner's planning input of 0.3 pF. The noise row still holds with it, and the planner is not run again with the sizer's figure.
 - The φ1 and φ2 windows take the clock edges as fractions of the period. Stage 2 samples while stage 1 amplifies, so its edges really come from the converter's clock generator, and at the same fractions its φ1 window is slightly short and its φ2 window slightly long.
 - The mismatch coefficients are the kit's `sw_mm_vth0` of each device. The 200 pairs of the second review give 8.28 mV·µm for the NMOS, against the kit's 8.2 mV·µm.
