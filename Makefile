@@ -8,7 +8,9 @@ SIZING := build/sizing/stage1.json
 SPEC2 := specs/stage2.toml
 PLAN2 := build/plan/stage2.json
 SIZING2 := build/sizing/stage2.json
-CELLS := pair caparray ota
+SIZING_AB := build/sizing/stage1_ab.json
+SIZING_AB2 := build/sizing/seed2/stage1_ab.json
+CELLS := pair caparray ota ota_ab
 DRAWN := pair caparray
 
 # an empty HOME must do
@@ -17,7 +19,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/cache/matplotlib
 
 .PHONY: all check test predict signoff png review2 table-study plan-study sampler-study clean
 
-all: $(VENV)/.installed build/tables/.built $(PLAN) $(PLAN2) $(SIZING) $(SIZING2) build/netlist build/gds
+all: $(VENV)/.installed build/tables/.built $(PLAN) $(PLAN2) $(SIZING) $(SIZING2) $(SIZING_AB) $(SIZING_AB2) build/netlist build/gds
 
 GOMSA := $(BIN)/python -m gomsa
 
@@ -49,8 +51,19 @@ $(SIZING): $(VENV)/.installed $(SPEC) $(PLAN) build/tables/.built signoff/mdac.l
 $(SIZING2): $(VENV)/.installed $(SPEC2) $(PLAN2) build/tables/.built specs/stage2.limits.toml gomsa/cli.py gomsa/kit.py $(wildcard gomsa/sizing/*.py)
 	$(GOMSA) size $(SPEC2) --plan $(PLAN2) --out $(@D)
 
-build/netlist: $(VENV)/.installed $(SIZES) $(PLAN) $(SIZING) $(wildcard gomsa/*.py gomsa/cells/*.py gomsa/netlist/*.py gomsa/netlist/templates/*)
-	$(GOMSA) netlist --sizes $(SIZES) --plan $(PLAN) --sizing $(SIZING) --out $@ $(CELLS)
+# the two-stage class A/AB rival of the ota, on one BLAS thread as every study
+$(SIZING_AB): $(VENV)/.installed $(SPEC) $(PLAN) build/tables/.built signoff/mdac.limits.toml gomsa/cli.py gomsa/kit.py $(wildcard gomsa/sizing/*.py)
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(GOMSA) size $(SPEC) --topology ota_ab --out $(@D)
+
+# the same search from seed 2, whose record tests/test_two_stage.py judges; a study that meets no row still
+# writes its record, so only a missing record stops the build
+$(SIZING_AB2): $(VENV)/.installed $(SPEC) $(PLAN) build/tables/.built signoff/mdac.limits.toml gomsa/cli.py gomsa/kit.py $(wildcard gomsa/sizing/*.py)
+	rm -f $@
+	-OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(GOMSA) size $(SPEC) --topology ota_ab --seed 2 --out $(@D)
+	test -s $@
+
+build/netlist: $(VENV)/.installed $(SIZES) $(PLAN) $(SIZING) $(SIZING_AB) $(wildcard gomsa/*.py gomsa/cells/*.py gomsa/netlist/*.py gomsa/netlist/templates/*)
+	$(GOMSA) netlist --sizes $(SIZES) --plan $(PLAN) --sizing $(SIZING) --sizing-ab $(SIZING_AB) --out $@ $(CELLS)
 	touch $@
 
 build/gds: $(VENV)/.installed $(SIZES) $(PLAN) $(wildcard gomsa/*.py gomsa/cells/*.py gomsa/layout/*.py)
@@ -66,8 +79,9 @@ signoff: all
 # The sizer's gm, gain and GBW against ngspice at every corner. The record and
 # the netlist are made only when they are missing, so that a copy with a
 # planted fault is judged on what was built before the fault.
-predict: $(VENV)/.installed $(if $(wildcard $(SIZING)),,$(SIZING)) $(if $(wildcard build/netlist/ota.spice),,build/netlist)
+predict: $(VENV)/.installed $(if $(wildcard $(SIZING)),,$(SIZING)) $(if $(wildcard $(SIZING_AB)),,$(SIZING_AB)) $(if $(and $(wildcard build/netlist/ota.spice),$(wildcard build/netlist/ota_ab.spice)),,build/netlist)
 	$(GOMSA) predict --sizing $(SIZING) --plan $(PLAN) --spec $(SPEC)
+	$(GOMSA) predict --topology ota_ab --sizing $(SIZING_AB) --netlist build/netlist/ota_ab.spice --plan $(PLAN) --spec $(SPEC) --runs build/runs/predict_ab
 
 check: all
 	$(BIN)/pytest -q -rxX

@@ -119,6 +119,41 @@ Review of the offset-storage change
      - No output reset in φ1.
      - Not built yet (``mdac:lvs:mdac_sc``: no ``mdac_sc`` netlist exists). Planned: a netlist test of ``mdac_sc`` that fails when any switch joins ``OTAP`` to ``OTAN``.
 
+Review of the two-stage option
+------------------------------
+
+The two-stage class A/AB option (``ota_ab``) is sized, netlisted and checked in ngspice (``doc/two_stage.md``). Each row names the case of the review, the fix we built and what covers it. The figures of the last column are from ``make predict`` on the build of the commit that adds the option.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - cover
+   * - R4.1
+     - major
+     - In φ1 the compensated output is a low impedance at the crossing, so the unity-gain switch's on-resistance and ``Cs + Cf + Cp`` make a loop pole of their own (478 Ω at ss, 85 °C and 3.0 V for a 20/0.5 µm gate, 45° of margin left).
+     - ``ota_ab`` has its own unity-gain switch width in the search. Its on-resistance is read from the tables at VCM and at both ends of the φ1 excursion, the loops are solved at both, and the phase-margin and damping rows take the least. Its capacitance is in ``Cp``, β and the noise.
+     - ``gomsa predict --topology ota_ab`` runs both loops with the kit's gates at ss_3v0 and ff_3v6 and holds each margin to ±5° and each crossing to ±20 % (the φ1 margin 66.7° in ngspice against 66.6° predicted at ss_3v0 and 69.1° against 68.9° at ff_3v6, the φ2 margin 73.1° against 73.2° and 77.2° against 77.4°, the crossings within 2.6 %).
+   * - R4.2
+     - major
+     - The PMOS half follows ``VDD - VCM`` through its drain voltage while the NMOS half holds, so their difference falls on the output CMFB devices and the output common mode wanders.
+     - The sizer solves both halves at every corner, at VCM and both ends of the swing and with the first stage's outputs where its CMFB leaves them, and holds their difference between 0.25 and 4 times ``oc``'s design current (rows ``class_ab_low`` and ``class_ab_high``). The output CMFB refreshes to a replica of one half, trimmed at tt, and the output common mode with both CMFBs' steps is held to 20 mV (``cm_level``), and so is the output common mode with the first stage's common mode 5 mV off its prediction and the PMOS half's current 2 % off (``cm_guard``).
+     - The refreshed run of ``gomsa predict`` at six corners holds the drain currents of ``on``, ``op`` and ``oc`` to ±10 % and the output common mode to ±10 mV (the currents within 1.5 % and the output common mode 2.1 mV to 7.1 mV below the sizer's). ``test_a_pmos_mirror_outside_the_range_is_rejected`` draws ``op`` at 0.6 and at 3 times its width, and the sizer names ``class_ab_low`` and ``class_ab_high``.
+   * - R4.3
+     - major
+     - The output stage inverts in common mode through its NMOS device but not through the PMOS mirror path, so the compensation capacitors can return the output common mode to the cascode sources with positive sign, and a weak first-stage CMFB leaves a right-half-plane common-mode pole.
+     - The sizer solves the common-mode half circuit with both CMFB loops, the class AB halves and both capacitors in φ1, φ2 and the open interval at every corner, and holds the least damping of its poles to 0 (0.2 in the search), a real pole in the right half-plane counting −1.
+     - The common-mode run of ``gomsa predict`` at ff_3v6 fails when ngspice shows a right-half-plane pole that the sizer does not (no pole in the right half-plane, the slowest at −2.1 MHz in ngspice against −26 MHz in the sizer, whose common-mode half circuit holds the bias lines at AC ground). ``test_a_weak_first_stage_cmfb_is_rejected`` puts the first-stage CMFB at 40 fF, and the sizer names ``cm_poles``.
+   * - R4.4
+     - minor
+     - ``ota_ab`` has two CMFB nodes, and a bench with one ideal loop leaves the first stage's common mode, and with it the class AB current, at an arbitrary point.
+     - Each CMFB node of the ``ota_ab`` decks has its own ideal loop through a 1 GH inductor, and the held run fails when the first stage's common mode is more than 5 mV from VXR.
+     - ``test_predict_two_stage.py`` sets the loop's target 10 mV off and the run fails, and at 0 it passes (the held runs put the first stage's common mode within 0.08 mV of VXR at all six corners).
+
 Sizer
 -----
 

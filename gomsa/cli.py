@@ -10,12 +10,13 @@ from pathlib import Path
 from gomsa import corners, netlist, sizes
 from gomsa.files import read_json, rounded
 
-CELLS = ("pair", "caparray", "ota")
+CELLS = ("pair", "caparray", "ota", "ota_ab")
 DRAWN = ("pair", "caparray")  # cells with a layout generator
 PLANNED = ("caparray",)  # cells whose parameters come from the plan, not the sizes file
-SIZED = ("ota",)  # cells drawn from the sizing record
+SIZED = {"ota": "sizing", "ota_ab": "sizing_ab"}  # cells drawn from a sizing record, and its argument
 PLAN = "build/plan/stage1.json"
 SIZING = "build/sizing/stage1.json"
+SIZING_AB = "build/sizing/stage1_ab.json"
 
 
 def _cell(name):
@@ -37,7 +38,7 @@ def cmd_netlist(args):
 
     for name in args.cells:
         if name in SIZED:
-            context = _cell(name).netlist_context(record.load(args.sizing))
+            context = _cell(name).netlist_context(record.load(getattr(args, SIZED[name])))
         else:
             context = _cell(name).netlist_context(_params(args, name))
         path = netlist.write(name, context, args.out)
@@ -112,21 +113,22 @@ def _bound(row):
 
 def cmd_size(args):
     from gomsa import spec
-    from gomsa.sizing import record, search, space, start, study as studies
+    from gomsa.sizing import record, search, study as studies, topologies
 
     stage = spec.load(args.spec)
     plan = search.load_plan(args.plan)
     search.check_tables(stage, args.tables)
     loads = search.loads_of(stage, plan)
     mismatch = search.mismatch()
-    box = space.build(stage, loads, args.tables)
-    evaluation = search.Evaluation(stage, loads, mismatch, args.tables)
-    first, construction = start.construct(stage, loads, args.tables, mismatch, box)
+    topology = topologies.get(args.topology)
+    box = topology.box(stage, loads, args.tables)
+    evaluation = search.Evaluation(stage, loads, mismatch, args.tables, topology.name)
+    first, construction = topology.start(stage, loads, args.tables, mismatch, box)
     trials = args.trials if args.trials is not None else stage.sizing["trials"]
     seed = args.seed if args.seed is not None else stage.sizing["seed"]
     studies.check_count(trials)  # before a new study removes the old file
 
-    stem = Path(args.spec).stem
+    stem = Path(args.spec).stem + topology.suffix
     path = Path(args.out) / f"{stem}.db"
     identity = {"specification": studies.fingerprint(stage.path, stage.limits), "plan": studies.fingerprint(args.plan),
                 "box": box.fingerprint(), "sampler": args.sampler, "seed": seed}
@@ -147,7 +149,7 @@ def cmd_size(args):
 
         print(f"chart: {chart.history(study, args.chart, f'gomsa size {args.spec} --chart')}")
 
-    generator = f"gomsa size {args.spec}"
+    generator = f"gomsa size {args.spec}" + ("" if topology.name == "ota" else f" --topology {topology.name}")
     record_path = Path(args.out) / f"{stem}.json"
     design = studies.best_design(study, box)
     best = evaluation.run(design) if design is not None else None
@@ -155,22 +157,23 @@ def cmd_size(args):
         reason = best.error if best is not None else studies.first_error(study)
         unsized = search.Outcome(first, (search.UNSIZED, 0.0), error=reason)
         record.write(record.build(generator, stage, args.plan, first, construction.steps, method, counts, box, unsized,
-                                  {}, []), record_path)
+                                  {}, [], topology.name), record_path)
         print(f"sizing: {record_path}")
         print(f"gomsa size: no trial of {counts['trials']} could be sized; the start fails with {reason}",
               file=sys.stderr)
         return 1
 
-    halved = search.halved_tail_gain(evaluation, best.devices)
+    halved = search.halved_tail_gain(evaluation, best.devices) if topology.boosted else None
     verdicts = search.verdicts(evaluation.rules, best.results)
     record.write(record.build(generator, stage, args.plan, first, construction.steps, method, counts, box, best,
-                              halved, verdicts), record_path)
+                              halved, verdicts, topology.name), record_path)
 
     names = [corner.name for corner, _figures in best.results]
     print("figure".ljust(22) + "".join(name.rjust(10) for name in names))
     for key, label in TABLE_FIGURES:
         print(label.ljust(22) + "".join(f"{figures[key]:10.4g}" for _corner, figures in best.results))
-    print("halved booster tails".ljust(22) + "".join(f"{halved[name]:10.4g}" for name in names))
+    if halved is not None:
+        print("halved booster tails".ljust(22) + "".join(f"{halved[name]:10.4g}" for name in names))
     for name, side, value, reason in box.edges(best.design):
         print(f"edge: {name} = {value:g} at its {side} edge, {reason}")
     print(f"sizing: {record_path}")
@@ -192,8 +195,14 @@ def cmd_size(args):
 def cmd_predict(args):
     from gomsa import predict
 
-    figures, outputs = predict.check(args.spec, args.sizing, args.plan, args.netlist, args.tables, args.runs,
-                                     args.jobs)
+    if args.topology == "ota_ab":
+        from gomsa.predict import two_stage
+
+        figures, outputs = two_stage.check_two_stage(args.spec, args.sizing, args.plan, args.netlist, args.tables,
+                                                     args.runs, args.jobs)
+    else:
+        figures, outputs = predict.check(args.spec, args.sizing, args.plan, args.netlist, args.tables, args.runs,
+                                         args.jobs)
     # the centre, the swing ends and both loop runs of each corner
     for run, (vod, common) in outputs.items():
         print(f"{run:12} operating point: Vod {vod * 1e3:+9.3f} mV, output common mode {common:.4f} V")
@@ -248,6 +257,7 @@ def main(argv=None):
         sub.add_argument("--sizes", default="specs/placeholders.toml")
         sub.add_argument("--plan", default=PLAN, help="plan of the cells that the planner sizes")
         sub.add_argument("--sizing", default=SIZING, help="sizing record of the cells that the sizer sizes")
+        sub.add_argument("--sizing-ab", default=SIZING_AB, help="sizing record of ota_ab")
         sub.add_argument("--out", default=out)
         sub.add_argument("cells", nargs="*", default=list(CELLS if name == "netlist" else DRAWN), metavar="CELL")
         sub.set_defaults(function=function)
@@ -269,6 +279,9 @@ def main(argv=None):
                      help="the local search (default), Optuna's TPE or its CMA-ES from the start")
     sub.add_argument("--resume", action="store_true", help="continue the stored study of the same specification")
     sub.add_argument("--chart", help="path of the optimization-history chart, drawn only when given")
+    sub.add_argument("--topology", default="ota", choices=("ota", "ota_ab"),
+                     help="the gain-boosted folded cascode (default) or the two-stage class A/AB amplifier, whose "
+                          "record and study take the suffix _ab")
     sub.set_defaults(function=cmd_size)
 
     sub = commands.add_parser("predict", help="the sizer's gm, gain, GBW and loops against ngspice at every corner")
@@ -279,6 +292,7 @@ def main(argv=None):
     sub.add_argument("--tables", default="build/tables")
     sub.add_argument("--runs", default="build/runs/predict")
     sub.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs, the core count by default")
+    sub.add_argument("--topology", default="ota", choices=("ota", "ota_ab"))
     sub.set_defaults(function=cmd_predict)
 
     sub = commands.add_parser("tables", help="gm/ID tables of both thick-oxide devices")

@@ -45,10 +45,14 @@ SAMPLE_RATIO = 1.5
 SETTLED_SHARE = 0.1  # of the predicted sample error, left at the end of the run
 
 
-def _render(name, **values):
+OTA_LOOPS = [{"name": "", "node": "x1.cmc", "reference": "v(x1.vbcm)", "sensed": "(v(outp)+v(outn))/2",
+              "level": VCM, "refreshed": False}]
+
+
+def _render(name, netlist=NETLIST, **values):
     template = jinja2.Template((CASES / name).read_text(), trim_blocks=True, lstrip_blocks=True,
                                undefined=jinja2.StrictUndefined)
-    return template.render(library=sweep.library(), netlist=NETLIST.resolve(), ibias=f"{IBIAS:g}",
+    return template.render(library=sweep.library(), netlist=netlist.resolve(), ibias=f"{IBIAS:g}",
                            vcm=VCM, **values)
 
 
@@ -126,12 +130,15 @@ def _gates(prefix, pairs, sizes):
     return gates
 
 
-def _phi1_sample(record, corner, tolerances, folder):
+def _phi1_sample(record, corner, tolerances, folder, netlist=NETLIST, subcircuit="ota", loops=OTA_LOOPS):
+    """The top-plate charge error (LSB) at the sample and at the end of the run, and the largest output
+    excursion (V, half the differential output) before the sample."""
     folder.mkdir(parents=True, exist_ok=True)
     capacitors = json.loads(PLAN.read_text())["capacitors"]
     switches = record["switches"]
     times = {"before": STEP - 1e-9, "sample": STEP + PHI1_WINDOW, "settled": STEP + SETTLED}
-    deck = _render("phi1.spice.j2", **_corner_args(corner), **tolerances,
+    deck = _render("phi1.spice.j2", netlist, subcircuit=subcircuit, loops=loops, **_corner_args(corner),
+                   **tolerances,
                    high=VCM + SWING, low=VCM - SWING, step=f"{STEP:g}", step_end=f"{STEP + EDGE:g}",
                    cm_gain=CM_GAIN, cm_integral=f"{CM_INTEGRAL:g}",
                    unity=_gates("xu", (("outp", "sumn"), ("outn", "sump")), switches["unity"]),
@@ -161,6 +168,7 @@ def _phi1_sample(record, corner, tolerances, folder):
             plates = values[(bottom, label)] - levels[bottom]
             errors.append(array * (top - plates) + parasitic * top)
         figures[label] = abs(errors[0] - errors[1]) / 2 / (capacitors["cf_pf"] * 1e-12) / LSB
+    figures["excursion"] = max(abs(_printed(log, folder, name)) for name in ("swing_high", "swing_low"))
     return figures
 
 

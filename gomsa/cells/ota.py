@@ -57,12 +57,14 @@ def netlist_context(record):
     sizes = dict(record["devices"])
     # the booster devices come only from here, so that netlist and layout agree on them
     sizes.update(sizing_record.booster_sizes(record))
-    kit = mim.load()
-    cmfb = record["cmfb"]
-    return {
-        "devices": Roles(sizes),
-        "cmfb": {"cc_side": _um(_side(cmfb["cc_pf"], kit)), "cr_side": _um(_side(cmfb["cr_pf"], kit)),
-                 "switch_l": _um(cmfb["switch_l"]),
-                 **{f"switch_{part}_{half}": value for half in ("n", "p")
-                    for part, value in _diffusion(float(cmfb[f"switch_w_{half}"])).items()}},
-    }
+    return {"devices": Roles(sizes), "cmfb": cmfb_sizes(record["cmfb"], mim.load())}
+
+
+def cmfb_sizes(values, kit):
+    """Capacitor sides and switch halves of one switched-capacitor CMFB."""
+    sizes = {"cc_side": _um(_side(values["cc_pf"], kit)), "cr_side": _um(_side(values["cr_pf"], kit)),
+             "switch_l": _um(values["switch_l"])}
+    for half in ("n", "p"):
+        for part, value in _diffusion(float(values[f"switch_w_{half}"])).items():
+            sizes[f"switch_{part}_{half}"] = value
+    return sizes

@@ -47,12 +47,13 @@ class Figure:
     simulated: float
     unit: str
     # "ratio": simulated over predicted within 1 +- tolerance; "difference": within +- tolerance in the
-    # figure's unit; "floor": simulated at or above tolerance, whatever the prediction
+    # figure's unit; "floor": simulated at or above tolerance, whatever the prediction; "stable": a growth
+    # rate, failing when the simulated one is at or above zero and the predicted one below it
     judge: str = "ratio"
     tolerance: float = GM_TOLERANCE
 
     def __post_init__(self):
-        if self.judge not in ("ratio", "difference", "floor"):
+        if self.judge not in ("ratio", "difference", "floor", "stable"):
             raise PredictError(f"{self.name}: no judge {self.judge!r}")
 
     @property
@@ -66,6 +67,8 @@ class Figure:
             return f"{self.simulated - self.predicted:+.4g} {self.unit}".rstrip()
         if self.judge == "floor":
             return f">= {self.tolerance:g}"
+        if self.judge == "stable":
+            return "< 0" if self.simulated < 0 else ">= 0"
         return f"{self.ratio:.4f}"
 
     @property
@@ -75,6 +78,9 @@ class Figure:
             return abs(self.simulated - self.predicted) / self.tolerance
         if self.judge == "floor":
             return self.tolerance / self.simulated if self.simulated > 0 else math.inf
+        if self.judge == "stable":
+            unstable = self.simulated >= 0 > self.predicted
+            return math.inf if unstable or not math.isfinite(self.simulated + self.predicted) else 0.0
         return abs(self.ratio - 1) / self.tolerance
 
     @property
@@ -149,14 +155,17 @@ def instances(netlist_text):
     return found
 
 
-def deck(corner, stage, loads, netlist, netlist_instances, level=0.0):
-    """The phi2 deck with its differential output held at level (V) by the DC paths."""
+def deck(corner, stage, loads, netlist, netlist_instances, level=0.0, subcircuit="ota", cmfb=None, prints=(),
+         output=OUTPUT):
+    """The phi2 deck with its differential output held at level (V) by the DC paths; cmfb as loops.deck takes
+    it, prints the further expressions of the operating point, and no AC run when output is None."""
     return _ENV.get_template("predict.spice.j2").render(
         corner=corner.name, process=corner.process, temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}",
         library=sweep.library(), netlist=Path(netlist).resolve(), ibias=f"{IBIAS:g}", vcm=f"{loads.vcm:g}",
         cs=f"{loads.cs:g}", cf=f"{loads.cf:g}", load=f"{loads.next_stage:g}", instances=netlist_instances,
-        level=f"{level:+g}", level_p=f"{level / 2:g}", level_n=f"{-level / 2 + 0.0:g}",
-        points_per_decade=AC_POINTS, start=f"{AC_START:g}", stop=f"{AC_STOP:g}", output=OUTPUT)
+        level=f"{level:+g}", level_p=f"{level / 2:g}", level_n=f"{-level / 2 + 0.0:g}", subcircuit=subcircuit,
+        cmfb=loops.ota_cmfb(loads.vcm) if cmfb is None else cmfb, prints=prints,
+        points_per_decade=AC_POINTS, start=f"{AC_START:g}", stop=f"{AC_STOP:g}", output=output)
 
 
 def _printed(log, name, folder):
@@ -207,11 +216,12 @@ def run(corner, stage, loads, netlist, netlist_instances, runs, level=0.0):
     return parse(folder, log, netlist_instances, loads.vcm, level)
 
 
-def run_loop(corner, phase, loads, switches, netlist, runs):
+def run_loop(corner, phase, loads, switches, netlist, runs, subcircuit="ota", cmfb=None):
     """Output voltages and loop gain of one loop-gain run."""
     folder = Path(runs) / f"{corner.name}_phi{phase}"
     try:
-        log, (frequencies, gain) = loops.run(corner, phase, loads, switches, netlist, folder)
+        log, (frequencies, gain) = loops.run(corner, phase, loads, switches, netlist, folder, subcircuit=subcircuit,
+                                             cmfb=cmfb)
     except loops.LoopError as error:
         raise PredictError(str(error)) from None
     vod, common = operating_point(folder, log, loads.vcm)

@@ -167,15 +167,27 @@ def switches_of(record):
     return sizes
 
 
-def deck(corner, phase, loads, switches, netlist):
+def ota_cmfb(vcm):
+    """The ideal loop on the ota's CMFB node that holds its outputs at VCM."""
+    return [{"name": "cm", "node": "x1.cmc", "level": f"v(x1.vbcm) + 20*((v(outp)+v(outn))/2 - {vcm:g})"}]
+
+
+def deck(corner, phase, loads, switches, netlist, subcircuit="ota", cmfb=None, common_mode=False,
+         frequency_range=(START, STOP, POINTS), output=OUTPUT):
+    """The loop-gain deck, or with common_mode the phi2 deck that drives both outputs in phase; cmfb lists
+    the drive of each CMFB node as {name, node, level}, the ota's ideal loop when None."""
+    if common_mode and phase != 2:
+        raise LoopError("the common-mode run is a phi2 run")
     gates = {name: gate(size) for name, size in switches.items()}
     gates["next"] = gate(switches["bottom"], loads.next_scale)
+    start, stop, points = frequency_range
     return _ENV.get_template("loop.spice.j2").render(
         phase=phase, corner=corner.name, process=corner.process, temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}",
         library=sweep.library(), netlist=Path(netlist).resolve(), ibias=f"{IBIAS:g}", vcm=f"{loads.vcm:g}",
         cs=f"{loads.cs:g}", cf=f"{loads.cf:g}", array=f"{loads.cs + loads.cf:g}", load=f"{loads.next_stage:g}",
         summing_wiring=f"{SUMMING_WIRING_F:g}", output_wiring=f"{OUTPUT_WIRING_F:g}", gates=gates,
-        points_per_decade=POINTS, start=f"{START:g}", stop=f"{STOP:g}", output=OUTPUT)
+        subcircuit=subcircuit, cmfb=ota_cmfb(loads.vcm) if cmfb is None else cmfb, common_mode=common_mode,
+        points_per_decade=points, start=f"{start:g}", stop=f"{stop:g}", output=output)
 
 
 def read(path):
@@ -194,10 +206,11 @@ def read(path):
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 
-def run(corner, phase, loads, switches, netlist, folder):
-    """One loop-gain run in its own folder: its log and its loop gain."""
+def run(corner, phase, loads, switches, netlist, folder, **options):
+    """One run in its own folder, of a deck that takes the options of deck: its log and what it wrote."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / OUTPUT).unlink(missing_ok=True)
-    log = spice.run(folder, "loop.spice", deck(corner, phase, loads, switches, netlist), error=LoopError)
-    return log, read(folder / OUTPUT)
+    output = folder / options.get("output", OUTPUT)
+    output.unlink(missing_ok=True)
+    log = spice.run(folder, "loop.spice", deck(corner, phase, loads, switches, netlist, **options), error=LoopError)
+    return log, read(output)

@@ -17,8 +17,20 @@ CMFB_SHARE = 2  # a booster's CMFB sets about half of its sinks' current
 CMFB_PAIR = {"l": 2.0, "gm_id": 10.0}  # the booster CMFB pairs, outside the search
 
 
+class Variables:
+    """A search point's variables, read from and written to the record."""
+
+    @classmethod
+    def from_dict(cls, data):
+        check_keys(data, [field.name for field in fields(cls)], "design", ValueError)
+        return cls(**data)
+
+    def as_dict(self):
+        return asdict(self)
+
+
 @dataclass(frozen=True)
-class Design:
+class Design(Variables):
     """One point of the search: lengths (um), inversion levels (gm/ID in S/A), currents and switches."""
     l_in: float
     gm_id_in: float
@@ -45,14 +57,6 @@ class Design:
     cmfb_ff: float  # main CMFB, each sense capacitor Cc and each refresh capacitor Cr
     w_cmfb_n_um: float  # main CMFB transmission gates, NMOS half
     w_cmfb_p_um: float  # and PMOS half
-
-    @classmethod
-    def from_dict(cls, data):
-        check_keys(data, [field.name for field in fields(cls)], "design", ValueError)
-        return cls(**data)
-
-    def as_dict(self):
-        return asdict(self)
 
     @property
     def lengths(self):

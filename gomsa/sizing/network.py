@@ -106,10 +106,18 @@ def half_circuit(points, extra_nodes):
     return network
 
 
-def phi1(points, c_out, r_unity, r_bottom, c_sum, c_array, summing="in"):
+def _core(points, circuit, extra):
+    """The OTA's half circuit with the MDAC's nodes: the folded cascode's, or circuit(extra) of another OTA
+    whose nodes include "in" and "O"."""
+    if circuit is None:
+        return half_circuit(points, tuple(node for node in extra if node not in MAIN))
+    return circuit(tuple(node for node in extra if node != "in"))
+
+
+def phi1(points, c_out, r_unity, r_bottom, c_sum, c_array, summing="in", circuit=None):
     """Unity gain: the output through its switch to the summing node, the array behind the bottom-plate switch.
     With summing="SUM" the summing node stands apart from the OTA input, for a probe between them."""
-    network = half_circuit(points, tuple(node for node in (summing, "B") if node not in MAIN))
+    network = _core(points, circuit, (summing, "B"))
     network.capacitor("O", None, c_out)
     network.conductance("O", summing, 1 / r_unity)
     network.capacitor(summing, None, c_sum)
@@ -118,9 +126,9 @@ def phi1(points, c_out, r_unity, r_bottom, c_sum, c_array, summing="in"):
     return network
 
 
-def phi2(points, c_out, r_feedback, r_bottom, r_next, cs, cf, cp, c_load, summing="in"):
+def phi2(points, c_out, r_feedback, r_bottom, r_next, cs, cf, cp, c_load, summing="in", circuit=None):
     """Amplification: Cf from the output through its switch, Cs to the DAC, the next stage behind its switch."""
-    network = half_circuit(points, tuple(node for node in (summing, "X", "Y", "Z") if node not in MAIN))
+    network = _core(points, circuit, (summing, "X", "Y", "Z"))
     network.capacitor("O", None, c_out)
     network.conductance("O", "X", 1 / r_feedback)
     network.capacitor("X", summing, cf)

@@ -178,31 +178,13 @@ def size(design, tables_folder, vcm, headroom):
             copies(f"{booster}_cm_ndiode", NFET, CMFB_SINK["l"], fast_unit, 2 * controlled, drive),
         ]
 
-    # bias: the IBIAS diode, the PMOS mirror diode and three replica levels, each on its own leg. The CMFB
-    # reference diode is a replica of the sinks on as many units as keep it a finger wide, with room for
-    # the trim below.
-    cm_units = max(REFERENCE_UNITS, math.ceil(REFERENCE_SLACK * FINGER_MIN_UM / (sink_density * IBIAS) - 1e-9))
-    devices += [
-        mirror("b_ref", NFET, 1),
-        mirror("b_pleg", NFET, REFERENCE_UNITS),
-        mirror("b_pdiode", PFET, REFERENCE_UNITS),
-        mirror("b_cmleg", PFET, cm_units),
-        Device("b_cmref", NFET, d.l_ns, sink_density * cm_units * IBIAS, cm_units * IBIAS),
-    ]
+    # bias: the IBIAS diode, the PMOS mirror diode and three replica levels, each on its own leg
+    devices += bias_legs(mirror, sink_density, d.l_ns)
     replicas = _replicas(design, {device.name: device for device in devices}, n_ss, p_ss, vcm, headroom)
     devices += replicas
     for replica, leg, kind in zip(replicas, ("b_gnleg", "b_gpleg"), (PFET, NFET)):
         devices.append(mirror(leg, kind, round(replica.current / IBIAS)))
-
-    # A device narrower than a finger is widened to one, and its inversion level follows. Mirrors,
-    # replicas and the CMFB reference were kept a finger wide above, so no ratio changes here.
-    devices = [Device(device.name, device.kind, device.l, max(device.w, FINGER_MIN_UM), device.current, device.count,
-                      device.finger_count) for device in devices]
-
-    # fingers on a 10 nm step, which the layout grid holds
-    devices = [Device(device.name, device.kind, device.l, device.fingers * round(device.finger_w, 2),
-                      device.current, device.count, device.finger_count) for device in devices]
-    devices = _trim_reference({device.name: device for device in devices}, n_tt, vcm, tables_folder).values()
+    devices = _trim_reference(on_fingers(devices), n_tt, vcm, tables_folder).values()
     narrow = [f"{device.name} ({device.w:.3g} um)" for device in devices if device.finger_w < FINGER_MIN_UM - 1e-9]
     if narrow:
         raise SizingError(f"narrower than the {FINGER_MIN_UM:g} um finger that the width-scaled tables describe: "
@@ -212,6 +194,29 @@ def size(design, tables_folder, vcm, headroom):
 
 def _bias(name):
     return NOMINAL_BIAS[name][1:]
+
+
+def bias_legs(mirror, sink_density, length):
+    """The IBIAS diode, the PMOS mirror diode on its leg and the CMFB reference diode, a replica of the sinks
+    on as many units as keep it a finger wide, with room for its trim."""
+    cm_units = max(REFERENCE_UNITS, math.ceil(REFERENCE_SLACK * FINGER_MIN_UM / (sink_density * IBIAS) - 1e-9))
+    return [
+        mirror("b_ref", NFET, 1),
+        mirror("b_pleg", NFET, REFERENCE_UNITS),
+        mirror("b_pdiode", PFET, REFERENCE_UNITS),
+        mirror("b_cmleg", PFET, cm_units),
+        Device("b_cmref", NFET, length, sink_density * cm_units * IBIAS, cm_units * IBIAS),
+    ]
+
+
+def on_fingers(devices):
+    """{name: device} with every device at least a finger wide and its fingers on a 10 nm step, which the
+    layout grid holds. Mirrors, replicas and the CMFB reference are kept a finger wide where they are made,
+    so no ratio changes here."""
+    widened = [Device(device.name, device.kind, device.l, max(device.w, FINGER_MIN_UM), device.current,
+                      device.count, device.finger_count) for device in devices]
+    return {device.name: Device(device.name, device.kind, device.l, device.fingers * round(device.finger_w, 2),
+                                device.current, device.count, device.finger_count) for device in widened}
 
 
 def _trim_reference(devices, table, vcm, tables_folder):
@@ -413,7 +418,17 @@ def bias(devices, corner, vcm, tables_folder, vout=None, booster_tail_scale=1.0)
         points[f"{booster}_cm_mirror"] = op(f"{booster}_cm_mirror", vdd - gate_y, 0.0, drive)
         points[f"{booster}_cm_ndiode"] = op(f"{booster}_cm_ndiode", gate_y, 0.0, drive)
 
-    points.update({
+    points.update(reference_points(op, copy, vdd, vgs_n, vsg_p, gate_p, gate_n, cm_ref))
+    nodes = {"bp_cm_lost": float(lost["bp"]), "bn_cm_lost": float(lost["bn"]), "f": f, "s": s, "f_vcm": f_vcm,
+             "tail": tail_node, "gate_p": gate_p, "gate_n": gate_n, "gp": gp, "gn": gn, "cm_ref": cm_ref,
+             "cmc": points["sink"].vgs, "bp_fold": bp_fold, "bp_s": bp_s, "bp_tail": bp_tail, "bn_fold": bn_fold,
+             "bn_top": bn_top, "bn_tail": bn_tail, "vbn": vgs_n, "vbp": vdd - vsg_p}
+    return Bias(vdd=vdd, vout=vout, nodes=nodes, points=points)
+
+
+def reference_points(op, copy, vdd, vgs_n, vsg_p, gate_p, gate_n, cm_ref):
+    """Points of the bias legs and their diodes, from the levels the bias chain solved."""
+    return {
         "b_ref": op("b_ref", vgs_n, 0.0),
         "b_pdiode": op("b_pdiode", vsg_p, 0.0, copy("b_pleg", vgs_n, vdd - vsg_p)),
         "b_pleg": op("b_pleg", vdd - vsg_p, 0.0, copy("b_pleg", vgs_n, vdd - vsg_p)),
@@ -423,12 +438,7 @@ def bias(devices, corner, vcm, tables_folder, vout=None, booster_tail_scale=1.0)
         "b_gnleg": op("b_gnleg", vdd - gate_n, 0.0, copy("b_gnleg", vsg_p, vdd - gate_n)),
         "b_cmref": op("b_cmref", cm_ref, 0.0, copy("b_cmleg", vsg_p, vdd - cm_ref)),
         "b_cmleg": op("b_cmleg", vdd - cm_ref, 0.0, copy("b_cmleg", vsg_p, vdd - cm_ref)),
-    })
-    nodes = {"bp_cm_lost": float(lost["bp"]), "bn_cm_lost": float(lost["bn"]), "f": f, "s": s, "f_vcm": f_vcm,
-             "tail": tail_node, "gate_p": gate_p, "gate_n": gate_n, "gp": gp, "gn": gn, "cm_ref": cm_ref,
-             "cmc": points["sink"].vgs, "bp_fold": bp_fold, "bp_s": bp_s, "bp_tail": bp_tail, "bn_fold": bn_fold,
-             "bn_top": bn_top, "bn_tail": bn_tail, "vbn": vgs_n, "vbp": vdd - vsg_p}
-    return Bias(vdd=vdd, vout=vout, nodes=nodes, points=points)
+    }
 
 
 def switch(table_n, table_p, w, node, vdd, w_p=None):

@@ -28,7 +28,8 @@ def point_entry(point):
             "gm_us": point.gm * 1e6, "gds_us": point.gds * 1e6, "cgg_ff": point.cgg * 1e15}
 
 
-def build(generator, stage, plan_path, start, construction, method, statistics, box, best, halved, rows):
+def build(generator, stage, plan_path, start, construction, method, statistics, box, best, halved, rows,
+          topology="ota"):
     """The record of the best outcome of the study. An outcome that could not be sized has no devices."""
     corners = {}
     for corner, figures in best.results:
@@ -40,6 +41,7 @@ def build(generator, stage, plan_path, start, construction, method, statistics, 
     design = best.design
     record = {
         "generator": f"{generator}; generated, not edited",
+        **({} if topology == "ota" else {"topology": topology}),
         "specification": stage.path,
         "plan": str(plan_path),
         "feasible": best.rank[0] == FEASIBLE,
@@ -54,6 +56,14 @@ def build(generator, stage, plan_path, start, construction, method, statistics, 
     if best.devices is None or not best.results:
         record["error"] = best.error
         return rounded(record)
+    if topology == "ota":
+        own = {"halved_booster_tail_dc_gain_db": halved}
+    else:
+        own = {"cmfb_out": {"cc_pf": design.cmfb_out_ff * 1e-3, "cr_pf": design.cmfb_out_ff * 1e-3,
+                            "switch_w_n": design.w_cmfb_out_n_um, "switch_w_p": design.w_cmfb_out_p_um,
+                            "switch_l": SWITCH_L_UM},
+               "compensation": {"cn_pf": design.comp_n_ff * 1e-3, "cp_pf": design.comp_p_ff * 1e-3},
+               "boosters": "none; dc_gain_db at every corner is the gain without them"}
     record.update({
         "devices": {name: device_entry(device) for name, device in best.devices.items()},
         "switches": {name: {"w_n": getattr(design, f"w_{name}_um"), "w_p": getattr(design, f"w_{name}_um"),
@@ -63,7 +73,7 @@ def build(generator, stage, plan_path, start, construction, method, statistics, 
         "rows": [{"name": row.name, "figure": row.figure, "limit": row.limit, "sense": row.sense,
                   "margin": row.margin, "corner": corner, "value": value, "met": met}
                  for row, corner, value, met in rows],
-        "halved_booster_tail_dc_gain_db": halved,
+        **own,
         "corners": corners,
     })
     if best.error:

@@ -53,6 +53,24 @@ def rows(limits, shares, hot_processes):
     ]
 
 
+AB_LOW = 0.25  # least share of oc's design current that the halves' difference leaves it
+AB_HIGH = 4.0  # most, where oc's gate would sit far above the level its CMFB was sized at
+BOOSTER_ROWS = ("booster_cm_margin", "booster_above_loop", "booster_below_pole")
+
+
+def two_stage_rows(limits, shares, hot_processes):
+    """Rows of ota_ab: the ota's rows without its boosters, the class AB halves' difference inside the
+    range of the output CMFB's devices (R4.2), every common-mode pole in the left half-plane (R4.3), and the
+    output common mode with the first stage's common mode 10 mV either side of its prediction (R4.4)."""
+    kept = [row for row in rows(limits, shares, hot_processes) if row.name not in BOOSTER_ROWS]
+    return kept + [
+        Row("class_ab_low", "ab_low_ratio", AB_LOW, "min", margin=0.05, scale=0.1),
+        Row("class_ab_high", "ab_high_ratio", AB_HIGH, "max", margin=0.5, scale=0.5),
+        Row("cm_poles", "cm_pole_damping", 0.0, "min", margin=0.2, scale=0.1),
+        Row("cm_guard", "cm_guard_mv", limits["cm_level"], "max", margin=5.0, scale=5.0),
+    ]
+
+
 def worst_corner(row, results):
     """(corner name, value) of the worst corner of a row, over the corners it applies to."""
     candidates = [(corner.name, figures[row.figure]) for corner, figures in results if row.applies(corner)]

@@ -6,7 +6,7 @@ import numpy as np
 
 from gomsa import kit, tables
 from gomsa.files import read_json
-from gomsa.sizing import ota, performance, rows as row_rules
+from gomsa.sizing import ota, performance, rows as row_rules, topologies
 from gomsa.sizing.design import Design
 
 PLAN_FIELDS = {"capacitors": ("cs_pf", "cf_pf"), "next_stage": ("load_pf", "scale")}
@@ -37,7 +37,7 @@ def loads_of(stage, plan):
         phi1_window=stage.phi1_window_s, phi2_window=stage.phi2_window_s)
 
 
-def rule_list(stage):
+def rule_list(stage, rules=row_rules.rows):
     bounds = stage.rows
     needed = ("dc_gain", "phase_margin", "residue_error", "input_noise", "supply_current")
     missing = [name for name in needed if name not in bounds]
@@ -52,7 +52,7 @@ def rule_list(stage):
     shares = {name: stage.sizing[f"{name}_lsb"] for name in ("phi1_sample", "phi2_static", "phi2_settling")}
     hottest = max(corner.temp for corner in stage.corners)
     hot = tuple(sorted({corner.process for corner in stage.corners if corner.temp == hottest}))
-    return row_rules.rows(limits, shares, hot)
+    return rules(limits, shares, hot)
 
 
 def mismatch():
@@ -96,9 +96,10 @@ class Outcome:
 class Evaluation:
     """Sizes and predicted figures of one design at every corner."""
 
-    def __init__(self, stage, loads, mismatch_table, folder):
+    def __init__(self, stage, loads, mismatch_table, folder, topology="ota"):
         self.stage, self.loads, self.mismatch, self.folder = stage, loads, mismatch_table, folder
-        self.rules = rule_list(stage)
+        self.topology = topologies.get(topology)
+        self.rules = rule_list(stage, self.topology.rows)
         order = {name: index for index, name in enumerate(ORDER)}
         self.corners = sorted(stage.corners, key=lambda corner: order.get(corner.name, len(ORDER)))
 
@@ -107,14 +108,15 @@ class Evaluation:
         summed violation and the greatest current so far after each corner, and a true answer drops the
         run there."""
         try:
-            devices = ota.size(design, self.folder, self.loads.vcm, self.stage.sizing["headroom_v"])
+            devices = self.topology.size(design, self.folder, self.loads.vcm, self.stage.sizing["headroom_v"])
         except FAILURES as error:
             return Outcome(design, (UNSIZED, 0.0), error=f"sizes: {error}")
         outcome = Outcome(design, None, devices)
         penalty, current = 0.0, 0.0
         for corner in corners or self.corners:
             try:
-                figures, bias = performance.evaluate(devices, design, corner, self.loads, self.mismatch, self.folder)
+                figures, bias = self.topology.evaluate(devices, design, corner, self.loads, self.mismatch,
+                                                       self.folder)
             except FAILURES as error:
                 outcome.rank, outcome.error = (UNSIZED, 0.0), f"{corner.name}: {error}"
                 return outcome

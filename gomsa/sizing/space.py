@@ -51,10 +51,10 @@ def _steps(low, high, step):
     return tuple(round(low + step * index, 6) for index in range(count))
 
 
-def _gm_id_range(name, processes, tables_folder):
+def _gm_id_range(name, processes, tables_folder, nominal=ota.NOMINAL_BIAS):
     """The least gm/ID that keeps the device saturated at its nominal bias, and the greatest that the
     tables reach, at every grid length and process."""
-    kinds, vds, vsb = ota.NOMINAL_BIAS[name]
+    kinds, vds, vsb = nominal[name]
     low, high = 0.0, GM_ID_REACH
     for kind in kinds:
         for process in processes:
@@ -97,14 +97,33 @@ def build(stage, loads, tables_folder):
     for name in GM_ID_NAMES:
         ranges[name] = _gm_id_range(name, processes, tables_folder)
 
+    ranges.update(_units(stage, UNITS))
+    ranges.update(_rest(stage, loads, n_tt, p_tt, ""))
+    return Box(ranges)
+
+
+def _units(stage, units):
     supply = stage.rows["supply_current"][1] * 1e-3
-    for name, (least, step, reason, sharing) in UNITS.items():
+    ranges = {}
+    for name, (least, step, reason, sharing) in units.items():
         most = math.floor(supply / IBIAS / sharing + 1e-9) // step * step
         if most < least:
             raise BoxError(f"{name}: the supply row of {supply * 1e3:g} mA leaves less than {least} units")
         ranges[name] = Range(tuple(range(least, most + 1, step)), Edge(least, reason),
                              Edge(most, f"the supply row, {supply * 1e3:g} mA"))
+    return ranges
 
+
+def _capacitors(least_ff, largest_ff, high_reason):
+    least = math.ceil(least_ff / CAPACITOR_STEP_FF) * CAPACITOR_STEP_FF
+    largest = math.floor(largest_ff / CAPACITOR_STEP_FF) * CAPACITOR_STEP_FF
+    return Range(_steps(least, largest, CAPACITOR_STEP_FF),
+                 Edge(least, f"the kit's least MIM square, {MIM_SIDE_MIN_UM:g} um"), Edge(largest, high_reason))
+
+
+def _rest(stage, loads, n_tt, p_tt, cmfbs):
+    """Headroom margin, the MDAC's switches and each CMFB's capacitors and gates, named with cmfbs."""
+    ranges = {}
     vdd = min(corner.vdd for corner in stage.corners)
     headroom = stage.sizing["headroom_v"]
     room = min(vdd - (loads.vcm + loads.swing), loads.vcm - loads.swing) - headroom
@@ -120,26 +139,61 @@ def build(stage, loads, tables_folder):
         ranges[name] = Range(_steps(FINGER_MIN_UM, widest, SWITCH_STEP_UM), Edge(FINGER_MIN_UM, "the finger rule"),
                              Edge(widest, "the switch's own capacitance equals Cs + Cf"))
 
-    # the CMFB's capacitors and gates, from the kit's least MIM square up to a capacitor as large as Cf
+    # each CMFB's capacitors and gates, from the kit's least MIM square up to a capacitor as large as Cf
     smallest = mim.load().capacitance(MIM_SIDE_MIN_UM, MIM_SIDE_MIN_UM) * 1e15
-    least = math.ceil(smallest / CAPACITOR_STEP_FF) * CAPACITOR_STEP_FF
-    largest = math.floor(loads.cf * 1e15 / CAPACITOR_STEP_FF) * CAPACITOR_STEP_FF
-    ranges["cmfb_ff"] = Range(_steps(least, largest, CAPACITOR_STEP_FF),
-                              Edge(least, f"the kit's least MIM square, {MIM_SIDE_MIN_UM:g} um"),
-                              Edge(largest, "as large as Cf"))
     widest = math.floor(loads.cf / per_um / SWITCH_STEP_UM) * SWITCH_STEP_UM
-    for name in CMFB_SWITCH_NAMES:
-        ranges[name] = Range(_steps(FINGER_MIN_UM, widest, SWITCH_STEP_UM), Edge(FINGER_MIN_UM, "the finger rule"),
-                             Edge(widest, "the gate's own capacitance equals Cf"))
-    return Box(ranges)
+    for cmfb in (("",) if not cmfbs else cmfbs):
+        ranges[f"cmfb{cmfb}_ff"] = _capacitors(smallest, loads.cf * 1e15, "as large as Cf")
+        for half in ("n", "p"):
+            ranges[f"w_cmfb{cmfb}_{half}_um"] = Range(_steps(FINGER_MIN_UM, widest, SWITCH_STEP_UM),
+                                                      Edge(FINGER_MIN_UM, "the finger rule"),
+                                                      Edge(widest, "the gate's own capacitance equals Cf"))
+    return ranges
+
+
+# ota_ab: units of IBIAS as for the ota, and its own devices
+TWO_STAGE_UNITS = {"tail_units": (2, 2, "one IBIAS for each input device", 1),
+                   "branch_units": (1, 1, "one IBIAS", 2),
+                   "out_units": (1, 1, "one IBIAS", 4),
+                   "control_units": (1, 1, "one IBIAS", 4)}
+TWO_STAGE_GM_ID = ("gm_id_in", "gm_id_nsrc", "gm_id_psrc", "gm_id_pc", "gm_id_nc", "gm_id_ns", "gm_id_on",
+                   "gm_id_op", "gm_id_oc")
+MIRROR_RATIOS = (1, 10)
+
+
+def build_two_stage(stage, loads, tables_folder):
+    """The box of ota_ab: the ota's rules for the devices they share, the class AB mirror ratio, both
+    compensation capacitors up to Cs + Cf, and both CMFBs."""
+    from gomsa.sizing import two_stage
+
+    n_tt = tables.load(ota.NFET, "tt", tables_folder)
+    p_tt = tables.load(ota.PFET, "tt", tables_folder)
+    processes = sorted({corner.process for corner in stage.corners})
+    ranges = {}
+    for item in fields(two_stage.DesignAB):
+        if item.name.startswith("l_"):
+            ranges[item.name] = Range(LENGTHS, Edge(LENGTHS[0], "the table grid, the kit's shortest length"),
+                                      Edge(LENGTHS[-1], "the table grid"))
+    for name in TWO_STAGE_GM_ID:
+        ranges[name] = _gm_id_range(name, processes, tables_folder, two_stage.NOMINAL_BIAS)
+    ranges.update(_units(stage, TWO_STAGE_UNITS))
+    low, high = MIRROR_RATIOS
+    ranges["mirror_ratio"] = Range(tuple(range(low, high + 1)), Edge(low, "od as wide as op"),
+                                   Edge(high, "od a tenth of op, where its pole nears the loop's crossing"))
+    smallest = mim.load().capacitance(MIM_SIDE_MIN_UM, MIM_SIDE_MIN_UM) * 1e15
+    for name in ("comp_n_ff", "comp_p_ff"):
+        ranges[name] = _capacitors(smallest, (loads.cs + loads.cf) * 1e15, "as large as Cs + Cf")
+    ranges.update(_rest(stage, loads, n_tt, p_tt, ("", "_out")))
+    return Box(ranges, two_stage.DesignAB)
 
 
 class Box:
-    def __init__(self, ranges):
-        names = [item.name for item in fields(Design)]
+    def __init__(self, ranges, design_class=Design):
+        names = [item.name for item in fields(design_class)]
         if sorted(ranges) != sorted(names):
             raise BoxError("the box does not hold exactly the design's variables")
         self.ranges = {name: ranges[name] for name in names}
+        self.design_class = design_class
 
     @property
     def names(self):
@@ -167,7 +221,7 @@ class Box:
         raise BoxError(f"{name} = {value} is not a value of the search box")
 
     def design(self, indices):
-        return Design(**{name: self.values(name)[index] for name, index in indices.items()})
+        return self.design_class(**{name: self.values(name)[index] for name, index in indices.items()})
 
     def indices(self, design):
         return {name: self.index_of(name, getattr(design, name)) for name in self.names}

@@ -12,7 +12,7 @@ import sqlalchemy
 from optuna.distributions import CategoricalDistribution, FloatDistribution, IntDistribution
 from optuna.trial import TrialState
 
-from gomsa.sizing import search, space
+from gomsa.sizing import search
 
 CONSTRAINT = "rows"  # summed row violation; the trial is feasible at zero
 PENALTY = "penalty"  # user attribute: the summed violation of the corners run so far
@@ -40,7 +40,7 @@ def distributions(box):
     for name in box.names:
         values = box.values(name)
         step = values[1] - values[0] if len(values) > 1 else 1
-        if name in space.LENGTH_NAMES:
+        if name.startswith("l_"):
             found[name] = CategoricalDistribution(values)
         elif isinstance(values[0], int):
             found[name] = IntDistribution(values[0], values[-1], step=step)
@@ -207,7 +207,7 @@ def make_sampler(name, box, start, seed):
     if name == "tpe":
         return optuna.samplers.TPESampler(seed=seed, multivariate=True)
     if name == "cmaes":
-        numeric = {key: value for key, value in params_of(start).items() if key not in space.LENGTH_NAMES}
+        numeric = {key: value for key, value in params_of(start).items() if not key.startswith("l_")}
         return optuna.samplers.CmaEsSampler(x0=numeric, sigma0=CMAES_SIGMA, seed=seed, with_margin=True,
                                             independent_sampler=optuna.samplers.TPESampler(seed=seed))
     raise StudyError(f"unknown sampler {name}; samplers are {', '.join(SAMPLERS)}")

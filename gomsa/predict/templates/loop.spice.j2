@@ -1,4 +1,8 @@
-* ota loop gain in its phi{{ phase }} network at {{ corner }}: a probe at the OTA input, one voltage and one current run
+{% if common_mode %}
+* {{ subcircuit }} in its phi2 network at {{ corner }}: output common mode against a common-mode current into both outputs
+{% else %}
+* {{ subcircuit }} loop gain in its phi{{ phase }} network at {{ corner }}: a probe at the OTA input, one voltage and one current run
+{% endif %}
 .lib "{{ library }}" {{ process }}
 .include {{ netlist }}
 .temp {{ temp }}
@@ -15,8 +19,17 @@ vp1 phi1 0 {{ vdd if phase == 1 else 0 }}
 vp1b phi1b 0 {{ 0 if phase == 1 else vdd }}
 vp2 phi2 0 {{ vdd if phase == 2 else 0 }}
 vp2b phi2b 0 {{ 0 if phase == 2 else vdd }}
-x1 vdda vss ibias vcm inp inn outp outn phi1 phi1b phi2 phi2b ota
+x1 vdda vss ibias vcm inp inn outp outn phi1 phi1b phi2 phi2b {{ subcircuit }}
 
+{% if common_mode %}
+* COMMON-MODE DRIVE
+* The OTA inputs sit on the summing nodes, and an AC current of 1 A enters
+* each output in phase.
+vprp inp sump 0
+vprn inn sumn 0
+icmp 0 outp dc 0 ac 1
+icmn 0 outn dc 0 ac 1
+{% else %}
 * PROBE
 * A 0 V source from each summing node to its OTA input and a current source
 * into each summing node, driven differentially: the voltage run first, then
@@ -25,10 +38,13 @@ vprp inp sump dc 0 ac 1
 vprn inn sumn dc 0 ac 1 180
 iprp 0 sump dc 0 ac 0
 iprn 0 sumn dc 0 ac 0 180
+{% endif %}
 
-* IDEAL COMMON-MODE LOOP ON CMC, through an inductor, so a DC path only
-ecm cmdrive 0 vol='v(x1.vbcm) + 20*((v(outp)+v(outn))/2 - {{ vcm }})'
-lcm cmdrive x1.cmc 1e9
+* CMFB NODES, each driven through an inductor, so a DC path only
+{% for drive in cmfb %}
+e{{ drive.name }} {{ drive.name }}drive 0 vol='{{ drive.level }}'
+l{{ drive.name }} {{ drive.name }}drive {{ drive.node }} 1e9
+{% endfor %}
 
 * WIRING
 cwsp sump 0 {{ summing_wiring }}
@@ -71,15 +87,21 @@ cln zn 0 {{ load }}
 {{ gate("u_n", "outp", "sumn", gates.unity, false) }}
 {% endif %}
 
+{% if not common_mode %}
 * With D the half differential voltage of the summing nodes in the voltage run
 * and A the half differential probe current in the current run, the loop gain
 * is T = (Tv Ti - 1)/(Tv + Ti + 2), with Tv = -D/(D + 1) and Ti = -(1 + A)/A.
+{% endif %}
 .control
 set numdgt=15
 op
 print v(outp)-v(outn)
 print (v(outp)+v(outn))/2
 ac dec {{ points_per_decade }} {{ start }} {{ stop }}
+{% if common_mode %}
+let z = (v(outp) + v(outn))/2
+wrdata {{ output }} z
+{% else %}
 alter @vprp[acmag] = 0
 alter @vprn[acmag] = 0
 alter @iprp[acmag] = 1
@@ -91,5 +113,6 @@ let tv = -d/(d + 1)
 let ti = -(1 + a)/a
 let t = (tv*ti - 1)/(tv + ti + 2)
 wrdata {{ output }} t
+{% endif %}
 .endc
 .end

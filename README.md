@@ -95,6 +95,8 @@ The figures are from `make` at commit 17a4132. `doc/sizing.md` gives every figur
 
 `gomsa predict` (`make predict`, which `make check` runs before `signoff run`) recomputes the predictions from the sizing record and the tables as they stand and runs the `ota` netlist in ngspice at all six corners. In its φ2 network it compares the gm of every transistor (±20 %), the gain at 10 Hz at the centre and at both ends of the ±1 V differential swing (±3 dB) and the GBW (±20 %). In its φ1 and φ2 networks with thick-oxide transmission gates it compares each loop's crossing (±20 %) and phase margin (±5°) through a probe at the OTA input, and holds the least damping of the closed-loop poles, fitted to the loop gain, to 0.5. Clocked in its MDAC network for 24 periods at ss_3v0 and ff_3v6, the output common mode must end both phases within 20 mV of VCM. It exits 1 naming each figure outside its tolerance. Three planted faults, `ss_read_as_ff`, `booster_tail_halved_predict` and `cmfb_caps_tenth`, are patches in `tests/faults/` that signoff applies to a copy, and each must make it fail.
 
+`gomsa size specs/stage1.toml --topology ota_ab` sizes the rival of the folded cascode, the reference paper's two-stage class A/AB amplifier with hybrid-cascode compensation, by the same method, for the same MDAC, loads, corners and rows. Four rows of its own hold the difference of its class AB halves inside the range of the output CMFB's devices from both sides, every common-mode pole in the left half-plane, and the output common mode against the model's own errors. It writes `build/sizing/stage1_ab.json`, which `gomsa netlist ota_ab` renders, and `designs/stage1/sizes_ab.json` is its committed copy. `make` also runs the same study from seed 2 into `build/sizing/seed2/`. `gomsa predict --topology ota_ab` checks gm, gain, GBW, the class AB currents, the output common mode, both loops and the common-mode poles in ngspice. `doc/two_stage.md` compares both amplifiers. `ota_ab` is not drawn and not signed off.
+
 ## Commands
 
     make          # creates .venv with the dependencies, builds the gm/ID tables, plans, sizes, writes netlists and layouts

@@ -1,6 +1,6 @@
 # Sizer
 
-`gomsa size specs/stage1.toml` sizes the whole `ota` cell by the gm/ID method and writes `build/sizing/stage1.json`, with the sizes, the mirror ratios, the node voltages and the predicted figures at every corner. `gomsa netlist ota` renders the subcircuit from that record. A copy of the record is committed as `designs/stage1/sizes.json`, and signoff's `rebuilt` check holds it to the one that `make` builds. `specs/stage2.toml` sizes stage 2 in the same way into `build/sizing/stage2.json`, committed as `designs/stage2/sizes.json`. The figures below come from `make` at commit 17a4132, unless a paragraph names another run.
+`gomsa size specs/stage1.toml` sizes the whole `ota` cell by the gm/ID method and writes `build/sizing/stage1.json`, with the sizes, the mirror ratios, the node voltages and the predicted figures at every corner. `gomsa netlist ota` renders the subcircuit from that record. A copy of the record is committed as `designs/stage1/sizes.json`, and signoff's `rebuilt` check holds it to the one that `make` builds. `specs/stage2.toml` sizes stage 2 in the same way into `build/sizing/stage2.json`, committed as `designs/stage2/sizes.json`. The figures below come from `make` at commit 17a4132, unless a paragraph names another run. The two-stage class A/AB rival, `ota_ab`, is sized by the same study with `--topology ota_ab`, and `doc/two_stage.md` describes it.
 
 ## Circuit
 
