@@ -1,6 +1,5 @@
 import json
 import re
-import shutil
 from collections import Counter
 from pathlib import Path
 
@@ -82,7 +81,6 @@ def test_missing_role_fails(record):
         netlist_context(record)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 def test_ngspice_solves_operating_point(written, tmp_path):
     folder = tmp_path / "op"
     folder.mkdir()

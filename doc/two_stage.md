@@ -120,7 +120,7 @@ The tables below are printed by `scripts/two_stage_table.py` from both sizing re
 | gate area (µm²) | 2609 | 3710 |
 | MIM area (µm²) | 763 | 5886 |
 
-The class AB quiescent currents are per side, from the sizer at VCM. ngspice's refreshed runs put them within 1.3 %, and the output common mode within 7.1 mV of the sizer's. The held runs put the first stage's common mode within 0.08 mV of VXR at every corner, against the 5 mV guard.
+The class AB quiescent currents are per side, from the sizer at VCM. ngspice's refreshed runs put the currents of `on`, `op` and `oc` within 1.5 %, and the output common mode within 7.1 mV of the sizer's. The held runs put the first stage's common mode within 0.08 mV of VXR at every corner, against the 5 mV guard.
 
 ## Seeds
 
