@@ -169,8 +169,8 @@ The first sizings of the OTA were run in ngspice by ``tests/test_sizing_spice.py
      - cover
    * - S1
      - Each booster's CMFB set all of its long PMOS sources through one diode. That node, loaded by the wide gates, sat near 13 MHz, and the boosters' common mode oscillated near 50 MHz.
-     - The CMFB sets half of the booster's sinks on 1 µm devices, and the sizer solves each booster's common-mode loop and holds its margin to 63°.
-     - The φ1 transient settles to a tenth of the predicted sample error 2 µs after the step (``test_phi1_run_settles``).
+     - The CMFB sets half of the booster's sinks on 1 µm devices, and the sizer solves each booster's common-mode loop and holds its margin to 63°. This is the sizer's model.
+     - The φ1 transient settles to a tenth of the predicted sample error 2 µs after the step (``test_phi1_run_settles``), which does not measure the margin. Probed in ngspice on the record of commit 05a7b86 (outside CI, not committed), booster BN's common-mode loop has far less margin, below 60°.
    * - S2
      - After the sign change the outputs oscillated differentially near 40 MHz. The booster loops were underdamped, with the folding-node pole of long, wide PMOS sources at 160 MHz, and the loop gains at the OTA input did not show it.
      - The sizer finds the closed-loop poles of the differential half circuit with both boosters in φ1 and φ2 and holds their least damping to 0.5 (0.55 in the search).
@@ -199,6 +199,10 @@ The first sizings of the OTA were run in ngspice by ``tests/test_sizing_spice.py
      - The same check found the output common mode at 1.58 V to 1.72 V at the end of φ1 and 1.48 V to 1.53 V at the end of φ2 after 40 clocked periods, against 1.5 V, and 1.49 V in both phases with ideal CMFB switches. The clocked run of this change, once outside CI on the design of commit 8fe0694, ended φ1 at 1.589 V and 1.787 V and φ2 at 1.490 V and 1.564 V at ss_3v0 and ff_3v6 after 24 periods. The CMFB's 5 µm gates left their channel and overlap charge on its 50 fF capacitors. A plain replica of the sinks also put VBCM 11 mV to 15 mV off the level that the sinks need in that record.
      - The sizer searches one capacitance for ``Cc`` and ``Cr`` and both halves of the CMFB gates, predicts the common-mode step that the gates' charge leaves at the end of each phase and holds it to 10 mV, and the output common mode with the reference's error to 20 mV. The load of the CMFB capacitors is in both loops and in the noise. The CMFB reference diode is trimmed to the sinks' level at tt.
      - The clocked run of ``gomsa predict`` (24 periods at ss_3v0 and ff_3v6) holds the output common mode within 20 mV of VCM at the end of both phases (``make predict`` on the build of commit 17a4132: −10.0 mV and −6.9 mV at the end of φ1 and φ2 at ss_3v0, +4.6 mV and −0.2 mV at ff_3v6). The planted fault ``cmfb_caps_tenth`` puts both CMFB capacitors at a tenth in the netlist and must fail it. ``test_phi1_step_of_a_small_cmfb_matches_ngspice`` holds the model's φ1 step to ngspice within 30 % with the CMFB at 50 fF.
+   * - S10
+     - ngspice runs outside CI on the record of commit 05a7b86 read the residue, the output common mode at ss_3v6 and booster BN's common-mode margin far worse than the sizer.
+     - The README and ``doc/sizing.md`` say so.
+     - Not covered yet (``mdac:spec:residue_error``).
 
 gm/ID tables
 ------------

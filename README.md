@@ -91,6 +91,8 @@ The figures are from `make` at commit d180923. `doc/planner.md` gives the model,
 
 The figures are from `make` at commit 17a4132. `doc/sizing.md` gives every figure at every corner, how the start is built, the search box, the study and its statistics for three seeds, the comparison with Optuna's TPE and CMA-ES samplers, the devices and the checks of the netlist in ngspice.
 
+The residue and output common-mode figures are the sizer's model. A clocked ngspice transient of an MDAC built around the stage-1 `ota` gives several times more residue error, most of it in φ2 after a large DAC step. In ngspice the CMFB reference alone puts the stage-1 output common mode at ss_3v6 many times further from VCM than the model does, and the clocked transient ends both phases there past the sizer's 20 mV row. Every figure assumes exactly 10 µA into IBIAS. A bias 10 % low already fails the residue row at ss_3v0. These ngspice runs were made on the record of commit 05a7b86, outside CI, and are not committed.
+
 ![optimization history of the stage-1 study](doc/sizing_history.png)
 
 `gomsa predict` (`make predict`, which `make check` runs before `signoff run`) recomputes the predictions from the sizing record and the tables as they stand and runs the `ota` netlist in ngspice at all six corners. In its φ2 network it compares the gm of every transistor (±20 %), the gain at 10 Hz at the centre and at both ends of the ±1 V differential swing (±3 dB) and the GBW (±20 %). In its φ1 and φ2 networks with thick-oxide transmission gates it compares each loop's crossing (±20 %) and phase margin (±5°) through a probe at the OTA input, and holds the least damping of the closed-loop poles, fitted to the loop gain, to 0.5. Clocked in its MDAC network for 24 periods at ss_3v0 and ff_3v6, the output common mode must end both phases within 20 mV of VCM. It exits 1 naming each figure outside its tolerance. Three planted faults, `ss_read_as_ff`, `booster_tail_halved_predict` and `cmfb_caps_tenth`, are patches in `tests/faults/` that signoff applies to a copy, and each must make it fail.

@@ -47,7 +47,7 @@ The charge of each opening edge is found in time over the 0.5 ns edge of the ben
 
 The sizer holds the charge steps to 10 mV at the end of either phase (7 mV with its margin), and the output common mode with the reference's error to 20 mV (15 mV), the benches' window. The CMFB reference diode is trimmed in width so that VBCM sits where the sinks need CMC at tt and the design supply, since a plain replica of the sinks sat 11 mV to 15 mV off in the record of commit 8fe0694, and that error reaches the output common mode whole.
 
-Against the clocked run of `gomsa predict`, the model gives the step of the φ1 level over the φ2 level within 30 % where it is large (the CMFB at 50 fF and one-finger gates, `tests/test_cmfb.py`: 65.1 mV against 67.7 mV in ngspice at ss_3v0 and 165.8 mV against 186.0 mV at ff_3v6, its fixture run once outside CI on the build of commit 17a4132). The φ2 level itself, which rests on small differences of charges that partly cancel, and the reference's error are known less well, within about 10 mV. The search therefore takes `Cr` as large as `Cc`, so that an error of 1 fC moves the φ2 level by 2.6 mV at the committed 390 fF. With the two searched apart, a study on the working tree after commit 87e149c (outside CI, not committed) kept a 350 fF `Cc` beside a 50 fF `Cr`, and its clocked run ended φ2 33 mV above VCM at ff_3v6, where the model gave 14 mV. The model leaves out the CM loop's own settling inside each phase, which matters only where the two levels lie far apart.
+Against the clocked run of `gomsa predict`, the model gives the step of the φ1 level over the φ2 level within 30 % where it is large (the CMFB at 50 fF and one-finger gates, `tests/test_cmfb.py`: 65.1 mV against 67.7 mV in ngspice at ss_3v0 and 165.8 mV against 186.0 mV at ff_3v6, its fixture run once outside CI on the build of commit 17a4132). The φ2 level itself, which rests on small differences of charges that partly cancel, and the reference's error are known less well. The search therefore takes `Cr` as large as `Cc`, so that an error of 1 fC moves the φ2 level by 2.6 mV at the committed 390 fF. With the two searched apart, a study on the working tree after commit 87e149c (outside CI, not committed) kept a 350 fF `Cc` beside a 50 fF `Cr`, and its clocked run ended φ2 33 mV above VCM at ff_3v6, where the model gave 14 mV. The model leaves out the CM loop's own settling inside each phase, which matters only where the two levels lie far apart.
 
 ### The start
 
@@ -116,6 +116,8 @@ The rows and the bounds that the search keeps:
 | booster placement | booster unity-gain frequency over the faster loop crossing, and the held node's pole over it | 1.2 each |
 | CMFB charge step | output common mode moved by the CMFB gates' charge at the end of either phase | 10 mV − 3 mV |
 | output common mode | the same with the CMFB reference's error, from VCM | 20 mV − 5 mV |
+
+The booster common-mode margins that the search keeps are the sizer's model. Probed in ngspice on the record of commit 05a7b86 (outside CI, not committed), booster BN's common-mode loop has far less margin, below 60°.
 
 When no design meets every row, `gomsa size` still writes the record of the best sized one, marked `"feasible": false`, names every row that it misses with its figure, corner and limit, and exits 1. When no design can be sized at all, the record holds the start and the reason, and the exit status is 1 too.
 
@@ -205,6 +207,8 @@ This table and the device table below are printed by `scripts/sizing_tables.py` 
 | booster BN unity gain (MHz) | 85 | 87 | 77 | 78 | 100 | 102 |  |  |
 | Cp, summing node (pF) | 0.353 | 0.349 | 0.351 | 0.348 | 0.354 | 0.348 |  |  |
 | DC gain with both booster tails halved (dB) | 51.5 | 117.6 | 48.5 | 114.8 | 55.9 | 120.8 | | |
+
+The residue and output common-mode figures of this table are the sizer's model. A clocked ngspice transient of an MDAC built around this `ota` gives several times more residue error, most of it in φ2 after a large DAC step. In ngspice the CMFB reference alone puts the output common mode at ss_3v6 many times further from VCM than the model does, and the clocked transient ends both phases there past the sizer's 20 mV row. Both were run on the record of commit 05a7b86, outside CI, and are not committed.
 
 With both booster tails halved, the sizer has each booster's fixed sinks take more than its branches carry at 3.0 V, so that its CMFB loses control and the predicted gain falls to 48.5 dB to 55.9 dB there, below the 72.25 dB row. At 3.6 V it stays at 114.8 dB to 120.8 dB. ngspice does not bear this out: the netlist with both tails halved, in the `booster_tail_halved_predict` run of `signoff run`'s faults check at commit ba14151, gave 106.9 dB to 121.4 dB at 10 Hz at the centre of the swing. So on this design the `dc_gain` row would not catch the `booster_tail_halved` fault once the `ota_dc` bench exists, and the sizer's halved-tail figure reads far low. The design was not changed to bring either about.
 
