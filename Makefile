@@ -21,7 +21,10 @@ export MPLCONFIGDIR := $(CURDIR)/build/cache/matplotlib
 
 all: $(VENV)/.installed build/tables/.built $(PLAN) $(PLAN2) $(SIZING) $(SIZING2) $(SIZING_AB) $(SIZING_AB2) build/netlist build/gds
 
+# every gomsa command pins its arithmetic itself (gomsa/arithmetic.py); pytest, whose tests size and simulate in
+# its own process, runs on the same pinned arithmetic
 GOMSA := $(BIN)/python -m gomsa
+PINNED := $(BIN)/python -m gomsa.arithmetic
 
 # The package runs from the checkout, so only its dependencies are installed.
 # An editable install would need setuptools and wheel from the registry.
@@ -31,7 +34,7 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 # one ngspice run a device and process, as many at once as there are cores
-build/tables/.built: $(VENV)/.installed signoff/mdac.limits.toml gomsa/corners.py $(wildcard gomsa/tables/*.py gomsa/tables/templates/*)
+build/tables/.built: $(VENV)/.installed signoff/mdac.limits.toml gomsa/arithmetic.py gomsa/corners.py $(wildcard gomsa/tables/*.py gomsa/tables/templates/*)
 	$(GOMSA) tables
 	touch $@
 
@@ -45,21 +48,21 @@ $(PLAN2): $(VENV)/.installed $(SPEC2) specs/stage2.limits.toml $(SPEC) signoff/m
 
 # the OTA by an Optuna study of a fixed trial count on one core, stored in build/sizing/*.db, with its
 # optimization-history chart, which is committed; designs/stage*/sizes.json are the committed copies
-$(SIZING): $(VENV)/.installed $(SPEC) $(PLAN) build/tables/.built signoff/mdac.limits.toml gomsa/cli.py gomsa/kit.py $(wildcard gomsa/sizing/*.py)
+$(SIZING): $(VENV)/.installed $(SPEC) $(PLAN) build/tables/.built signoff/mdac.limits.toml gomsa/cli.py gomsa/arithmetic.py gomsa/kit.py $(wildcard gomsa/sizing/*.py)
 	$(GOMSA) size $(SPEC) --out $(@D) --chart doc/sizing_history.png
 
-$(SIZING2): $(VENV)/.installed $(SPEC2) $(PLAN2) build/tables/.built specs/stage2.limits.toml gomsa/cli.py gomsa/kit.py $(wildcard gomsa/sizing/*.py)
+$(SIZING2): $(VENV)/.installed $(SPEC2) $(PLAN2) build/tables/.built specs/stage2.limits.toml gomsa/cli.py gomsa/arithmetic.py gomsa/kit.py $(wildcard gomsa/sizing/*.py)
 	$(GOMSA) size $(SPEC2) --plan $(PLAN2) --out $(@D)
 
-# the two-stage class A/AB rival of the ota, on one BLAS thread as every study
-$(SIZING_AB): $(VENV)/.installed $(SPEC) $(PLAN) build/tables/.built signoff/mdac.limits.toml gomsa/cli.py gomsa/kit.py $(wildcard gomsa/sizing/*.py)
-	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(GOMSA) size $(SPEC) --topology ota_ab --out $(@D)
+# the two-stage class A/AB rival of the ota
+$(SIZING_AB): $(VENV)/.installed $(SPEC) $(PLAN) build/tables/.built signoff/mdac.limits.toml gomsa/cli.py gomsa/arithmetic.py gomsa/kit.py $(wildcard gomsa/sizing/*.py)
+	$(GOMSA) size $(SPEC) --topology ota_ab --out $(@D)
 
 # the same search from seed 2, whose record tests/test_two_stage.py judges; a study that meets no row still
 # writes its record, so only a missing record stops the build
-$(SIZING_AB2): $(VENV)/.installed $(SPEC) $(PLAN) build/tables/.built signoff/mdac.limits.toml gomsa/cli.py gomsa/kit.py $(wildcard gomsa/sizing/*.py)
+$(SIZING_AB2): $(VENV)/.installed $(SPEC) $(PLAN) build/tables/.built signoff/mdac.limits.toml gomsa/cli.py gomsa/arithmetic.py gomsa/kit.py $(wildcard gomsa/sizing/*.py)
 	rm -f $@
-	-OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(GOMSA) size $(SPEC) --topology ota_ab --seed 2 --out $(@D)
+	-$(GOMSA) size $(SPEC) --topology ota_ab --seed 2 --out $(@D)
 	test -s $@
 
 build/netlist: $(VENV)/.installed $(SIZES) $(PLAN) $(SIZING) $(SIZING_AB) $(wildcard gomsa/*.py gomsa/cells/*.py gomsa/netlist/*.py gomsa/netlist/templates/*)
@@ -71,7 +74,7 @@ build/gds: $(VENV)/.installed $(SIZES) $(PLAN) $(wildcard gomsa/*.py gomsa/cells
 	touch $@
 
 test: all
-	$(BIN)/pytest -q -rxX
+	$(PINNED) $(BIN)/pytest -q -rxX
 
 signoff: all
 	signoff run signoff/mdac.toml
@@ -84,7 +87,7 @@ predict: $(VENV)/.installed $(if $(wildcard $(SIZING)),,$(SIZING)) $(if $(wildca
 	$(GOMSA) predict --topology ota_ab --sizing $(SIZING_AB) --netlist build/netlist/ota_ab.spice --plan $(PLAN) --spec $(SPEC) --runs build/runs/predict_ab
 
 check: all
-	$(BIN)/pytest -q -rxX
+	$(PINNED) $(BIN)/pytest -q -rxX
 	$(MAKE) predict
 	signoff run signoff/mdac.toml
 

@@ -122,7 +122,7 @@ Review of the offset-storage change
 Review of the two-stage option
 ------------------------------
 
-The two-stage class A/AB option (``ota_ab``) is sized, netlisted and checked in ngspice (``doc/two_stage.md``). Each row names the case of the review, the fix we built and what covers it. The figures of the last column are from ``make predict`` on the build of the commit that adds the option.
+The two-stage class A/AB option (``ota_ab``) is sized, netlisted and checked in ngspice (``doc/two_stage.md``). Each row names the case of the review, the fix we built and what covers it. The figures of the last column are from ``make predict`` on the build of the commit that pinned the arithmetic (README, Commands), which gave ``ota_ab`` the design of its present record.
 
 .. list-table::
    :header-rows: 1
@@ -137,17 +137,17 @@ The two-stage class A/AB option (``ota_ab``) is sized, netlisted and checked in 
      - major
      - In φ1 the compensated output is a low impedance at the crossing, so the unity-gain switch's on-resistance and ``Cs + Cf + Cp`` make a loop pole of their own (478 Ω at ss, 85 °C and 3.0 V for a 20/0.5 µm gate, 45° of margin left).
      - ``ota_ab`` has its own unity-gain switch width in the search. Its on-resistance is read from the tables at VCM and at both ends of the φ1 excursion, the loops are solved at both, and the phase-margin and damping rows take the least. Its capacitance is in ``Cp``, β and the noise.
-     - ``gomsa predict --topology ota_ab`` runs both loops with the kit's gates at ss_3v0 and ff_3v6 and holds each margin to ±5° and each crossing to ±20 % (the φ1 margin 66.7° in ngspice against 66.6° predicted at ss_3v0 and 69.1° against 68.9° at ff_3v6, the φ2 margin 73.1° against 73.2° and 77.2° against 77.4°, the crossings within 2.6 %).
+     - ``gomsa predict --topology ota_ab`` runs both loops with the kit's gates at ss_3v0 and ff_3v6 and holds each margin to ±5° and each crossing to ±20 % (the φ1 margin 66.5° in ngspice against 66.2° predicted at ss_3v0 and 69.3° against 68.9° at ff_3v6, the φ2 margin 72.3° against 72.4° and 76.7° against 76.9°, the crossings within 4.1 %).
    * - R4.2
      - major
      - The PMOS half follows ``VDD - VCM`` through its drain voltage while the NMOS half holds, so their difference falls on the output CMFB devices and the output common mode wanders.
      - The sizer solves both halves at every corner, at VCM and both ends of the swing and with the first stage's outputs where its CMFB leaves them, and holds their difference between 0.25 and 4 times ``oc``'s design current (rows ``class_ab_low`` and ``class_ab_high``). The output CMFB refreshes to a replica of one half, trimmed at tt, and the output common mode with both CMFBs' steps is held to 20 mV (``cm_level``), and so is the output common mode with the first stage's common mode 5 mV off its prediction and the PMOS half's current 2 % off (``cm_guard``).
-     - The refreshed run of ``gomsa predict`` at six corners holds the drain currents of ``on``, ``op`` and ``oc`` to ±10 % and the output common mode to ±10 mV (the currents within 1.5 % and the output common mode 2.1 mV to 7.1 mV below the sizer's). ``test_a_pmos_mirror_outside_the_range_is_rejected`` draws ``op`` at 0.6 and at 3 times its width, and the sizer names ``class_ab_low`` and ``class_ab_high``.
+     - The refreshed run of ``gomsa predict`` at six corners holds the drain currents of ``on``, ``op`` and ``oc`` to ±10 % and the output common mode to ±10 mV (the currents within 4.5 % and the output common mode 1.4 mV to 7.7 mV below the sizer's). ``test_a_pmos_mirror_outside_the_range_is_rejected`` draws ``op`` at 0.6 and at 3 times its width, and the sizer names ``class_ab_low`` and ``class_ab_high``.
    * - R4.3
      - major
      - The output stage inverts in common mode through its NMOS device but not through the PMOS mirror path, so the compensation capacitors can return the output common mode to the cascode sources with positive sign, and a weak first-stage CMFB leaves a right-half-plane common-mode pole.
      - The sizer solves the common-mode half circuit with both CMFB loops, the class AB halves and both capacitors in φ1, φ2 and the open interval at every corner, and holds the least damping of its poles to 0 (0.2 in the search), a real pole in the right half-plane counting −1.
-     - The common-mode run of ``gomsa predict`` at ff_3v6 fails when ngspice shows a right-half-plane pole that the sizer does not (no pole in the right half-plane, the slowest at −2.1 MHz in ngspice against −26 MHz in the sizer, whose common-mode half circuit holds the bias lines at AC ground). ``test_a_weak_first_stage_cmfb_is_rejected`` puts the first-stage CMFB at 40 fF, and the sizer names ``cm_poles``.
+     - The common-mode run of ``gomsa predict`` at ff_3v6 fails when ngspice shows a right-half-plane pole that the sizer does not (no pole in the right half-plane, the slowest at −1.1 MHz in ngspice against −33 MHz in the sizer, whose common-mode half circuit holds the bias lines at AC ground). A pole of the fit that a zero of the fit cancels to within a millionth of its size is a Froissart doublet and is left out; the present record's run had one at +0.016 MHz, which ``test_the_doublet_of_the_committed_ota_ab_at_ff_3v6_is_left_out`` holds. ``test_a_weak_first_stage_cmfb_is_rejected`` puts the first-stage CMFB at 40 fF, and the sizer names ``cm_poles``.
    * - R4.4
      - minor
      - ``ota_ab`` has two CMFB nodes, and a bench with one ideal loop leaves the first stage's common mode, and with it the class AB current, at an arbitrary point.

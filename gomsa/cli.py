@@ -112,9 +112,10 @@ def _bound(row):
 
 
 def cmd_size(args):
-    from gomsa import spec
+    from gomsa import arithmetic, spec
     from gomsa.sizing import record, search, study as studies, topologies
 
+    print(arithmetic.report(), flush=True)
     stage = spec.load(args.spec)
     plan = search.load_plan(args.plan)
     search.check_tables(stage, args.tables)
@@ -232,8 +233,10 @@ def cmd_predict(args):
 
 
 def cmd_tables(args):
+    from gomsa import arithmetic
     from gomsa.tables import sweep
 
+    print(arithmetic.report(), flush=True)
     processes = corners.processes(corners.load(args.limits))
     sweep.build(processes, out=args.out, runs=args.runs, jobs=args.jobs,
                 report=lambda line: print(line, flush=True))

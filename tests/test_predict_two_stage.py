@@ -16,6 +16,7 @@ ROOT = Path(__file__).parents[1]
 STAGE1 = ROOT / "specs" / "stage1.toml"
 PLAN = ROOT / "build" / "plan" / "stage1.json"
 RECORD = ROOT / "tests" / "cases" / "sizes_ab_example.json"
+CASES = ROOT / "tests" / "cases" / "predict"
 CORNER = corners.Corner("tt_3v0", "tt", 3.0, 27)
 OFFSET = 10e-3  # V, the held loop's target moved off VXR
 
@@ -153,6 +154,33 @@ def test_right_half_plane_pole_fails_only_where_none_is_predicted(predicted, pol
 def test_growth_just_below_and_at_zero(simulated, passed):
     figure = predict.Figure("ff_3v6", "cm_phi2_growth", -7.0, simulated, "MHz", "stable")
     assert figure.passed is passed
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("apart, kept", [(0.9e-6, False), (1.1e-6, True)])
+def test_a_zero_that_a_pole_of_the_fit_cancels_is_left_out(order, apart, kept):
+    doublet, free = 1e-4 * (1 + 0.3j), -2e-3 + 0j
+    zeros = np.array([doublet, free])[::order]
+    found = loops.uncancelled(zeros, np.array([doublet * (1 + apart), -5e-2 + 0j]))
+    assert list(found) == ([doublet, free] if kept else [free])[::order]
+
+
+def test_without_poles_every_zero_is_kept():
+    assert list(loops.uncancelled(np.array([1e-3 + 0j]), np.array([]))) == [1e-3 + 0j]
+
+
+def test_a_zero_that_is_not_finite_fails():
+    with pytest.raises(loops.LoopError, match="not finite"):
+        loops.uncancelled(np.array([complex(math.nan, 0)]), np.array([1e-3 + 0j]))
+
+
+def test_the_doublet_of_the_committed_ota_ab_at_ff_3v6_is_left_out():
+    """The run that put a Froissart doublet at +0.0155 MHz: its slowest physical pole is real, near -1.1 MHz."""
+    frequencies, impedance = loops.read(CASES / "ota_ab_ff_3v6_cm.txt")
+    fit = loops.aaa(2j * math.pi * frequencies / loops.GHZ, 1 / impedance)
+    assert max(fit.zeros().real) > 0
+    growth = two_stage.common_mode_growth(frequencies, impedance) / (2 * math.pi)
+    assert growth == pytest.approx(-1.115e6, rel=0.01)
 
 
 def test_common_mode_impedance_with_a_nan_fails():

@@ -30,6 +30,7 @@ GHZ = 1e9  # s is scaled to Grad/s in the fit
 # model lacks, 20 degrees at 1 GHz and 45 degrees at 2 GHz.
 BAND_HZ = 1e9
 COMPLEX = 1e-6  # imaginary over magnitude above which a pole is complex, as network.damping
+DOUBLET = 1e-6  # distance of a fit's zero from one of its poles, over the zero's size, below which both cancel
 
 _ENV = environment("gomsa.predict")
 
@@ -85,15 +86,37 @@ class Rational:
         self.support, self.values, self.weights = support, values, weights
 
     def zeros(self):
+        return self._roots(self.weights * self.values)
+
+    def poles(self):
+        return self._roots(self.weights)
+
+    def _roots(self, numerator):
+        """Roots of the barycentric sum of numerator over (z - support), by the arrowhead pencil of the paper."""
         size = len(self.weights)
         pencil = np.zeros((size + 1, size + 1), dtype=complex)
-        pencil[0, 1:] = self.weights * self.values
+        pencil[0, 1:] = numerator
         pencil[1:, 0] = 1
         pencil[1:, 1:] = np.diag(self.support)
         scale = np.eye(size + 1, dtype=complex)
         scale[0, 0] = 0
         found = scipy.linalg.eigvals(pencil, scale)
         return found[np.isfinite(found)]
+
+
+def uncancelled(zeros, poles, distance=DOUBLET):
+    """The zeros of a fit that no pole of the same fit cancels. A zero within distance times its own size of a
+    pole is a Froissart doublet, a pair that the fit adds where the data are nearly flat and that cancels in
+    the fitted function. In the ff_3v6 common-mode run of the ota_ab record that brought this in, the doublet's
+    pair sat 2e-8 of its size apart, and the closest physical pair (the slowest pole, near -1.1 MHz, and its
+    zero) 2.8e-3."""
+    zeros, poles = np.asarray(zeros, dtype=complex), np.asarray(poles, dtype=complex)
+    if not (np.all(np.isfinite(zeros)) and np.all(np.isfinite(poles))):
+        raise LoopError("a zero or pole of the fit is not finite")
+    if not len(poles):
+        return zeros
+    nearest = np.min(np.abs(zeros[:, np.newaxis] - poles[np.newaxis, :]), axis=1)
+    return zeros[nearest > distance * np.abs(zeros)]
 
 
 def aaa(points, values, tolerance=FIT_TOLERANCE, most=FIT_SUPPORT):

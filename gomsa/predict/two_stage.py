@@ -78,7 +78,7 @@ def sizer_figures(devices, design, corner, loads, tables_folder):
 
 def common_mode_growth(frequencies, impedance, band=loops.BAND_HZ):
     """Largest real part (rad/s) of the poles of the common-mode impedance between the first frequency and
-    band: the zeros of the fitted admittance."""
+    band: the zeros of the fitted admittance that no pole of the fit cancels."""
     frequencies = np.asarray(frequencies, dtype=float)
     impedance = np.asarray(impedance, dtype=complex)
     if not np.all(np.isfinite(impedance)) or not np.all(impedance != 0):
@@ -87,7 +87,7 @@ def common_mode_growth(frequencies, impedance, band=loops.BAND_HZ):
         fit = loops.aaa(2j * math.pi * frequencies / loops.GHZ, 1 / impedance)
     except loops.LoopError as error:
         raise PredictError(f"common-mode run: {error}") from None
-    poles = fit.zeros() * loops.GHZ
+    poles = loops.uncancelled(fit.zeros(), fit.poles()) * loops.GHZ
     size = np.abs(poles)
     kept = poles[(size >= 2 * math.pi * frequencies[0]) & (size <= 2 * math.pi * band)]
     if not len(kept):

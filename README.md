@@ -106,6 +106,8 @@ The residue and output common-mode figures are the sizer's model. A clocked ngsp
 
 `.ci/run` runs both on a clean clone and prints `signoff/pending` at the end. The package runs from the checkout as `.venv/bin/python -m gomsa`, for example `.venv/bin/python -m gomsa layout --sizes specs/placeholders.toml pair`, which writes `build/gds/pair.gds`. `gomsa netlist` writes the matching subcircuit to `build/netlist/`. Both read the same sizes file and the same plan (`--plan`, `build/plan/stage1.json` by default), so the LVS schematic and the layout never come from different numbers.
 
+Every `gomsa` command runs on pinned arithmetic, so that a sizing record rebuilds byte for byte on any x86-64 machine. numpy, OpenBLAS and glibc's libm each pick their machine code by the CPU, and the last digits that this moves can send a 600-trial study down another path. Before the pin, a clean-clone `.ci/run` of commit 7f4c911 on an 8-core AMD EPYC without AVX-512 failed signoff's `rebuilt` check: the `ota_ab` study kept another design than the committed record, and both `ota` records differed in their last digits. Unless the environment already sets them, a command disables numpy's run-time dispatch (`NPY_DISABLE_CPU_FEATURES`, numpy 2.4's own names), runs numpy's and scipy's OpenBLAS on one thread with their Nehalem kernels (`OPENBLAS_CORETYPE`, `OPENBLAS_NUM_THREADS`), and masks the FMA, FMA4, AVX and AVX2 builds of libm (`GLIBC_TUNABLES`). glibc reads that setting only when a program starts, so the command starts itself again, and the ngspice runs that it starts inherit the same names. Nehalem and numpy's baseline need only x86-64-v2, which numpy 2.4 needs anyway. `gomsa size` and `gomsa tables` print what numpy and OpenBLAS report. `make check` runs pytest on the same names through `python -m gomsa.arithmetic`. The committed records are the pinned ones; the pin left both `ota` designs as they were and gave `ota_ab` a new one.
+
 `make review2` runs the two behavioural and Monte Carlo studies of `doc/studies/review2.md` outside CI, `make table-study` runs the study of the tables in `doc/studies/tables.md`, `make plan-study` the sensitivity table of `doc/planner.md`, and `make sampler-study` the comparison of the study's samplers in `doc/sizing.md`.
 
 The unit tests compare the tables with fresh ngspice runs. A test case that fails stays in, listed with its figure and reason in `tests/misses.toml`. pytest marks it as an expected failure and prints the list, and it fails CI once it passes, so that its entry is removed.

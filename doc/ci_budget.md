@@ -28,7 +28,7 @@ The 2-core run of 17cf487 took 47 minutes, inside the 60, and 94 core-minutes, j
 
 `gomsa size` runs an Optuna study of 600 trials in one process for each stage, and CI runs it for stage 1 and stage 2 on every landing through `make`, side by side since commit 17cf487. In the `make` of commit 17a4132 on an otherwise idle machine the study itself took 272 s for stage 1 and 290 s for stage 2, against 129 s and 111 s at commit 948f881, because each corner now solves both loops at three switch levels and the CMFB's two edges, and `ota.size` solves the bias chain once at tt to trim the CMFB reference. That is about 5 core-minutes each, the most each is allowed. In the clean-clone `.ci/run` of commit 948f881 on 8 otherwise idle cores, the study itself took 129 s for stage 1 and 111 s for stage 2, about 2 core-minutes each against the 5 core-minutes each is allowed. Reading the tables, building the search box and the start, and the closing evaluation of the kept design add about 14 s (a one-trial run timed once outside CI while CI ran on the other cores). A trial that can no longer rank above the incumbent is dropped at that corner, so most trials cost one or two corners of the full six-corner evaluation. Optuna's bookkeeping in SQLite costs about 0.12 s a trial, mostly writing the 22 parameters of each trial and reading the trials back: in a cProfile of a 150-trial stage-1 study at commit cc562af, taken while CI ran on the other cores, the study took 62.7 s and the evaluation of its designs 45.1 s. The study file is written without waiting for the disk. With SQLite's default the same bookkeeping took twice as long (0.22 s against 0.11 s a trial) in a throwaway benchmark of 100 Optuna trials with a dummy objective of 22 parameters and six reports, run once outside the project.
 
-`gomsa size --topology ota_ab` runs the same study for the two-stage option, once from seed 1 and once from seed 2. Each trial costs about 1 s against the folded cascode's 0.45 s, because each corner solves two half circuits in three states, the unity-gain switch at two levels and the linear φ1 response at 460 points. Both studies set one BLAS thread, since numpy's threads made the small matrices slower.
+`gomsa size --topology ota_ab` runs the same study for the two-stage option, once from seed 1 and once from seed 2. Each trial costs about 1 s against the folded cascode's 0.45 s, because each corner solves two half circuits in three states, the unity-gain switch at two levels and the linear φ1 response at 460 points. Both studies run on one BLAS thread, as every `gomsa` command does since its arithmetic is pinned (README, Commands); numpy's threads had made the small matrices slower.
 
 The tests of the sizer add about 10 ngspice runs (`tests/test_sizing_spice.py`: six operating points, three booster-offset points and one 2.2 µs transient of about 40 s) and a few short studies of 2 to 6 trials (`tests/test_sizing.py`). `tests/test_search.py` runs four whole studies side by side, stage 1 with seeds 2 and 3, the 12-bit case with 150 trials and the 20 MS/s case with 600, and a few short ones. `tests/test_study.py` runs studies of 2 to 70 trials in one process for the resume, refusal and best-trial cases. `tests/test_clocked.py` and `tests/test_cmfb.py` each make two clocked runs of 24 periods, and `tests/test_predict.py` three short runs of the loop and swing decks.
 

@@ -52,88 +52,88 @@ The figures come from two half circuits that share their devices. In the differe
 
 ## Comparison
 
-The tables below are printed by `scripts/two_stage_table.py` from both sizing records and both `figures.txt` files of `make predict`, on the build of the commit that adds this file. The first table gives every row of either sizer at its worst corner, the stretch rows excepted: the gain-error row rests on the capacitor array, which both share, and the area row on the whole MDAC, whose layout is not drawn yet. The gate and MIM areas of both OTAs are given instead. The ngspice table holds the checks of `make predict`, which runs the `ota_ab` loops at ss_3v0 and ff_3v6 only.
+The tables below are printed by `scripts/two_stage_table.py` from both sizing records and both `figures.txt` files of `make predict`, on the build of the commit that pinned the arithmetic (README, Commands), which gave `ota_ab` the design of its present record. The first table gives every row of either sizer at its worst corner, the stretch rows excepted: the gain-error row rests on the capacitor array, which both share, and the area row on the whole MDAC, whose layout is not drawn yet. The gate and MIM areas of both OTAs are given instead. The ngspice table holds the checks of `make predict`, which runs the `ota_ab` loops at ss_3v0 and ff_3v6 only.
 
 | row | limit | ota | ota_ab |
 |---|---|---|---|
-| DC gain, least over ±1 V (dB) | ≥ 72.25 | 124.6 at ss_3v0 | 92.1 at ss_3v0 |
-| phase margin, least over both loops and the switch levels (deg) | ≥ 60 | 84.2 at ff_3v0 | 63.1 at ff_3v0 |
-| residue error (LSB) | ≤ 0.5 | 0.0933 at ss_3v0 | 0.1683 at ss_3v6 |
-| input noise (µV) | ≤ 200 | 126.4 at ss_3v6 | 131.1 at ss_3v0 |
-| offset σ (mV) | ≤ 1.5 | 1.492 at ss_3v6 | 1.450 at ss_3v6 |
-| supply current (mA) | ≤ 2.5 | 0.794 at ss_3v6 | 1.937 at ss_3v6 |
-| least damping of the closed-loop poles | ≥ 0.5 | 0.841 at ff_3v0 | 0.569 at ff_3v6 |
-| CMFB charge step of the output common mode (mV) | ≤ 10 | 5.7 at ff_3v6 | 6.0 at ff_3v6 |
-| output common mode from VCM (mV) | ≤ 20 | 4.8 at ff_3v0 | 8.7 at ff_3v6 |
-| least damping of the common-mode poles | ≥ 0 | no row | 0.243 at ff_3v6 |
-| least class AB difference over oc's design current | ≥ 0.25 | no row | 0.74 at ss_3v0 |
-| greatest class AB difference over oc's design current | ≤ 4 | no row | 1.22 at tt_3v6 |
-| output common mode against the model's errors (mV) | ≤ 20 | no row | 14.5 at ss_3v6 |
+| DC gain, least over ±1 V (dB) | ≥ 72.25 | 124.6 at ss_3v0 | 88.7 at ss_3v0 |
+| phase margin, least over both loops and the switch levels (deg) | ≥ 60 | 84.2 at ff_3v0 | 63.0 at ff_3v0 |
+| residue error (LSB) | ≤ 0.5 | 0.0933 at ss_3v0 | 0.1521 at ss_3v6 |
+| input noise (µV) | ≤ 200 | 126.4 at ss_3v6 | 137.0 at ss_3v6 |
+| offset σ (mV) | ≤ 1.5 | 1.492 at ss_3v6 | 1.492 at ss_3v6 |
+| supply current (mA) | ≤ 2.5 | 0.794 at ss_3v6 | 1.835 at ff_3v6 |
+| least damping of the closed-loop poles | ≥ 0.5 | 0.841 at ff_3v0 | 0.561 at ff_3v6 |
+| CMFB charge step of the output common mode (mV) | ≤ 10 | 5.7 at ff_3v6 | 5.9 at ff_3v6 |
+| output common mode from VCM (mV) | ≤ 20 | 4.8 at ff_3v0 | 10.0 at tt_3v6 |
+| least damping of the common-mode poles | ≥ 0 | no row | 0.264 at ff_3v6 |
+| least class AB difference over oc's design current | ≥ 0.25 | no row | 0.73 at ff_3v0 |
+| greatest class AB difference over oc's design current | ≤ 4 | no row | 1.36 at ff_3v6 |
+| output common mode against the model's errors (mV) | ≤ 20 | no row | 14.8 at ss_3v6 |
 
 | figure | tt_3v0 | tt_3v6 | ss_3v0 | ss_3v6 | ff_3v0 | ff_3v6 |
 |---|---|---|---|---|---|---|
 | ota supply (mA) | 0.783 | 0.792 | 0.784 | 0.794 | 0.780 | 0.788 |
-| ota_ab supply (mA) | 1.892 | 1.937 | 1.893 | 1.937 | 1.885 | 1.929 |
-| ota_ab NMOS half, each side (µA) | 232.6 | 234.1 | 232.9 | 234.4 | 231.1 | 232.6 |
-| ota_ab PMOS half (µA) | 319.3 | 334.9 | 319.1 | 334.9 | 318.0 | 333.1 |
-| ota_ab oc, the difference (µA) | 86.8 | 100.8 | 86.2 | 100.5 | 86.9 | 100.6 |
+| ota_ab supply (mA) | 1.756 | 1.833 | 1.753 | 1.828 | 1.753 | 1.835 |
+| ota_ab NMOS half, each side (µA) | 195.5 | 200.5 | 195.0 | 200.0 | 195.1 | 200.5 |
+| ota_ab PMOS half (µA) | 283.6 | 307.8 | 282.4 | 305.9 | 283.6 | 309.0 |
+| ota_ab oc, the difference (µA) | 88.1 | 107.2 | 87.4 | 105.9 | 88.4 | 108.5 |
 | ota φ1 crossing at VCM (MHz) | 65.7 | 65.9 | 55.5 | 55.7 | 83.0 | 83.4 |
-| ota_ab φ1 crossing at VCM (MHz) | 53.1 | 54.9 | 44.5 | 46.2 | 67.2 | 69.2 |
+| ota_ab φ1 crossing at VCM (MHz) | 52.4 | 54.0 | 44.0 | 45.6 | 66.2 | 67.9 |
 | ota φ1 margin at VCM (deg) | 86.6 | 86.1 | 86.9 | 86.4 | 86.1 | 85.7 |
-| ota_ab φ1 margin at VCM (deg) | 66.6 | 69.3 | 66.6 | 69.4 | 66.4 | 68.9 |
+| ota_ab φ1 margin at VCM (deg) | 66.3 | 69.0 | 66.2 | 69.0 | 66.2 | 68.9 |
 | ota φ2 crossing at VCM (MHz) | 37.0 | 37.4 | 31.2 | 31.5 | 46.8 | 47.3 |
-| ota_ab φ2 crossing at VCM (MHz) | 22.2 | 22.6 | 18.7 | 19.1 | 28.0 | 28.5 |
+| ota_ab φ2 crossing at VCM (MHz) | 21.9 | 22.3 | 18.5 | 18.8 | 27.5 | 28.0 |
 | ota φ2 margin at VCM (deg) | 87.4 | 87.5 | 87.5 | 87.6 | 87.2 | 87.3 |
-| ota_ab φ2 margin at VCM (deg) | 73.7 | 77.4 | 73.2 | 77.2 | 74.0 | 77.4 |
+| ota_ab φ2 margin at VCM (deg) | 73.0 | 76.8 | 72.4 | 76.5 | 73.4 | 76.9 |
 | ota φ1 output excursion (V) | 0.599 | 0.641 | 0.583 | 0.631 | 0.617 | 0.653 |
-| ota_ab φ1 output excursion (V) | 0.170 | 0.283 | 0.166 | 0.267 | 0.176 | 0.302 |
+| ota_ab φ1 output excursion (V) | 0.181 | 0.293 | 0.176 | 0.278 | 0.186 | 0.310 |
 
 | ngspice | corner | ota | ota_ab |
 |---|---|---|---|
 | φ1 margin (deg) | tt_3v0 | 86.3 |  |
 | φ1 margin (deg) | tt_3v6 | 85.7 |  |
-| φ1 margin (deg) | ss_3v0 | 86.6 | 66.7 |
+| φ1 margin (deg) | ss_3v0 | 86.6 | 66.5 |
 | φ1 margin (deg) | ss_3v6 | 85.9 |  |
 | φ1 margin (deg) | ff_3v0 | 86.0 |  |
-| φ1 margin (deg) | ff_3v6 | 85.4 | 69.1 |
+| φ1 margin (deg) | ff_3v6 | 85.4 | 69.3 |
 | φ2 margin (deg) | tt_3v0 | 89.2 |  |
 | φ2 margin (deg) | tt_3v6 | 88.4 |  |
-| φ2 margin (deg) | ss_3v0 | 89.4 | 73.1 |
+| φ2 margin (deg) | ss_3v0 | 89.4 | 72.3 |
 | φ2 margin (deg) | ss_3v6 | 88.6 |  |
 | φ2 margin (deg) | ff_3v0 | 88.8 |  |
-| φ2 margin (deg) | ff_3v6 | 88.2 | 77.2 |
-| DC gain (dB) | tt_3v0 | 128.0 | 97.4 |
-| DC gain (dB) | tt_3v6 | 130.4 | 100.7 |
-| DC gain (dB) | ss_3v0 | 126.1 | 94.4 |
-| DC gain (dB) | ss_3v6 | 128.9 | 97.9 |
-| DC gain (dB) | ff_3v0 | 130.1 | 101.0 |
-| DC gain (dB) | ff_3v6 | 132.1 | 104.0 |
-| GBW (MHz) | tt_3v0 | 75.7 | 53.3 |
-| GBW (MHz) | tt_3v6 | 76.1 | 53.5 |
+| φ2 margin (deg) | ff_3v6 | 88.2 | 76.7 |
+| DC gain (dB) | tt_3v0 | 128.0 | 93.7 |
+| DC gain (dB) | tt_3v6 | 130.4 | 95.8 |
+| DC gain (dB) | ss_3v0 | 126.1 | 91.1 |
+| DC gain (dB) | ss_3v6 | 128.9 | 93.6 |
+| DC gain (dB) | ff_3v0 | 130.1 | 96.6 |
+| DC gain (dB) | ff_3v6 | 132.1 | 98.4 |
+| GBW (MHz) | tt_3v0 | 75.7 | 52.9 |
+| GBW (MHz) | tt_3v6 | 76.1 | 53.1 |
 | GBW (MHz) | ss_3v0 | 64.2 | 45.2 |
-| GBW (MHz) | ss_3v6 | 64.6 | 45.5 |
-| GBW (MHz) | ff_3v0 | 94.8 | 66.5 |
-| GBW (MHz) | ff_3v6 | 95.3 | 66.8 |
+| GBW (MHz) | ss_3v6 | 64.6 | 45.4 |
+| GBW (MHz) | ff_3v0 | 94.8 | 65.4 |
+| GBW (MHz) | ff_3v6 | 95.3 | 65.7 |
 
 | area | ota | ota_ab |
 |---|---|---|
-| gate area (µm²) | 2609 | 3710 |
-| MIM area (µm²) | 763 | 5886 |
+| gate area (µm²) | 2609 | 4876 |
+| MIM area (µm²) | 763 | 5707 |
 
-The class AB quiescent currents are per side, from the sizer at VCM. ngspice's refreshed runs put the currents of `on`, `op` and `oc` within 1.5 %, and the output common mode within 7.1 mV of the sizer's. The held runs put the first stage's common mode within 0.08 mV of VXR at every corner, against the 5 mV guard.
+The class AB quiescent currents are per side, from the sizer at VCM. ngspice's refreshed runs put the currents of `on`, `op` and `oc` within 4.5 % (`oc` at ss_3v6 the farthest), and the output common mode within 7.7 mV of the sizer's. The held runs put the first stage's common mode within 0.08 mV of VXR at every corner, against the 5 mV guard.
 
 ## Seeds
 
-Seed 1 (`make`) met every row from trial 281 and kept a design of 1.937 mA. Seed 2 (`build/sizing/seed2/`, also run by `make`) met every row from trial 311 and kept one of 1.831 mA. `tests/test_two_stage.py` holds both records to every row. Both studies end still improving, so 600 trials do not give the least current of this topology, only a design that meets every row.
+Seed 1 (`make`) met every row from trial 276 and kept a design of 1.835 mA. Seed 2 (`build/sizing/seed2/`, also run by `make`) met every row from trial 312 and kept one of 1.831 mA. `tests/test_two_stage.py` holds both records to every row. Both studies end still improving, so 600 trials do not give the least current of this topology, only a design that meets every row.
 
 ## Conclusion
 
-The folded cascode wins every row that the two share, at 41 % of the current. It draws 0.794 mA against 1.937 mA, has 30 dB more gain, 21° more phase margin, half the residue error and about an eighth of the MIM area. `ota_ab` wins the offset by a little (1.450 mV against 1.492 mV σ) and keeps its φ1 output excursion at a quarter to a half of the folded cascode's. It needs no booster, but its class AB stage carries about 0.55 mA a side at rest, and its compensation capacitors sit at the top of their range (2.07 pF and 2.15 pF a side, the box's edge is `Cs + Cf`), which sets its crossings. At 10 MS/s on this load the output stage's drive buys nothing that the folded cascode lacks, so the folded cascode stays the block that is drawn.
+The folded cascode wins every row that the two share but the offset, at 43 % of the current. It draws 0.794 mA against 1.835 mA, has 36 dB more gain, 21° more phase margin, 61 % of the residue error and 13 % of the MIM area. Both give an offset σ of 1.492 mV, and `ota_ab` keeps its φ1 output excursion at a third to a half of the folded cascode's. It needs no booster, but its class AB stage carries about 0.5 mA a side at rest, and its compensation capacitors sit near the top of their range (1.99 pF and 2.05 pF a side, against the box's edge of `Cs + Cf`, 2.15 pF), which sets its crossings. At 10 MS/s on this load the output stage's drive buys nothing that the folded cascode lacks, so the folded cascode stays the block that is drawn.
 
 ## Model limits
 
-- The common-mode half circuit holds the bias lines (VBP, VGP, VGN and the IBIAS mirror) at AC ground. ngspice's common-mode run at ff_3v6 shows real poles at 2.1 MHz to 4.6 MHz with zeros near them that the sizer lacks, so its slowest common-mode pole sits at −2.1 MHz in ngspice against −26 MHz in the sizer. The check judges the sign alone.
-- The φ1 sample and excursion are the linear response of the half circuit. The sign-change transient of `tests/test_two_stage_spice.py` at ss_3v0 gave an excursion of 0.230 V in ngspice against 0.166 V predicted, and a φ1 sample of 0.0153 LSB against 0.00037 LSB. The sample is 42 times the prediction, a listed miss in `tests/misses.toml`, and stays inside its 0.05 LSB share.
+- The common-mode half circuit holds the bias lines (VBP, VGP, VGN and the IBIAS mirror) at AC ground. ngspice's common-mode run at ff_3v6 shows a real pole near 1.1 MHz with a zero near it that the sizer lacks, so its slowest common-mode pole sits at −1.1 MHz in ngspice against −33 MHz in the sizer. The check judges the sign alone. Where the impedance is flat the fit can add a Froissart doublet, a pole and a zero that cancel; the check leaves out a pole of the impedance that lies within a millionth of its size of a zero, and the run of the present record had one at +0.016 MHz (`tests/cases/predict/ota_ab_ff_3v6_cm.txt`).
+- The φ1 sample and excursion are the linear response of the half circuit. The sign-change transient of `tests/test_two_stage_spice.py` at ss_3v0 gave an excursion of 0.246 V in ngspice against 0.176 V predicted, and a φ1 sample of 0.00122 LSB against 0.00037 LSB. The sample is 3.3 times the prediction, a listed miss in `tests/misses.toml`, and stays inside its 0.05 LSB share. The record before the pinned arithmetic, of another design, gave 42 times (0.0153 LSB).
 - Slewing is a delay of the linear response, with the first stage's branch current into both compensation capacitors. The class AB stage is taken as never slewing.
 - The second stage's noise is left out of the input noise. Its offset is referred through the first stage's gain.
 - The replica's output sits at the gate level of its `r_oc` diode, not at VCM, and the output CMFB's reference is trimmed at tt. The `cm_guard` row holds the output common mode against the first stage's common mode 5 mV off and the PMOS half's current 2 % off.
