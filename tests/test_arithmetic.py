@@ -84,3 +84,9 @@ def test_the_runner_passes_the_pinned_names_to_its_command():
     assert result.returncode == 0, result.stderr
     given = dict(line.split("=", 1) for line in result.stdout.splitlines() if "=" in line)
     assert {name: given.get(name) for name in arithmetic.PINNED} == arithmetic.PINNED
+
+
+def test_a_missing_openblas_copy_fails(monkeypatch):
+    monkeypatch.setattr("glob.glob", lambda pattern: [])
+    with pytest.raises(RuntimeError, match="OpenBLAS not found"):
+        arithmetic.report()

@@ -124,7 +124,7 @@ The class AB quiescent currents are per side, from the sizer at VCM. ngspice's r
 
 ## Seeds
 
-Seed 1 (`make`) met every row from trial 276 and kept a design of 1.835 mA. Seed 2 (`build/sizing/seed2/`, also run by `make`) met every row from trial 312 and kept one of 1.831 mA. `tests/test_two_stage.py` holds both records to every row. Both studies end still improving, so 600 trials do not give the least current of this topology, only a design that meets every row.
+In the `make` of the commit that pinned the arithmetic, seed 1 met every row from trial 276 and kept a design of 1.835 mA. Seed 2 (`build/sizing/seed2/`, also run by `make`) met every row from trial 312 and kept one of 1.831 mA. `tests/test_two_stage.py` holds both records to every row. Both studies end still improving, so 600 trials do not give the least current of this topology, only a design that meets every row.
 
 ## Conclusion
 
